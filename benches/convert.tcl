@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# whole converter with its logic on the dc inputs of tests/cases, one ngspice run per input
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "convert: $name is not set"
+        exit 1
+    }
+}
+set work $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set dvdd $env(SIGNOFF_DVDD)
+set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
+set cases [measure::read_cases [file join $root tests cases convert_inputs.txt]]
+set converter [deck::expand [file join $root benches converter.inc] $root]
+
+# reset, one whole conversion from c11, then the next c11 with valid
+set clocks_to_stop 58
+set window_start 4
+set window_clocks 48
+
+set decks {}
+set index 0
+foreach case $cases {
+    lassign $case x speed
+    set tclk [expr {$speed eq "fast" ? 41.6667e-9 : 333.333e-9}]
+    set deck [file join $work "convert_$index.sp"]
+    set t_stop [expr {$clocks_to_stop * $tclk}]
+    set t_from [expr {$window_start * $tclk}]
+    set t_to [expr {($window_start + $window_clocks) * $tclk}]
+    set t_after [expr {40 * $tclk}]
+    set nodes [list v(valid) v(xconverter.xloop.outp) v(xconverter.xloop.outn)]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend nodes "v(code$bit)"
+    }
+    deck::write $deck [join [list \
+        "convert input $x $speed" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        [deck::expand [file join $root cells loop.sp] $root] \
+        [deck::expand [file join $root cells snocycle.sp] $root] \
+        ".param vin_diff=$x tclk=$tclk slow_on=[expr {$speed eq {slow}}]" \
+        "vavdd avdd_s 0 $vdd" \
+        "ravdd avdd_s avdd 0.2" \
+        "vdvdd dvdd_s 0 $dvdd" \
+        "rdvdd dvdd_s dvdd 0.2" \
+        "vclk_src clk_s 0 pulse(0 $dvdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)" \
+        $converter \
+        "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req" \
+        "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
+        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req refresh_req sense_req strobe_req" \
+        "+ cmp_hi cmp_lo snocycle" \
+        ".control" \
+        "save i(vavdd) [join $nodes { }]" \
+        "tran 0.2n $t_stop" \
+        "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
+        "meas tran t_valid when v(valid)=[expr {$dvdd / 2}] rise=1 from=$t_after" \
+        "let t_read = t_valid + 2n" \
+        [join [lmap bit {0 1 2 3 4 5 6 7 8 9} {format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit}] "\n"] \
+        "print avdd_current t_valid bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9" \
+        "rusage everything" \
+        ".endc" \
+        ".end"] "\n"]
+    lappend decks $deck
+    incr index
+}
+
+set failed [deck::run_all $decks $jobs]
+
+set codes {}
+set ideals {}
+set power_fast {}
+set power_slow {}
+set cpu_total 0.0
+set cpu_fast 0.0
+set broken 0
+set index 0
+foreach case $cases deck $decks {
+    lassign $case x speed
+    set log [deck::slurp "[file rootname $deck].log"]
+    if {$deck in $failed || [catch {
+        set figures [measure::read_figures $log]
+        set levels [lmap bit {0 1 2 3 4 5 6 7 8 9} {measure::figure $figures "bit$bit"}]
+        set code [measure::bits_to_code $levels $dvdd]
+        set power [measure::power_mw [measure::figure $figures avdd_current] $vdd]
+        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
+    } message]} {
+        puts stderr "convert: input $x ($speed) failed: [expr {[info exists message] ? $message : {simulation error}}], see [file rootname $deck].log"
+        set broken 1
+        incr index
+        continue
+    }
+    set ideal [measure::ideal_code $x]
+    puts "input_$index $x $speed: code $code, ideal $ideal"
+    puts "code_$index = $code"
+    lappend codes $code
+    lappend ideals $ideal
+    lappend power_[set speed] $power
+    set cpu_total [expr {$cpu_total + $cpu}]
+    if {$speed eq "fast"} {
+        set cpu_fast [expr {max($cpu_fast, $cpu)}]
+    }
+    incr index
+}
+
+if {$broken} {
+    exit 1
+}
+puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
+puts [format "power_fast_mw = %.3f" [tcl::mathfunc::max {*}$power_fast]]
+puts [format "power_slow_mw = %.3f" [tcl::mathfunc::max {*}$power_slow]]
+puts [format "cpu_conversion_s = %.1f" $cpu_fast]
+puts [format "cpu_s = %.1f" $cpu_total]

@@ -1,0 +1,122 @@
+ota open-loop gain in the gain-of-two phase
+
+* supplies and references
+vavdd avdd 0 {vdd}
+vvcm vcm_src 0 1.65
+rvcm vcm_src vcm 50
+vvrefp vrefp_src 0 2.15
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 1.15
+rvrefn vrefn_src vrefn 50
+rvinp vcm_src vinp 50
+rvinn vcm_src vinn 50
+iref avdd ibias 10u
+rref avdd ibias 10meg
+cref avdd ibias 1p
+
+* supply current per block
+vmota avdd avdd_ota 0
+vmbias avdd avdd_bias 0
+
+* speed select, 0 fast and 1 slow
+vspeed speed 0 0
+bslow slow_src 0 v=v(avdd)*v(speed)
+bslowb slow_b_src 0 v=v(avdd)*(1-v(speed))
+rslow slow_src slow 50
+rslowb slow_b_src slow_b 50
+
+* switch groups held in p4
+ron avdd on 50
+roff off 0 50
+
+* blocks
+xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd_bias 0 bias
+xota sump sumn outp outn cmc vbn vbnc vbpc vbp avdd_ota 0 ota
+xcmfb outp outn cmc vcm vbcm off on on off avdd 0 cmfb
+cwcmc cmc 0 10f
+xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn
++ off on on off on off off on on off off on on off
++ off on off on off on on off off on on off off on
++ avdd 0 switched_caps
+
+* dc feedback, open above 1 hz; the offset sets the differential output to 2*v(offset)
+vofs offset 0 0
+lfbp outp fbp 1g
+bofsp fbp sump v=v(offset)
+lfbn outn fbn 1g
+bofsn fbn sumn v=-v(offset)
+
+* cmfb steady state: cmc follows the output common mode from vbcm
+bcopy cmc_dc 0 v=v(vbcm)+0.5*(v(outp)+v(outn))-v(vcm)
+lcm cmc_dc cmc 1g
+
+* ac drive
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac 0.5 180
+cacp acp sump 1
+cacn acn sumn 1
+
+.control
+save outp outn sump sumn vmota#branch vmbias#branch @n.xota.xinp.nsg13_hv_nmos[gm]
+setplot const
+let gain_db = 1000
+let gain_1v_db = 1000
+let gm_ms = 0
+let gbw_mhz = 0
+let ota_ua = 0
+let bias_ua = 0
+
+foreach speed 0 1
+  alter vspeed dc=$speed
+  foreach ofs 0 0.5 -0.5
+    alter vofs dc=$ofs
+    op
+    let cm = 0.5*(v(outp)+v(outn))
+    let gmin = @n.xota.xinp.nsg13_hv_nmos[gm]*1e3
+    let iota = i(vmota)*1e6
+    let ibias = i(vmbias)*1e6
+    set s_cm = "$&cm"
+    set s_gm = "$&gmin"
+    set s_iota = "$&iota"
+    set s_ibias = "$&ibias"
+
+    ac dec 10 1 10g
+    let gdb = db((v(outp)-v(outn))/(v(sump)-v(sumn)))
+    let g0 = gdb[0]
+    let gbw = -1
+    meas ac gbw when gdb=0
+    let gbw = gbw/1e6
+    set s_g0 = "$&g0"
+    set s_gbw = "$&gbw"
+    setplot const
+
+    if $ofs = 0
+      echo "out_cm_v = $s_cm"
+      if $speed = 0
+        let gm_ms = $s_gm
+        let gbw_mhz = $s_gbw
+        let ota_ua = $s_iota
+        let bias_ua = $s_ibias
+        echo "gain_fast_db = $s_g0"
+      else
+        echo "gain_slow_db = $s_g0"
+        echo "gbw_slow_mhz = $s_gbw"
+        echo "ota_slow_ua = $s_iota"
+        echo "bias_slow_ua = $s_ibias"
+      end
+      if $s_g0 < gain_db
+        let gain_db = $s_g0
+      end
+    else
+      if $s_g0 < gain_1v_db
+        let gain_1v_db = $s_g0
+      end
+    end
+  end
+end
+
+print gain_db gain_1v_db gm_ms gbw_mhz ota_ua bias_ua
+rusage everything
+.endc
+
+.end

@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# gain-of-two settling: output 35 ns into p2, p3 and p4 of c1 and c2 against a run that holds that phase 400 ns
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "settle: $name is not set"
+        exit 1
+    }
+}
+set work $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set dvdd $env(SIGNOFF_DVDD)
+set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
+set converter [deck::expand [file join $root benches converter.inc] $root]
+
+set tclk 41.6667e-9
+set window 35e-9
+set held 400e-9
+
+# the logic leaves reset in c11 p1, so the clock edge k starts phase k - 1 of the sequence c11 p2 ...;
+# c1 p2 starts at edge 10, c2 p2 at edge 14
+set first_transfer 10
+set phases {10 c1_p2 11 c1_p3 12 c1_p4 14 c2_p2 15 c2_p3 16 c2_p4}
+
+# input, then d0 and d1 forced by the bench; 0.13 with d0 = +1 gives the largest p4 step
+set inputs {0.93 +1 +1 0.13 +1 -1}
+
+proc edge_time {k} {
+    global tclk
+    return [expr {$tclk / 2 + $k * $tclk}]
+}
+
+# clock with 1 ns edges; a held phase keeps the clock low after its first half
+proc clock_pwl {last_edge hold_edge} {
+    global tclk dvdd held
+    set points [list 0 0]
+    for {set k 0} {$k <= $last_edge} {incr k} {
+        set t [edge_time $k]
+        lappend points $t 0 [expr {$t + 1e-9}] $dvdd
+        lappend points [expr {$t + $tclk / 2}] $dvdd [expr {$t + $tclk / 2 + 1e-9}] 0
+        if {$k == $hold_edge} {
+            break
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+proc decision_levels {d} {
+    global dvdd
+    switch -- $d {
+        +1 { return [list $dvdd $dvdd] }
+        0 { return [list 0 $dvdd] }
+        -1 { return [list 0 0] }
+    }
+    error "decision '$d' is not +1, 0 or -1"
+}
+
+proc decision_pwl {which d0 d1} {
+    global first_transfer
+    set index [expr {$which eq "hi" ? 0 : 1}]
+    set before [lindex [decision_levels $d0] $index]
+    set after [lindex [decision_levels $d1] $index]
+    set t [edge_time [expr {$first_transfer + 1}]]
+    return "pwl(0 $before $t $before [expr {$t + 1e-9}] $after)"
+}
+
+proc write_deck {path x d0 d1 hold_edge} {
+    global env root converter dvdd vdd tclk window held phases first_transfer
+    set last_edge [expr {$hold_edge < 0 ? 17 : $hold_edge}]
+    set t_stop [expr {$hold_edge < 0 ? [edge_time 17] : [edge_time $hold_edge] + $held - 2e-9}]
+    set control [list "save v(xconverter.xloop.outp) v(xconverter.xloop.outn) v(c2_out_req)" \
+        "tran 0.1n $t_stop" \
+        "meas tran t_transfer when v(c2_out_req)=[expr {$dvdd / 2}] rise=1"]
+    if {$hold_edge < 0} {
+        foreach {k name} $phases {
+            set t [edge_time $k]
+            lappend control "meas tran out_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t + $window}]"
+            lappend control "meas tran begin_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t - 0.5e-9}]"
+            lappend control "meas tran end_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t + $tclk - 0.5e-9}]"
+            lappend control "print out_$name begin_$name end_$name"
+        }
+    } else {
+        lappend control "meas tran held find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
+        lappend control "print held"
+    }
+    lappend control "print t_transfer" "rusage everything"
+    deck::write $path [join [list \
+        "settle input $x hold $hold_edge" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        [deck::expand [file join $root cells loop.sp] $root] \
+        [deck::expand [file join $root cells snocycle.sp] $root] \
+        ".param vin_diff=$x tclk=$tclk slow_on=0" \
+        "vavdd avdd_s 0 $vdd" \
+        "ravdd avdd_s avdd 0.2" \
+        "vdvdd dvdd_s 0 $dvdd" \
+        "rdvdd dvdd_s dvdd 0.2" \
+        "vclk_src clk_s 0 [clock_pwl $last_edge $hold_edge]" \
+        $converter \
+        "vhi_src hi_s 0 [decision_pwl hi $d0 $d1]" \
+        "rhi hi_s cmp_hi 50" \
+        "vlo_src lo_s 0 [decision_pwl lo $d0 $d1]" \
+        "rlo lo_s cmp_lo 50" \
+        "* comparators strobe as in operation into the logic's input load" \
+        "ccmphi cmp_hi_seen 0 5f" \
+        "ccmplo cmp_lo_seen 0 5f" \
+        "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req" \
+        "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
+        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req refresh_req sense_req strobe_req" \
+        "+ cmp_hi_seen cmp_lo_seen snocycle" \
+        ".control" {*}$control ".endc" ".end"] "\n"]
+}
+
+set decks {}
+set runs {}
+set case 0
+foreach {x d0 d1} $inputs {
+    set deck [file join $work "settle_${case}_run.sp"]
+    write_deck $deck $x $d0 $d1 -1
+    lappend decks $deck
+    foreach {k name} $phases {
+        set deck [file join $work "settle_${case}_$name.sp"]
+        write_deck $deck $x $d0 $d1 $k
+        lappend decks $deck
+    }
+    incr case
+}
+set failed [deck::run_all $decks $jobs]
+if {[llength $failed] > 0} {
+    foreach deck $failed {
+        puts stderr "settle: [file tail $deck] failed, see [file rootname $deck].log"
+    }
+    exit 1
+}
+
+set errors {}
+set cpu 0.0
+set case 0
+foreach {x d0 d1} $inputs {
+    set figures [measure::read_figures [deck::slurp [file join $work "settle_${case}_run.log"]]]
+    set transfer [measure::figure $figures t_transfer]
+    set expected [edge_time $first_transfer]
+    if {$transfer < $expected || $transfer > $expected + $tclk / 2} {
+        puts stderr "settle: c1 p2 began at $transfer s, not after edge $first_transfer at $expected s"
+        exit 1
+    }
+    foreach {k name} $phases {
+        set log [deck::slurp [file join $work "settle_${case}_$name.log"]]
+        set final [measure::figure [measure::read_figures $log] held]
+        set error [measure::settle_error_mv [measure::figure $figures out_$name] $final]
+        set step [expr {1000.0 * ([measure::figure $figures end_$name] - [measure::figure $figures begin_$name])}]
+        puts [format "error_%d_%s_mv = %.4f" $case $name $error]
+        puts [format "step_%d_%s_mv = %.1f" $case $name $step]
+        lappend errors $error
+        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds
+        set cpu [expr {$cpu + $seconds}]
+    }
+    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [deck::slurp [file join $work "settle_${case}_run.log"]] -> seconds
+    set cpu [expr {$cpu + $seconds}]
+    incr case
+}
+puts [format "error_mv = %.4f" [tcl::mathfunc::max {*}$errors]]
+puts [format "cpu_s = %.1f" $cpu]

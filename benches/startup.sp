@@ -1,0 +1,46 @@
+startup of the whole converter from a 1 us analog supply ramp, clocks running
+.include $ROOT/cells/loop.sp
+.include $ROOT/cells/snocycle.sp
+.param vin_diff=0.270508 tclk=41.6667n slow_on=0
+
+* supplies, avdd ramped from zero
+vavdd avdd_s 0 pwl(0 0 1u {vdd})
+ravdd avdd_s avdd 0.2
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 0.2
+vclk_src clk_s 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+
+.include $ROOT/benches/converter.inc
+
+xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
++ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
++ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req refresh_req sense_req strobe_req
++ cmp_hi cmp_lo snocycle
+
+.control
+save v(xconverter.xloop.outp) v(xconverter.xloop.outn) v(vcm) i(vavdd)
+tran 0.2n 5.1u
+
+* common mode at the end of every phase of the conversion after the first one past the ramp
+let out_cm = (v(xconverter.xloop.outp) + v(xconverter.xloop.outn))/2 - v(vcm)
+let phase = 0
+let worst = 0
+let period = 41.6667e-9
+while phase < 48
+  let t_end = 3.0e-6 + period/2 + (phase + 1)*period - 1e-9
+  let cm_now = 1
+  meas tran cm_now find out_cm at=$&t_end
+  if abs(cm_now) > worst
+    let worst = abs(cm_now)
+  end
+  let phase = phase + 1
+end
+let cm_error_mv = 1000*worst
+print cm_error_mv
+let cm_end = 1
+meas tran cm_end find out_cm at=5.0e-6
+let cm_end_mv = 1000*cm_end
+print cm_end_mv
+rusage everything
+.endc
+.end

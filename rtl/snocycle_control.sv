@@ -1,0 +1,164 @@
+`timescale 1ns/1ps
+
+module snocycle_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp_hi,
+    input  logic       cmp_lo,
+    output logic       track_req,
+    output logic       ch_cm_req,
+    output logic       ch_out_req,
+    output logic       ch_sum_req,
+    output logic       c1_out_req,
+    output logic       c1_cm_req,
+    output logic       c1_sum_req,
+    output logic       c1_refp_req,
+    output logic       c1_refn_req,
+    output logic       c1_refcm_req,
+    output logic       c2_sum_req,
+    output logic       c2_out_req,
+    output logic       c2_cm_req,
+    output logic       idle_req,
+    output logic       refresh_req,
+    output logic       sense_req,
+    output logic       strobe_req,
+    output logic [9:0] code,
+    output logic       valid
+);
+
+    localparam int LAST_CYCLE = 11;
+
+    // request bit order, also the order of the output assignment below
+    localparam int TRACK = 16, CH_CM = 15, CH_OUT = 14, CH_SUM = 13, C1_OUT = 12, C1_CM = 11,
+                   C1_SUM = 10, C1_REFP = 9, C1_REFN = 8, C1_REFCM = 7, C2_SUM = 6, C2_OUT = 5,
+                   C2_CM = 4, IDLE = 3, REFRESH = 2, SENSE = 1, STROBE = 0;
+
+    logic [1:0]  reset_sync;
+    logic        reset_n;
+    logic [1:0]  enable_sync;
+    logic        enable;
+    logic        armed;
+    logic [3:0]  cycle, next_cycle;
+    logic [1:0]  phase, next_phase;
+    logic        decision_up, decision_down;
+    logic        next_up, next_down;
+    logic signed [12:0] acc, next_acc;
+    logic [16:0] requests;
+
+    // reset asserts at once and releases on a clock edge
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) enable_sync <= 2'b00;
+        else          enable_sync <= {enable_sync[0], en};
+    assign enable = enable_sync[1];
+
+    wire strobed = cycle <= 4'd10 && phase == 2'd3;
+    wire compare_up = cmp_hi;
+    wire compare_down = !cmp_hi && !cmp_lo;
+
+    // sequence
+    always_comb begin
+        next_phase = phase + 2'd1;
+        next_cycle = cycle;
+        if (phase == 2'd3)
+            next_cycle = (cycle == LAST_CYCLE) ? (armed ? 4'd0 : 4'd11) : cycle + 4'd1;
+        if (!enable)
+            next_cycle = 4'd11;
+    end
+
+    // a conversion starts only after a whole track cycle with en high
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                                  armed <= 1'b0;
+        else if (!enable)                              armed <= 1'b0;
+        else if (cycle == LAST_CYCLE && phase == 2'd3) armed <= 1'b0;
+        else if (cycle == LAST_CYCLE && phase == 2'd0) armed <= 1'b1;
+
+    always_comb begin
+        next_up = decision_up;
+        next_down = decision_down;
+        next_acc = acc;
+        if (strobed) begin
+            next_up = compare_up;
+            next_down = compare_down;
+            next_acc = (cycle == 4'd0 ? 13'sd0 : acc <<< 1)
+                     + (compare_up ? 13'sd1 : compare_down ? -13'sd1 : 13'sd0);
+        end
+    end
+
+    function automatic logic [16:0] decode(input logic [3:0] c, input logic [1:0] p,
+                                           input logic up, input logic down);
+        logic [16:0] r;
+        logic tracking, handover, bit_cycle;
+        tracking  = c == LAST_CYCLE || (c == 4'd0 && p != 2'd3);
+        handover  = (c == 4'd0 && p == 2'd3) || (c == 4'd1 && p == 2'd0);
+        bit_cycle = c >= 4'd1 && c <= 4'd10;
+        r = '0;
+        r[TRACK]    = tracking;
+        r[IDLE]     = tracking;
+        r[CH_CM]    = tracking || (bit_cycle && p == 2'd3) || (c >= 4'd2 && bit_cycle && p == 2'd0);
+        r[CH_OUT]   = (c == 4'd0 && p == 2'd3) || (bit_cycle && p != 2'd1);
+        r[C1_OUT]   = r[CH_OUT];
+        r[CH_SUM]   = handover || (bit_cycle && p == 2'd2);
+        r[C1_CM]    = tracking || handover || (bit_cycle && p == 2'd2);
+        r[C1_SUM]   = bit_cycle && (p == 2'd1 || p == 2'd3 || (c >= 4'd2 && p == 2'd0));
+        r[C1_REFP]  = bit_cycle && p == 2'd1 && up;
+        r[C1_REFN]  = bit_cycle && p == 2'd1 && down;
+        r[C1_REFCM] = tracking || (bit_cycle && p == 2'd1 && !up && !down);
+        r[C2_SUM]   = !(bit_cycle && p == 2'd2);
+        r[C2_OUT]   = bit_cycle && p == 2'd1;
+        r[C2_CM]    = tracking || handover || (bit_cycle && (p == 2'd0 || p == 2'd3));
+        r[REFRESH]  = !p[0];
+        r[SENSE]    = p[0];
+        r[STROBE]   = c <= 4'd10 && p == 2'd3;
+        return r;
+    endfunction
+
+    // every request comes straight from its own flip-flop
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            cycle <= 4'd11;
+            phase <= 2'd0;
+            decision_up <= 1'b0;
+            decision_down <= 1'b0;
+            acc <= '0;
+            requests <= decode(4'd11, 2'd0, 1'b0, 1'b0);
+        end else begin
+            cycle <= next_cycle;
+            phase <= next_phase;
+            decision_up <= next_up;
+            decision_down <= next_down;
+            acc <= next_acc;
+            requests <= decode(next_cycle, next_phase, next_up, next_down);
+        end
+
+    // code and valid for one clock at the start of the track cycle
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            code <= '0;
+            valid <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+            if (enable && cycle == 4'd10 && phase == 2'd3) begin
+                code <= clip(next_acc);
+                valid <= 1'b1;
+            end
+        end
+
+    function automatic logic [9:0] clip(input logic signed [12:0] value);
+        logic signed [13:0] shifted;
+        shifted = (14'(value) + 14'sd2048) >>> 2;
+        if (shifted < 0)          return 10'd0;
+        else if (shifted > 1023)  return 10'd1023;
+        else                      return shifted[9:0];
+    endfunction
+
+    assign {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req,
+            c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req,
+            refresh_req, sense_req, strobe_req} = requests;
+
+endmodule

@@ -1,0 +1,49 @@
+# ideal code
+check ideal_centre {measure::ideal_code 0.0} 512
+check ideal_top_centre {measure::ideal_code 0.930664} 988
+check ideal_bottom_centre {measure::ideal_code -0.969727} 15
+check ideal_negative_centre {measure::ideal_code -0.260742} 378
+check ideal_clip_high {measure::ideal_code 1.5} 1023
+check ideal_clip_low {measure::ideal_code -1.5} 0
+fails ideal_garbled {measure::ideal_code 0.3V} "*no number*"
+
+# bits to code, code0 first
+check bits_one {measure::bits_to_code {1.2 0 0 0 0 0 0 0 0 0} 1.2} 1
+check bits_msb {measure::bits_to_code {0 0 0 0 0 0 0 0 0 1.2} 1.2} 512
+check bits_988 {measure::bits_to_code {0 0 1.2 1.2 1.2 0 1.2 1.2 1.2 1.2} 1.2} 988
+check bits_low_supply {measure::bits_to_code {1.0 1.0 0 0 0 0 0 0 0 0} 1.08} 3
+fails bits_middle {measure::bits_to_code {0.6 0 0 0 0 0 0 0 0 0} 1.2} "*neither*"
+fails bits_short {measure::bits_to_code {0 0 0} 1.2} "*10 code bits*"
+fails bits_garbled {measure::bits_to_code {0 0 0 0 0 0 0 0 0 x} 1.2} "*no number*"
+
+# worst difference picks the largest either way round
+check worst_first {measure::worst_difference {990 532} {988 532}} 2
+check worst_second {measure::worst_difference {988 535} {988 532}} 3
+check worst_sign {measure::worst_difference {985 532} {988 533}} 3
+check worst_order_a {measure::worst_difference {10 20} {11 24}} 4
+check worst_order_b {measure::worst_difference {20 10} {24 11}} 4
+fails worst_empty {measure::worst_difference {} {}} "*no values*"
+fails worst_unequal {measure::worst_difference {1 2} {1}} "*against*"
+fails worst_garbled {measure::worst_difference {1 nan?} {1 2}} "*no number*"
+
+# settling error in mV, sign does not matter
+check settle_known {measure::settle_error_mv -0.7405 -0.7400} 0.5 1e-9
+check settle_swapped {measure::settle_error_mv -0.7400 -0.7405} 0.5 1e-9
+check settle_volts_not_mv {measure::settle_error_mv 0.002 0.0} 2.0 1e-9
+fails settle_missing {measure::settle_error_mv {} 0.1} "*no number*"
+
+# power from the supply current
+check power_known {measure::power_mw -0.001 3.3} 3.3 1e-9
+check power_sign {measure::power_mw 0.0005 3.0} 1.5 1e-9
+fails power_garbled {measure::power_mw abc 3.3} "*no number*"
+
+# figures from a log
+check figures_read {measure::figure [measure::read_figures "x\ncode_error_lsb = 2\nq = 1e-3"] q} 1e-3
+fails figures_missing {measure::figure [measure::read_figures "a = 1"] b} "*missing*"
+fails figures_garbled {measure::read_figures "a = 1.2.3"} "*no number*"
+
+# case files
+set case_dir [file join [file dirname [info script]] cases]
+check cases_convert {llength [measure::read_cases [file join $case_dir convert_inputs.txt]]} 8
+fails cases_missing {measure::read_cases [file join $case_dir no_such_file.txt]} "*no such file*"
+fails cases_garbled {measure::read_cases [file join $case_dir garbled_inputs.txt]} "*neither fast nor slow*"

@@ -59,29 +59,20 @@ let tst = tph/2 + 0.5e-9
 tran 0.2n 12.46u
 
 let va = mean(v(avdd))
-let vd_half = mean(v(dvdd))/2
+let half = mean(v(dvdd))/2
 
 * thresholds from the ramps
-let th_hi_mv = -999
-let th_lo_mv = -999
-let tx = -1
-let t1 = 36*tph
-let t2 = 167*tph
-meas tran tx when v(out_hi)=vd_half rise=1 from=$&t1 to=$&t2
-if tx > 0
-  let ts = floor((tx - tst)/tph)*tph + tst
-  meas tran vx find v(vd) at=$&ts
-  let th_hi_mv = vx*1000
-end
-let tx = -1
-let t1 = 168*tph
-let t2 = 299*tph
-meas tran tx when v(out_lo)=vd_half rise=1 from=$&t1 to=$&t2
-if tx > 0
-  let ts = floor((tx - tst)/tph)*tph + tst
-  meas tran vx find v(vd) at=$&ts
-  let th_lo_mv = vx*1000
-end
+* a ramp moves 2 mV a phase, so the threshold is taken 1 mV below the first strobe that flips
+let w = (time ge 36*tph) and (time le 167*tph)
+let hit = (v(out_hi) gt half) and w
+let tx = vecmin(time*hit + (1 - hit))
+let ts = floor((tx - tst)/tph)*tph + tst
+let th_hi_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - 1
+let w = (time ge 168*tph) and (time le 299*tph)
+let hit = (v(out_lo) gt half) and w
+let tx = vecmin(time*hit + (1 - hit))
+let ts = floor((tx - tst)/tph)*tph + tst
+let th_lo_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - 1
 let th_error_mv = max(abs(th_hi_mv - 250), abs(th_lo_mv + 250))
 
 * kickback, last four phases of each held input
@@ -113,41 +104,40 @@ meas tran iref avg i(vrp) from=$&t1 to=$&t2
 meas tran iav avg i(vavdd) from=$&t1 to=$&t2
 meas tran idv avg i(vdvdd) from=$&t1 to=$&t2
 let ladder_ua = -iref*1e6
-let power_uw = -(iav*va + idv*2*vd_half)*1e6
+let power_uw = -(iav*va + idv*2*half)*1e6
 print th_hi_mv th_lo_mv th_error_mv kick_diff_mv kick_cm_mv tap_step_mv ladder_ua power_uw
 
-* delay, rerun with the inputs toggling od either side of the measured thresholds
+* delay, rerun with the input toggling od either side of the measured thresholds
+* phases 25-29 flip the high comparator and 30-35 the low one, rising in odd phases
 let vhi_new = th_hi_mv/1000
 let vlo_new = th_lo_mv/1000
-set half = $&vd_half
 alterparam vhi = $&vhi_new
 alterparam vlo = $&vlo_new
 reset
 tran 0.05n 1.5u
 let tph = 41.6667e-9
 let tst = tph/2 + 0.5e-9
-let delay_ns = -999
+let half = mean(v(dvdd))/2
+let delay_ns = 0
 let k = 25
 while k < 36
   let t1 = k*tph + tst
-  let t2 = (k + 1)*tph
-  let td = -1
+  let w = (time ge t1) and (time le (k + 1)*tph)
   if k < 30
-    meas tran td when v(out_hi)=$half cross=1 from=$&t1 to=$&t2
+    let hit = v(out_hi) gt half
   else
-    meas tran td when v(out_lo)=$half cross=1 from=$&t1 to=$&t2
+    let hit = v(out_lo) gt half
   end
-  if td > 0
-    let delay_ns = max(delay_ns, (td - t1)*1e9)
-  else
-    let delay_ns = 999
+  if k % 2 eq 0
+    let hit = 1 - hit
   end
+  let hit = hit and w
+  let td = vecmin(time*hit + (1 - hit)) - t1
+  let delay_ns = max(delay_ns, 1e9*td)
   let k = k + 1
 end
-
 print delay_ns
-set pid = `sed -n 7p /proc/self/status | cut -f2 | xargs ps -o ppid -p | tail -1`
-shell ps -o times -p $pid | tail -1 | xargs echo cpu_s is | sed s/is/=/
+rusage everything
 .endc
 
 .end

@@ -90,13 +90,17 @@ save clk strobe_req avdd dvdd strobe strobe_b vavdd#branch vdvdd#branch
 + track track_b ch_cm ch_cm_b ch_out ch_out_b ch_sum ch_sum_b c1_out c1_out_b c1_cm c1_cm_b
 + c1_sum c1_sum_b c1_refp c1_refp_b c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_sum_b
 + c2_out c2_out_b c2_cm c2_cm_b idle idle_b refresh refresh_b sense sense_b
-tran 10p 2.7u
+tran 10p 2.7u 0 0.5n
 
 * supply power over 48 clocks
 let p_avdd = -v(avdd)*i(vavdd)
 let p_dvdd = -v(dvdd)*i(vdvdd)
 meas tran pa avg p_avdd from=416.667n to=2416.667n
 meas tran pd avg p_dvdd from=416.667n to=2416.667n
+let power_avdd_uw = pa*1e6
+let power_dvdd_uw = pd*1e6
+let power_uw = (pa + pd)*1e6
+print power_avdd_uw power_dvdd_uw power_uw
 
 linearize clk strobe_req avdd dvdd strobe strobe_b
 + track track_b ch_cm ch_cm_b ch_out ch_out_b ch_sum ch_sum_b c1_out c1_out_b c1_cm c1_cm_b
@@ -121,7 +125,7 @@ let overlaps = 0
 
 * each rising clock edge from clock 8 to clock 61
 let k = 8
-while k < 62
+while k lt 62
   let start = floor((k*period + 0.5n)/dt + 0.5)
   let stop = start + span
   let on_first = 1
@@ -136,19 +140,19 @@ while k < 62
     let high_n = mean(gate_n)*count
     let high_p = mean(gate_p)*count
     let high = mean(state)*count
-    if state[0] < state[count-1]
+    if state[0] lt state[count-1]
       let t_on = (count - high)*dt
-      let on_first = (t_on < on_first) ? t_on : on_first
-      let t_gate = ((count - high_n) > (count - high_p) ? count - high_n : count - high_p)*dt
-      let delay = (t_gate > delay) ? t_gate : delay
+      let on_first = (t_on lt on_first) ? t_on : on_first
+      let t_gate = ((count - high_n) gt (count - high_p) ? count - high_n : count - high_p)*dt
+      let delay = (t_gate gt delay) ? t_gate : delay
     end
-    if state[0] > state[count-1]
+    if state[0] gt state[count-1]
       let t_off = high*dt
-      let off_last = (t_off > off_last) ? t_off : off_last
-      let t_gate = (high_n > high_p ? high_n : high_p)*dt
-      let delay = (t_gate > delay) ? t_gate : delay
-      let t_first = (high_n < high_p ? high_n : high_p)*dt
-      if (gate_n[0] < 0.5) or (gate_p[0] < 0.5)
+      let off_last = (t_off gt off_last) ? t_off : off_last
+      let t_gate = (high_n gt high_p ? high_n : high_p)*dt
+      let delay = (t_gate gt delay) ? t_gate : delay
+      let t_first = (high_n lt high_p ? high_n : high_p)*dt
+      if (gate_n[0] lt 0.5) or (gate_p[0] lt 0.5)
         let t_first = 0
       end
       set early = 0
@@ -159,33 +163,33 @@ while k < 62
         end
       end
       if $early = 1
-        let early_last = (t_off > early_last) ? t_off : early_last
+        let early_last = (t_off gt early_last) ? t_off : early_last
       else
-        let normal_first = (t_first < normal_first) ? t_first : normal_first
+        let normal_first = (t_first lt normal_first) ? t_first : normal_first
       end
     end
   end
-  if (on_first < 0.9) and (off_last > -0.5)
+  if (on_first lt 0.9) and (off_last gt -0.5)
     let gap = on_first - off_last
-    let nonoverlap = (gap < nonoverlap) ? gap : nonoverlap
+    let nonoverlap = (gap lt nonoverlap) ? gap : nonoverlap
     let overlaps = overlaps + 1
   end
-  if (early_last > -0.5) and (normal_first < 0.9)
+  if (early_last gt -0.5) and (normal_first lt 0.9)
     let gap = normal_first - early_last
-    let lead = (gap < lead) ? gap : lead
+    let lead = (gap lt lead) ? gap : lead
     let leads = leads + 1
   end
 
   let first_half = v(strobe)[start+150,start+2083] gt half
   let strobe_glitch = strobe_glitch + mean(first_half)*length(first_half)*dt
-  if v(strobe_req)[start+1000] > logic_half
+  if v(strobe_req)[start+1000] gt logic_half
     let fall = start + 2083
     let window = (v(strobe)[fall,start+4100] gt half) or (v(strobe_b)[fall,start+4100] lt half)
     let rise = (length(window) - mean(window)*length(window))*dt
     let where = rise + 2083*dt
-    let strobe_first = (where < strobe_first) ? where : strobe_first
-    let strobe_last = (where > strobe_last) ? where : strobe_last
-    let strobe_after = (rise > strobe_after) ? rise : strobe_after
+    let strobe_first = (where lt strobe_first) ? where : strobe_first
+    let strobe_last = (where gt strobe_last) ? where : strobe_last
+    let strobe_after = (rise gt strobe_after) ? rise : strobe_after
     let strobes = strobes + 1
   end
   let k = k + 1
@@ -198,13 +202,9 @@ let strobe_start_ns = strobe_after*1e9
 let strobe_p4_first_ns = strobe_first*1e9
 let strobe_p4_last_ns = strobe_last*1e9
 let strobe_glitch_ns = strobe_glitch*1e9
-let power_avdd_uw = pa*1e6
-let power_dvdd_uw = pd*1e6
-let power_uw = (pa + pd)*1e6
 print overlaps leads strobes
 print nonoverlap_ns early_lead_ns delay_ns
 print strobe_start_ns strobe_p4_first_ns strobe_p4_last_ns strobe_glitch_ns
-print power_avdd_uw power_dvdd_uw power_uw
 set pid = $$
 echo cpu_s = `ps -o times= -p $pid`
 .endc

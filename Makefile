@@ -4,9 +4,10 @@ CONFIGS := $(filter-out signoff/work_% %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all convert test check pending clean
 
-all: rtl
+all: rtl model
 
 include mk/logic.mk
+include mk/model.mk
 
 # the converter at typical on the eight dc inputs
 convert: rtl
@@ -15,7 +16,7 @@ convert: rtl
 test:
 	$(TCLSH) tests/run.tcl
 
-check: rtl test
+check: rtl model test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

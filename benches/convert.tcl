@@ -15,12 +15,13 @@ set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
 set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
-set cases [measure::read_cases [file join $root tests cases convert_inputs.txt]]
-set converter [deck::expand [file join $root benches converter.inc] $root]
+set case_file [expr {[info exists env(SNOCYCLE_CASES)] ? $env(SNOCYCLE_CASES) : [file join $root tests cases convert_inputs.txt]}]
+set cases [measure::read_cases $case_file]
+set converter [deck::local_logic [deck::expand [file join $root benches converter.inc] $root] $root $work]
 
-# reset, one whole conversion from c11, then the next c11 with valid
-set clocks_to_stop 58
-set window_start 4
+# reset and the synchronisers take seven clocks, then one whole conversion from c11 and valid at edge 55
+set clocks_to_stop 56
+set window_start 7
 set window_clocks 48
 
 set decks {}
@@ -30,10 +31,10 @@ foreach case $cases {
     set tclk [expr {$speed eq "fast" ? 41.6667e-9 : 333.333e-9}]
     set deck [file join $work "convert_$index.sp"]
     set t_stop [expr {$clocks_to_stop * $tclk}]
-    set t_from [expr {$window_start * $tclk}]
-    set t_to [expr {($window_start + $window_clocks) * $tclk}]
+    set t_from [expr {($window_start + 0.5) * $tclk}]
+    set t_to [expr {($window_start + $window_clocks + 0.5) * $tclk}]
     set t_after [expr {40 * $tclk}]
-    set nodes [list v(valid) v(xconverter.xloop.outp) v(xconverter.xloop.outn)]
+    set nodes [list v(valid) v(xconverter.outp) v(xconverter.outn)]
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend nodes "v(code$bit)"
     }
@@ -41,8 +42,12 @@ foreach case $cases {
         "convert input $x $speed" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
         [deck::expand [file join $root cells loop.sp] $root] \
         [deck::expand [file join $root cells snocycle.sp] $root] \
+        "* codes hold with a looser tolerance, which halves the run time, and the shunt lets the operating point" \
+        "* solve with every switch off" \
+        ".option reltol=1e-3 rshunt=1e12" \
         ".param vin_diff=$x tclk=$tclk slow_on=[expr {$speed eq {slow}}]" \
         "vavdd avdd_s 0 $vdd" \
         "ravdd avdd_s avdd 0.2" \
@@ -56,7 +61,7 @@ foreach case $cases {
         "+ cmp_hi cmp_lo snocycle" \
         ".control" \
         "save i(vavdd) [join $nodes { }]" \
-        "tran 0.2n $t_stop" \
+        "tran 1n $t_stop" \
         "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
         "meas tran t_valid when v(valid)=[expr {$dvdd / 2}] rise=1 from=$t_after" \
         "let t_read = t_valid + 2n" \
@@ -69,7 +74,9 @@ foreach case $cases {
     incr index
 }
 
+cd $work
 set failed [deck::run_all $decks $jobs]
+cd $root
 
 set codes {}
 set ideals {}
@@ -111,7 +118,11 @@ if {$broken} {
     exit 1
 }
 puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
-puts [format "power_fast_mw = %.3f" [tcl::mathfunc::max {*}$power_fast]]
-puts [format "power_slow_mw = %.3f" [tcl::mathfunc::max {*}$power_slow]]
+if {[llength $power_fast] > 0} {
+    puts [format "power_fast_mw = %.3f" [tcl::mathfunc::max {*}$power_fast]]
+}
+if {[llength $power_slow] > 0} {
+    puts [format "power_slow_mw = %.3f" [tcl::mathfunc::max {*}$power_slow]]
+}
 puts [format "cpu_conversion_s = %.1f" $cpu_fast]
 puts [format "cpu_s = %.1f" $cpu_total]

@@ -180,9 +180,9 @@ while k lt 62
     let leads = leads + 1
   end
 
-  let first_half = v(strobe)[start+150,start+2083] gt half
-  let strobe_glitch = strobe_glitch + mean(first_half)*length(first_half)*dt
   if v(strobe_req)[start+1000] gt logic_half
+    let first_half = v(strobe)[start,start+2083] gt half
+    let strobe_glitch = strobe_glitch + mean(first_half)*length(first_half)*dt
     let fall = start + 2083
     let window = (v(strobe)[fall,start+4100] gt half) or (v(strobe_b)[fall,start+4100] lt half)
     let rise = (length(window) - mean(window)*length(window))*dt

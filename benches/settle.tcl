@@ -15,16 +15,20 @@ set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
 set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
-set converter [deck::expand [file join $root benches converter.inc] $root]
+set converter [deck::local_logic [deck::expand [file join $root benches converter.inc] $root] $root $work]
 
 set tclk 41.6667e-9
 set window 35e-9
 set held 400e-9
 
-# the logic leaves reset in c11 p1, so the clock edge k starts phase k - 1 of the sequence c11 p2 ...;
-# c1 p2 starts at edge 10, c2 p2 at edge 14
-set first_transfer 10
-set phases {10 c1_p2 11 c1_p3 12 c1_p4 14 c2_p2 15 c2_p3 16 c2_p4}
+# with reset released in the second clock, the reset and enable synchronisers and one whole c11 put
+# c0 p1 at clock edge 11, so c1 p2 starts at edge 16 and c2 p2 at edge 20
+set first_transfer 16
+set phases {}
+foreach {offset name} {0 c1_p2 1 c1_p3 2 c1_p4 4 c2_p2 5 c2_p3 6 c2_p4} {
+    lappend phases [expr {$first_transfer + $offset}] $name
+}
+set last_edge [expr {$first_transfer + 7}]
 
 # input, then d0 and d1 forced by the bench; 0.13 with d0 = +1 gives the largest p4 step
 set inputs {0.93 +1 +1 0.13 +1 -1}
@@ -69,22 +73,23 @@ proc decision_pwl {which d0 d1} {
 }
 
 proc write_deck {path x d0 d1 hold_edge} {
-    global env root converter dvdd vdd tclk window held phases first_transfer
-    set last_edge [expr {$hold_edge < 0 ? 17 : $hold_edge}]
-    set t_stop [expr {$hold_edge < 0 ? [edge_time 17] : [edge_time $hold_edge] + $held - 2e-9}]
-    set control [list "save v(xconverter.xloop.outp) v(xconverter.xloop.outn) v(c2_out_req)" \
-        "tran 0.1n $t_stop" \
-        "meas tran t_transfer when v(c2_out_req)=[expr {$dvdd / 2}] rise=1"]
+    global env root converter dvdd vdd tclk window held phases first_transfer last_edge
+    set final_edge [expr {$hold_edge < 0 ? $last_edge : $hold_edge}]
+    set t_stop [expr {$hold_edge < 0 ? [edge_time $last_edge] : [edge_time $hold_edge] + $held - 2e-9}]
+    set control [list "save v(xconverter.outp) v(xconverter.outn) v(c2_out_req)" \
+        "tran 0.5n $t_stop" \
+        "meas tran t_transfer when v(c2_out_req)=[expr {$dvdd / 2}] rise=1" \
+        "let out = v(xconverter.outp) - v(xconverter.outn)"]
     if {$hold_edge < 0} {
         foreach {k name} $phases {
             set t [edge_time $k]
-            lappend control "meas tran out_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t + $window}]"
-            lappend control "meas tran begin_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t - 0.5e-9}]"
-            lappend control "meas tran end_$name find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {$t + $tclk - 0.5e-9}]"
+            lappend control "meas tran out_$name find out at=[expr {$t + $window}]"
+            lappend control "meas tran begin_$name find out at=[expr {$t - 0.5e-9}]"
+            lappend control "meas tran end_$name find out at=[expr {$t + $tclk - 0.5e-9}]"
             lappend control "print out_$name begin_$name end_$name"
         }
     } else {
-        lappend control "meas tran held find v(xconverter.xloop.outp,xconverter.xloop.outn) at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
+        lappend control "meas tran held find out at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
         lappend control "print held"
     }
     lappend control "print t_transfer" "rusage everything"
@@ -92,14 +97,17 @@ proc write_deck {path x d0 d1 hold_edge} {
         "settle input $x hold $hold_edge" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
         [deck::expand [file join $root cells loop.sp] $root] \
         [deck::expand [file join $root cells snocycle.sp] $root] \
+        "* the shunt lets the operating point solve with every switch off" \
+        ".option klu rshunt=1e12" \
         ".param vin_diff=$x tclk=$tclk slow_on=0" \
         "vavdd avdd_s 0 $vdd" \
         "ravdd avdd_s avdd 0.2" \
         "vdvdd dvdd_s 0 $dvdd" \
         "rdvdd dvdd_s dvdd 0.2" \
-        "vclk_src clk_s 0 [clock_pwl $last_edge $hold_edge]" \
+        "vclk_src clk_s 0 [clock_pwl $final_edge $hold_edge]" \
         $converter \
         "vhi_src hi_s 0 [decision_pwl hi $d0 $d1]" \
         "rhi hi_s cmp_hi 50" \
@@ -129,7 +137,9 @@ foreach {x d0 d1} $inputs {
     }
     incr case
 }
+cd $work
 set failed [deck::run_all $decks $jobs]
+cd $root
 if {[llength $failed] > 0} {
     foreach deck $failed {
         puts stderr "settle: [file tail $deck] failed, see [file rootname $deck].log"

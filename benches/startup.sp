@@ -18,11 +18,11 @@ xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
 + cmp_hi cmp_lo snocycle
 
 .control
-save v(xconverter.xloop.outp) v(xconverter.xloop.outn) v(vcm) i(vavdd)
+save v(xconverter.outp) v(xconverter.outn) v(vcm) i(vavdd)
 tran 0.2n 5.1u
 
 * common mode at the end of every phase of the conversion after the first one past the ramp
-let out_cm = (v(xconverter.xloop.outp) + v(xconverter.xloop.outn))/2 - v(vcm)
+let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)
 let phase = 0
 let worst = 0
 let period = 41.6667e-9

@@ -2,22 +2,22 @@
 
 .subckt early_channel req on on_b avdd dvdd vss
 xls req hv hv_b up hv avdd dvdd vss level_shifter
-rup up hv vss rhigh w=0.5u l=90u ; 260 k with the node's 10 fF delays turn-on by the non-overlap time
-xnb on_b hv vss vss sg13_hv_nmos w=1u l=0.45u ; 60 fF gate load in about 0.2 ns
-xpb on_b hv avdd avdd sg13_hv_pmos w=2u l=0.4u ; matches xnb
-xnd on on_b vss vss sg13_hv_nmos w=1u l=0.45u ; same load as on_b
-xpd on on_b avdd avdd sg13_hv_pmos w=2u l=0.4u ; matches xnd
+rup up hv vss rhigh w=0.5u l=42u ; 120 k with the node's 15 fF delays turn-on by the non-overlap time
+xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; 60 fF and the second stage in about 0.2 ns
+xpb on_b hv avdd avdd sg13_hv_pmos w=4u l=0.4u ; matches xnb
+xnd on on_b vss vss sg13_hv_nmos w=1.5u l=0.45u ; 60 fF in about 0.2 ns
+xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; turn-on edge, wider than xnd
 cw_hv hv vss 2f ; wire load
 .ends
 
 .subckt normal_channel req on on_b avdd dvdd vss
 xls req hv hv_b up down avdd dvdd vss level_shifter
-rup up hv vss rhigh w=0.5u l=90u ; as in early_channel
-rdown down hv vss rhigh w=0.5u l=25u ; holds turn-off until the early groups are open
-xnb on_b hv vss vss sg13_hv_nmos w=1u l=0.45u ; 60 fF gate load in about 0.2 ns
-xpb on_b hv avdd avdd sg13_hv_pmos w=2u l=0.4u ; matches xnb
-xnd on on_b vss vss sg13_hv_nmos w=1u l=0.45u ; same load as on_b
-xpd on on_b avdd avdd sg13_hv_pmos w=2u l=0.4u ; matches xnd
+rup up hv vss rhigh w=0.5u l=42u ; as in early_channel
+rdown down hv vss rhigh w=0.5u l=13u ; 39 k holds turn-off until the early groups are open
+xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; 60 fF and the second stage in about 0.2 ns
+xpb on_b hv avdd avdd sg13_hv_pmos w=4u l=0.4u ; matches xnb
+xnd on on_b vss vss sg13_hv_nmos w=1.5u l=0.45u ; 60 fF in about 0.2 ns
+xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; turn-on edge, wider than xnd
 cw_hv hv vss 2f ; wire load
 .ends
 

@@ -59,3 +59,16 @@ proc ::deck::run_all {decks jobs} {
     }
     return $failed
 }
+
+# ngspice lowers the case of sim_args, so the logic is linked into the run folder and named there
+proc ::deck::local_logic {text root work} {
+    set built [file join $root build rtl snocycle_control.vvp]
+    if {![file exists $built]} {
+        error "the logic is not built: $built is missing (make rtl)"
+    }
+    set link [file join $work snocycle_control.vvp]
+    if {![file exists $link]} {
+        file link -symbolic $link $built
+    }
+    return [string map [list $built snocycle_control.vvp] $text]
+}

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of snocycle was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan and reported only faults that they could show.
+A second review of the plan added cases S1 to S6.
+The table keeps each finding, its severity, the fix, and the run that covers it.
+"Open" means the case stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The strobe had no clock. It fired one phase-generator delay into C0 P4 while ch was being flipped, so d0 was 0 for every input and 0.93 of full scale converted to 767 instead of 988.
+     - breaks the function
+     - clk enters the phase generator, which gates the strobe request with the low half of the level-shifted clock.
+     - phase bench (``strobe_start_ns``), convert bench at the 0.930664 input (code 988 ± 3)
+   * - R2
+     - A 20 mV differential kick at the strobe, 21 to 27 ns into P4, is still 1.4 mV at 35 ns with a 3 ns time constant.
+     - breaks the settling row at ss_cold
+     - Differential kickback at the OTA output is budgeted at 3 mV (common mode 20 mV), and the settle bench keeps both comparators strobing.
+     - comparator bench (``kick_diff_mv``, ``kick_cm_mv``), settle bench
+   * - R3
+     - The input -0.26 lay 0.005 LSB from a code edge, so any error of either sign moved the code.
+     - degrades margin
+     - The eight test inputs lie at code centres, 3/8 LSB from the nearest edge of the logic's transfer.
+     - ``tests/cases/convert_inputs.txt``, convert bench
+   * - R4
+     - Ladder taps of about 234 kΩ moved about 60 mV per strobe through the comparator's gate capacitance, a third of the threshold budget.
+     - degrades margin
+     - 2 pF of MIM on each tap and a ladder of at least 1.6 MΩ.
+     - comparator bench (``th_hi_mv``, ``th_lo_mv``, ``tap_step_mv``, ``ladder_ua``)
+   * - R5
+     - With 16 ramp points a code, noise alone gave 0.34 LSB of DNL and the DNL budget summed to 0.89 LSB.
+     - breaks the DNL rows
+     - DNL and INL come from the transition levels of a noise-free ramp of 64 points a code, and noise is applied in the SNDR run alone.
+     - model bench (open: the model is not built)
+   * - R6
+     - Convert, startup, settle and the model over corners and seeds came to about 305 core-minutes against 240.
+     - breaks the CI requirement
+     - A 1 µs supply ramp, convert at most 15 minutes a corner, a model run of at most 3 minutes, and planted faults on short benches.
+     - every bench prints ``cpu_s``, convert prints ``cpu_conversion_s``
+   * - R7
+     - The settling budget booked 3 ns of switch turn-on against a 6 ns phase generator at ss_cold, and a slew rate that 0.6 mA could not reach.
+     - breaks the settling row
+     - Turn-on 6 ns with non-overlap, slewing 4 ns, then 6.4 time constants of 3 ns from 0.57 V, 29 ns in all. Slew is budgeted at 150 V/µs differential.
+     - settle bench at every corner
+   * - R8
+     - Holding the switched-capacitor nodes through 1e15 Ω left the OTA output common mode at a rail in the ac benches.
+     - breaks ota_gain, phase_margin, cm_phase_margin
+     - The ac benches set DC through 1 GH bench inductors, drive ac through 1 F, and probe loop gain with a Tian probe.
+     - ota and loop benches (``out_cm_v``)
+   * - R9
+     - With the input near full scale, P4 stepped only 10 to 20 mV, so the bench understated P4 settling.
+     - false pass of the settling row
+     - The bench sets the decisions and adds an input that steps P4 by most of full scale.
+     - settle bench (``step_*_mv`` for each measured phase)
+   * - S1
+     - An OTA input offset s reaches the code as about 4.3 s (2.3 s at the C0 P4 flip, 2 s more from the doubling), with no cancellation, budget or row. A 3 mV offset moves every code by 6.6 LSB.
+     - breaks the codes row in silicon
+     - Open. The OTA offset must be cancelled in the loop or budgeted at 1.3 mV for 3 sigma, with a mismatch run that reports the code offset.
+     - open (``offset`` in ``signoff/pending``)
+   * - S2
+     - The level shifters were budgeted only at ss_cold, where AVDD and DVDD are both low. At slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V the pull-ups are stronger while the pull-downs keep 1.08 V of gate drive.
+     - can break the switch order
+     - The phase generator's delay, non-overlap and early lead are budgeted at that crossing as well, and the phase bench is run there.
+     - phase bench at ss_cold with AVDD 3.6 V (outside CI); one conversion there is open
+   * - S3
+     - A fixed wire capacitance from out to sum on one side is never switched, so the ratio-independent scheme does not cancel it. 4 fF gives 0.51 LSB of DNL at the d0 transition, and no extracted row sees it.
+     - breaks the DNL row after layout
+     - Open until the loop is drawn. The model's static loop error must come from the extracted loop, and out must be shielded from sum with their net coupling under 1 fF.
+     - open (``layout`` in ``signoff/pending``)
+   * - S4
+     - With the 0.27 input and d0 = +1, P4 steps 0.73 V, while a threshold at the edge of its budget allows 0.87 V from 0.13.
+     - false pass of the settling row
+     - The settle bench uses 0.13 of full scale with d0 = +1 in place of 0.27.
+     - settle bench (``step_1_c1_p4_mv``)
+   * - S5
+     - The enable input had no defined behaviour. Halting the phases would also stop the CMFB, and the first conversion after a long pause could be wrong while valid is asserted.
+     - wrong code after a pause
+     - While en is low the converter stays in the idle configuration with refresh and sense alternating, and a conversion starts with a whole C11 once en rises.
+     - logic (``rtl/snocycle_control.sv``); a conversion after a long pause is open
+   * - S6
+     - Skew between requests from routed logic can cancel the 0.5 ns early lead and lose bottom-plate sampling.
+     - breaks the switch order after routing
+     - Every request comes directly from its own flip-flop. The flow's request-to-request skew limit is open with the flow.
+     - logic; open (``flow`` in ``signoff/pending``)

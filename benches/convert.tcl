@@ -117,6 +117,23 @@ foreach case $cases deck $decks {
 if {$broken} {
     exit 1
 }
+
+# the model on the same inputs, with its own block runs at this corner
+set model_dir [file join $work model]
+file mkdir $model_dir
+set model_log [file join $model_dir model.log]
+if {[catch {
+    exec env SIGNOFF_DIR=$model_dir SNOCYCLE_MODEL_INPUTS=$case_file tclsh [file join $root benches model.tcl] > $model_log 2>@1
+} message]} {
+    puts stderr "convert: the model run failed: $message, see $model_log"
+    exit 1
+}
+set model_figures [measure::read_figures [deck::slurp $model_log]]
+set model_codes {}
+for {set index 0} {$index < [llength $cases]} {incr index} {
+    lappend model_codes [measure::figure $model_figures model_code_$index]
+}
+puts [format "model_diff_lsb = %g" [measure::worst_difference $model_codes $codes]]
 puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
 if {[llength $power_fast] > 0} {
     puts [format "power_fast_mw = %.3f" [tcl::mathfunc::max {*}$power_fast]]

@@ -280,8 +280,15 @@ deck::write [file join $work model_sine_inputs.txt] [join $sine "\n"]
 
 set parameters [list OTA_GAIN $ota_gain SUM_PARASITIC $sum_parasitic SETTLE_ERROR $settle_error \
     LOOP_ERROR $loop_error TH_HI $th_hi TH_LO $th_lo SEED $seed TCLK [expr {$tclk * 1e9}]]
+# the convert bench asks for its own dc inputs alone, noise-free and at the fast speed's parameters
+set plan [list ramp 0.0 sine $noise_rms]
+if {[info exists env(SNOCYCLE_MODEL_INPUTS)]} {
+    set cases [lmap case [measure::read_cases $env(SNOCYCLE_MODEL_INPUTS)] {lindex $case 0}]
+    deck::write [file join $work model_cases_inputs.txt] [join $cases "\n"]
+    set plan [list cases 0.0]
+}
 set runs {}
-foreach {run noise} [list ramp 0.0 sine $noise_rms] {
+foreach {run noise} $plan {
     set command [list iverilog -g2012 -s snocycle_model_run -o [file join $work model_$run.vvp]]
     foreach {name value} [list {*}$parameters NOISE_RMS $noise] {
         lappend command -P snocycle_model_run.$name=$value
@@ -304,6 +311,15 @@ foreach {run channel} $runs {
         fail "model $run run made [expr {[info exists count] ? $count : 0}] of $expected conversions"
     }
     unset -nocomplain count
+}
+
+if {[info exists env(SNOCYCLE_MODEL_INPUTS)]} {
+    set index 0
+    foreach code [split [string trim [deck::slurp [file join $work model_cases_codes.txt]]] "\n"] {
+        puts "model_code_$index = $code"
+        incr index
+    }
+    exit 0
 }
 
 if {[catch {

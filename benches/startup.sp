@@ -3,6 +3,9 @@ startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/snocycle.sp
 .param vin_diff=0.270508 tclk=41.6667n slow_on=0
 
+* common mode to a few mV needs no tighter tolerance, which halves the run time
+.option reltol=1e-3 rshunt=1e12
+
 * supplies, avdd ramped from zero
 vavdd avdd_s 0 pwl(0 0 1u {vdd})
 ravdd avdd_s avdd 0.2
@@ -19,7 +22,7 @@ xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
 
 .control
 save v(xconverter.outp) v(xconverter.outn) v(vcm) i(vavdd)
-tran 0.2n 5.1u
+tran 1n 5.1u
 
 * common mode at the end of every phase of the conversion after the first one past the ramp
 let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)

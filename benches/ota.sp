@@ -56,6 +56,8 @@ vacn acn 0 dc 0 ac 0.5 180
 cacp acp sump 1
 cacn acn sumn 1
 
+* the shunt keeps the operating point solvable when a cascode leaves saturation
+.option rshunt=1e12
 .control
 save outp outn sump sumn vmota#branch vmbias#branch @n.xota.xinp.nsg13_hv_nmos[gm]
 setplot const

@@ -5,12 +5,7 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "settle: $name is not set"
-        exit 1
-    }
-}
+deck::require_env settle {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD}
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)

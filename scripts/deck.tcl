@@ -72,3 +72,14 @@ proc ::deck::local_logic {text root work} {
     }
     return [string map [list $built snocycle_control.vvp] $text]
 }
+
+# the run's settings from signoff; a bench without them cannot run
+proc ::deck::require_env {bench names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+}

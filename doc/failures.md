@@ -19,3 +19,44 @@ The other plate still floats, so only its bottom plate reaches out or sum, and t
 ## Transmission gate on-resistance at ss_cold
 A 4u/8u gate measured 550 to 1280 Ω from 1.15 to 2.15 V at ss_cold (3.0 V, -40 C), against 400 Ω.
 The gate was widened to 10u/30u (380 Ω worst), with the PMOS three times the NMOS because the hv PMOS has a third of the mobility.
+
+## Comparator bench voided after a reset
+The second run of the bench used a measure taken in the first run, whose vectors are gone after `reset`, so the measure failed and voided the run.
+Crossings are now found with vector expressions, which give a large figure instead of a missing one when a transition is absent.
+
+## Phase bench ran for more than 12 minutes
+`tran 10p` capped the time step at 10 ps.
+The bench now lets the step grow to 0.5 ns and interpolates to 10 ps for its measurements.
+
+## Strobe fired at the start of P4
+The strobe was first a NOR of the clock and the strobe request on the slow node of the clock level shifter.
+The request arrived before that node rose, so a short strobe fired at the start of P4.
+The strobe is now a NAND of the slow strobe-request node and the fast clock-low node, which removes the race.
+
+## Phase generator delay of 6.3 ns at tt
+With 1u/2u drivers and 90u of rhigh in the turn-on path, the clock edge to switch gate delay was 6.3 ns at tt against 6 ns at ss_cold.
+Wider drivers and a 42u pull-up resistor brought it to 3.9 ns at tt and 4.9 ns at ss_cold.
+
+## Early lead of 0.22 ns at ss_hot
+The early groups lead the normal ones by 0.53 ns at tt and 0.63 ns at ff_cold, where the budget is stated, but by only 0.22 ns at ss_hot, because the rhigh delay shrinks at 95 C while the drivers slow down.
+The fix is to lengthen the pull-down resistor of the normal groups (13u to about 18u) together with the pull-up resistor (42u to about 48u). It has not been run yet.
+
+## Whole-converter operating point
+In four of the eight convert runs the operating point failed ("Transient op failed, timestep too small").
+At time zero the summing nodes, the capacitor plates and the CMFB capacitors of every open switch had no DC path, and gmin and source stepping did not recover.
+The whole-converter decks now set `.option rshunt=1e12`. A 1 TΩ shunt on a 1 pF node has a time constant of 1 s, so it does not disturb a conversion.
+
+## Node names in control-section expressions
+The settle bench first probed `xconverter.xloop.outp`, which does not exist because the loop's outputs are the converter's own nets `xconverter.outp` and `xconverter.outn`.
+ngspice reported the failed expression only as an invalid right-hand side.
+
+## Reset test counted an unknown at time zero
+rst_n started at 0, so Icarus never saw it fall and the flip-flops stayed unknown until the first clock.
+The test now leaves rst_n undriven at time zero and asserts it at 0.5 ns, as at power-up.
+
+## CPU time of one conversion
+One conversion at 500 kS/s takes 103.5 s of CPU at tt, against 90 s, and the convert bench takes 910 s a corner, against 900 s (the `signoff sim` run of convert at tt).
+The converter has about 450 PSP instances, 250 of them in the phase generator and the request buffers, and ngspice spends about 7 ms a time point.
+The first run took 324 s. A 1 ns print step in place of 0.2 ns brought it to 260 s, and `reltol=1e-3` in place of 1e-4 to 128 s with the same codes and supply current within 0.01%.
+KLU took 205 s at `reltol=1e-4`, but together with `reltol=1e-3` its operating point failed, so convert does not use it.
+The next step is fewer devices in the phase generator, for example one shared delay for all normal groups.

@@ -137,7 +137,9 @@ while k < 36
   let k = k + 1
 end
 print delay_ns
-rusage everything
+* cpu of this ngspice process, icarus included
+set pid = $$
+echo cpu_s = `ps -o times= -p $pid`
 .endc
 
 .end

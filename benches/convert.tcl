@@ -62,7 +62,8 @@ foreach case $cases {
         "let t_read = t_valid + 2n" \
         [join [lmap bit {0 1 2 3 4 5 6 7 8 9} {format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit}] "\n"] \
         "print avdd_current t_valid bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9" \
-        "rusage everything" \
+        "set pid = \$\$" \
+        "echo cpu_s = `ps -o times= -p \$pid`" \
         ".endc" \
         ".end"] "\n"]
     lappend decks $deck
@@ -89,7 +90,7 @@ foreach case $cases deck $decks {
         set levels [lmap bit {0 1 2 3 4 5 6 7 8 9} {measure::figure $figures "bit$bit"}]
         set code [measure::bits_to_code $levels $dvdd]
         set power [measure::power_mw [measure::figure $figures avdd_current] $vdd]
-        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
+        set cpu [measure::figure $figures cpu_s]
     } message]} {
         puts stderr "convert: input $x ($speed) failed: [expr {[info exists message] ? $message : {simulation error}}], see [file rootname $deck].log"
         set broken 1

@@ -193,7 +193,9 @@ foreach speed 0 1
 end
 
 print phase_margin_deg cm_phase_margin_deg
-rusage everything
+* cpu of this ngspice process, icarus included
+set pid = $$
+echo cpu_s = `ps -o times= -p $pid`
 .endc
 
 .end

@@ -118,7 +118,9 @@ foreach speed 0 1
 end
 
 print gain_db gain_1v_db gm_ms gbw_mhz ota_ua bias_ua
-rusage everything
+* cpu of this ngspice process, icarus included
+set pid = $$
+echo cpu_s = `ps -o times= -p $pid`
 .endc
 
 .end

@@ -87,7 +87,7 @@ proc write_deck {path x d0 d1 hold_edge} {
         lappend control "meas tran held find out at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
         lappend control "print held"
     }
-    lappend control "print t_transfer" "rusage everything"
+    lappend control "print t_transfer" "set pid = \$\$" "echo cpu_s = `ps -o times= -p \$pid`"
     deck::write $path [join [list \
         "settle input $x hold $hold_edge" \
         ".include $env(SIGNOFF_HEADER)" \
@@ -161,11 +161,9 @@ foreach {x d0 d1} $inputs {
         puts [format "error_%d_%s_mv = %.4f" $case $name $error]
         puts [format "step_%d_%s_mv = %.1f" $case $name $step]
         lappend errors $error
-        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds
-        set cpu [expr {$cpu + $seconds}]
+        set cpu [expr {$cpu + [measure::figure [measure::read_figures $log] cpu_s]}]
     }
-    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [deck::slurp [file join $work "settle_${case}_run.log"]] -> seconds
-    set cpu [expr {$cpu + $seconds}]
+    set cpu [expr {$cpu + [measure::figure $figures cpu_s]}]
     incr case
 }
 puts [format "error_mv = %.4f" [tcl::mathfunc::max {*}$errors]]

@@ -44,6 +44,8 @@ let cm_end = 1
 meas tran cm_end find out_cm at=5.0e-6
 let cm_end_mv = 1000*cm_end
 print cm_end_mv
-rusage everything
+* cpu of this ngspice process, icarus included
+set pid = $$
+echo cpu_s = `ps -o times= -p $pid`
 .endc
 .end

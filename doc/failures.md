@@ -55,8 +55,12 @@ rst_n started at 0, so Icarus never saw it fall and the flip-flops stayed unknow
 The test now leaves rst_n undriven at time zero and asserts it at 0.5 ns, as at power-up.
 
 ## CPU time of one conversion
-One conversion at 500 kS/s takes 103.5 s of CPU at tt, against 90 s, and the convert bench takes 910 s a corner, against 900 s (the `signoff sim` run of convert at tt).
+One conversion at 500 kS/s took 103.5 s at tt, against 90 s, and the convert bench 910 s a corner, against 900 s. These are ngspice's analysis times in a `signoff sim` run of convert at tt, with eight simulations on the eight cores.
 The converter has about 450 PSP instances, 250 of them in the phase generator and the request buffers, and ngspice spends about 7 ms a time point.
 The first run took 324 s. A 1 ns print step in place of 0.2 ns brought it to 260 s, and `reltol=1e-3` in place of 1e-4 to 128 s with the same codes and supply current within 0.01%.
 KLU took 205 s at `reltol=1e-4`, but together with `reltol=1e-3` its operating point failed, so convert does not use it.
 The next step is fewer devices in the phase generator, for example one shared delay for all normal groups.
+
+## Analysis time is not CPU time
+ngspice's "Total analysis time" is elapsed time. In the whole run, with sixteen simulations on eight cores, it read 213 to 258 s a conversion, and a small deck read 0.34 s alone and 1.09 s beside twelve busy loops while its CPU time stayed at 0.32 s.
+Every bench now prints the CPU time of its own ngspice process from `ps`, with Icarus included because d_cosim runs it in the same process.

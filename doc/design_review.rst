@@ -25,7 +25,7 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - A 20 mV differential kick at the strobe, 21 to 27 ns into P4, is still 1.4 mV at 35 ns with a 3 ns time constant.
      - breaks the settling row at ss_cold
      - Differential kickback at the OTA output is budgeted at 3 mV (common mode 20 mV), and the settle bench keeps both comparators strobing.
-     - comparator bench (``kick_diff_mv``, ``kick_cm_mv``), settle bench
+     - comparator bench (``kick_diff_mv``, ``kick_cm_mv``, against a 1 kΩ and 2 pF stand-in for the OTA), settle bench with the real loop
    * - R3
      - The input -0.26 lay 0.005 LSB from a code edge, so any error of either sign moved the code.
      - degrades margin

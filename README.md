@@ -50,7 +50,7 @@ The corner figures come from the whole `signoff run signoff/snocycle.toml` (sche
 
 The DNL of 0.063 LSB is the resolution of a ramp of 64 points a code (4/64 LSB), so the finite-gain error lies below it.
 The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch (208 µV rms at tt, 245 µV at ss_hot), because ngspice has no periodic noise analysis.
-At the slow corners the full-scale inputs at 500 kS/s convert 8 to 12 LSB short (27 and 977 in place of 15 and 988 at ss_hot), while the other inputs stay within 2 LSB. The model does not show this, and the cause is still open.
+At the slow corners the full-scale inputs at 500 kS/s convert 8 to 12 LSB short (27 and 977 in place of 15 and 988 at ss_hot), while the other inputs stay within 4 LSB at ss_hot and 2 LSB at ss_cold. The model does not show this, and the cause is still open.
 
 | design aid | tt | ss_cold | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ At the slow corners the full-scale inputs at 500 kS/s convert 8 to 12 LSB short 
 The phase bench was also run at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, where the level shifters are hardest to flip: non-overlap 1.82 ns, early lead 0.72 ns and delay 4.81 ns.
 The comparator's kickback is measured against a 1 kΩ and 2 pF stand-in for the closed-loop OTA, and the settle bench runs both comparators strobing into the real loop.
 
-One conversion at 500 kS/s took 103.5 s at tt and the whole convert bench 910 s, as ngspice's analysis time in a `signoff sim signoff/snocycle.toml convert --corner tt` run with eight simulations on eight cores, against budgets of 90 s and 15 minutes. Every bench now prints the CPU time of its own ngspice process (`cpu_s`). The causes and the steps taken are in doc/failures.md.
+One conversion at 500 kS/s took 103.5 s at tt and the whole convert bench 910 s, as ngspice's analysis time in a `signoff sim signoff/snocycle.toml convert --corner tt` run with eight simulations on eight cores, against budgets of 90 s and 15 minutes. In the whole `signoff run`, where every bench prints the CPU time of its own ngspice processes (`cpu_s`), one conversion took 107 to 131 s of CPU and convert 945 to 1118 s a corner, with settle at 950 to 1060 s. The causes and the steps taken are in doc/failures.md.
 
 ## Blocks
 

@@ -64,3 +64,4 @@ The next step is fewer devices in the phase generator, for example one shared de
 ## Analysis time is not CPU time
 ngspice's "Total analysis time" is elapsed time. In the whole run, with sixteen simulations on eight cores, it read 213 to 258 s a conversion, and a small deck read 0.34 s alone and 1.09 s beside twelve busy loops while its CPU time stayed at 0.32 s.
 Every bench now prints the CPU time of its own ngspice process from `ps`, with Icarus included because d_cosim runs it in the same process.
+In the whole `signoff run` with that change, one conversion took 107 to 131 s of CPU and convert 945 to 1118 s a corner, over the four corners.

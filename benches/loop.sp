@@ -36,6 +36,7 @@ vs_c2_sum s_c2_sum 0 0
 vs_c2_out s_c2_out 0 0
 vs_c2_cm s_c2_cm 0 0
 vs_idle s_idle 0 0
+vs_az s_az 0 0
 vs_refresh s_refresh 0 0
 vs_sense s_sense 0 0
 xdslow s_speed slow slow_b avdd drive
@@ -53,18 +54,19 @@ xdc2_sum s_c2_sum c2_sum c2_sum_b avdd drive
 xdc2_out s_c2_out c2_out c2_out_b avdd drive
 xdc2_cm s_c2_cm c2_cm c2_cm_b avdd drive
 xdidle s_idle idle idle_b avdd drive
+xdaz s_az az az_b avdd drive
 xdrefresh s_refresh refresh refresh_b avdd drive
 xdsense s_sense sense sense_b avdd drive
 
 * blocks, wired as the loop cell with the probes cut in
 xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd 0 bias
-xota sump sumn otap otan cmc_ota vbn vbnc vbpc vbp avdd 0 ota
+xota sump sumn azp azn otap otan cmc_ota vbn vbnc vbpc vbp avdd 0 ota
 xcmfb outp outn cmc vcm vbcm refresh refresh_b sense sense_b avdd 0 cmfb
 cwcmc cmc_ota 0 10f
-xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn
-+ track track_b ch_cm ch_cm_b ch_out ch_out_b ch_sum ch_sum_b c1_out c1_out_b c1_cm c1_cm_b
-+ c1_sum c1_sum_b c1_refp c1_refp_b c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_sum_b
-+ c2_out c2_out_b c2_cm c2_cm_b idle idle_b avdd 0 switched_caps
+xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn azp azn
++ track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm
++ c1_sum c1_refp c1_refp_b c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b
++ c2_cm c2_cm_b idle az avdd 0 switched_caps
 
 * tian probes: differential at the ota outputs, common mode at cmc
 vprp outp otap dc 0 ac 0
@@ -77,6 +79,8 @@ iprc 0 cmc dc 0 ac 0
 * dc feedback, open above 1 khz
 lfbp outp sump 1g
 lfbn outn sumn 1g
+lazp vcm azp 1g
+lazn vcm azn 1g
 bcopy cmc_dc 0 v=v(vbcm)+0.5*(v(outp)+v(outn))-v(vcm)
 lcm cmc_dc cmc_ota 1g
 
@@ -88,8 +92,8 @@ let cm_phase_margin_deg = 1000
 
 foreach speed 0 1
   alter vs_speed dc=$speed
-  foreach phase 2 3 4
-    foreach group ch_cm ch_out ch_sum c1_out c1_cm c1_sum c1_refcm c2_sum c2_out c2_cm refresh sense
+  foreach phase 2 3 4 5
+    foreach group track ch_cm ch_out ch_sum c1_out c1_cm c1_sum c1_refcm c2_sum c2_out c2_cm idle az refresh sense
       alter vs_$group dc=0
     end
     * the floating capacitor keeps one plate switched, ch to vcm in p2 and c2 to sum in p3, because
@@ -104,13 +108,22 @@ foreach speed 0 1
     if $phase = 4
       set groups = ( ch_out ch_cm c1_out c1_sum c2_sum c2_cm sense )
     end
+    * 5 is auto-zero (c11 p4), where the summing nodes sit at vcm and the differential probe sees
+    * the aux loop alone
+    if $phase = 5
+      set groups = ( track ch_cm c1_cm c1_refcm c2_sum c2_cm idle az sense )
+    end
     foreach group $groups
       alter vs_$group dc=1
     end
+    set stage = p{$phase}
+    if $phase = 5
+      set stage = az
+    end
     if $speed = 0
-      set case = p{$phase}_fast
+      set case = {$stage}_fast
     else
-      set case = p{$phase}_slow
+      set case = {$stage}_slow
     end
 
     op
@@ -175,8 +188,12 @@ foreach speed 0 1
           let tau = 1e9/(2*pi*$s_fu)
           echo "tau_{$case}_ns = $&tau"
         end
-        if $s_pm < phase_margin_deg
-          let phase_margin_deg = $s_pm
+        if $phase = 5
+          echo "az_margin_{$case}_deg = $s_pm"
+        else
+          if $s_pm < phase_margin_deg
+            let phase_margin_deg = $s_pm
+          end
         end
       else
         echo "cm_pm_{$case}_deg = $s_pm"

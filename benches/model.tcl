@@ -49,8 +49,13 @@ proc header {title} {
 # switch_caps connection with the listed groups on and every other off
 proc caps_groups {on} {
     set pins {}
-    foreach group {track ch_cm ch_out ch_sum c1_out c1_cm c1_sum c1_refp c1_refn c1_refcm c2_sum c2_out c2_cm idle} {
-        lappend pins {*}[expr {$group in $on ? {on off} : {off on}}]
+    foreach group {track ch_cm ch_out ch_sum c1_out c1_cm c1_sum c1_refp c1_refn c1_refcm c2_sum c2_out c2_cm idle az} {
+        set single [expr {$group in {ch_cm ch_sum c1_cm c1_sum c2_sum idle az}}]
+        if {$single} {
+            lappend pins [expr {$group in $on ? "on" : "off"}]
+        } else {
+            lappend pins {*}[expr {$group in $on ? {on off} : {off on}}]
+        }
     }
     return $pins
 }
@@ -78,10 +83,10 @@ roff off 0 50
 
 * blocks, with the ota outputs cut for the tian probe
 xbias ibias off on vbn vbnc vbpc vbp vbcm avdd 0 bias
-xota sump sumn otap otan cmc vbn vbnc vbpc vbp avdd 0 ota
+xota sump sumn azp azn otap otan cmc vbn vbnc vbpc vbp avdd 0 ota
 xcmfb outp outn cmc vcm vbcm off on on off avdd 0 cmfb
 cwcmc cmc 0 10f} \
-        "xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn [caps_groups {ch_out ch_cm c1_out c1_sum c2_sum c2_cm}] avdd 0 switched_caps" {
+        "xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn azp azn [caps_groups {ch_out ch_cm c1_out c1_sum c2_sum c2_cm}] avdd 0 switched_caps" {
 * tian probe at the ota outputs
 vprp outp otap dc 0 ac 0
 iprp 0 otap dc 0 ac 0
@@ -91,6 +96,8 @@ iprn 0 otan dc 0 ac 0 180
 * dc feedback through 1 gh, open above 1 hz; cmc follows the output common mode from vbcm
 lfbp outp sump 1g
 lfbn outn sumn 1g
+lazp vcm azp 1g
+lazn vcm azn 1g
 bcopy cmc_dc 0 v=v(vbcm)+0.5*(v(outp)+v(outn))-v(vcm)
 lcm cmc_dc cmc 1g
 
@@ -105,10 +112,11 @@ op
 let out_cm_v = 0.5*(v(outp)+v(outn))
 print out_cm_v
 
-* open-loop gain at 1 hz and at 1 khz, where the tian run starts
+* open-loop gain at 100 hz, above the corner of the bench inductors with caz, and at 1 khz,
+* where the tian run starts
 ac dec 10 1 10g
 let gain = mag((v(outp)-v(outn))/(v(sump)-v(sumn)))
-let gain_db = db(gain[0])
+let gain_db = db(gain[20])
 let gain_1k = gain[30]
 let f_1k = real(frequency[30])
 print gain_db gain_1k f_1k

@@ -31,13 +31,18 @@ roff off 0 50
 
 * blocks
 xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd_bias 0 bias
-xota sump sumn outp outn cmc vbn vbnc vbpc vbp avdd_ota 0 ota
+xota sump sumn azp azn outp outn cmc vbn vbnc vbpc vbp avdd_ota 0 ota
 xcmfb outp outn cmc vcm vbcm off on on off avdd 0 cmfb
 cwcmc cmc 0 10f
-xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn
-+ off on on off on off off on on off off on on off
-+ off on off on off on on off off on on off off on
+xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn azp azn
++ off on on on off off on off off
++ on off on off on off on on off on
++ on off off off
 + avdd 0 switched_caps
+
+* auto-zero inputs held at vcm, as after a zero offset
+lazp vcm azp 1g
+lazn vcm azn 1g
 
 * dc feedback, open above 1 hz; the offset sets the differential output to 2*v(offset)
 vofs offset 0 0
@@ -59,11 +64,10 @@ cacn acn sumn 1
 * the shunt keeps the operating point solvable when a cascode leaves saturation
 .option rshunt=1e12
 .control
-save outp outn sump sumn vmota#branch vmbias#branch @n.xota.xinp.nsg13_hv_nmos[gm]
+save outp outn sump sumn vmota#branch vmbias#branch
 setplot const
 let gain_db = 1000
 let gain_1v_db = 1000
-let gm_ms = 0
 let gbw_mhz = 0
 let ota_ua = 0
 let bias_ua = 0
@@ -74,17 +78,17 @@ foreach speed 0 1
     alter vofs dc=$ofs
     op
     let cm = 0.5*(v(outp)+v(outn))
-    let gmin = @n.xota.xinp.nsg13_hv_nmos[gm]*1e3
     let iota = i(vmota)*1e6
     let ibias = i(vmbias)*1e6
     set s_cm = "$&cm"
-    set s_gm = "$&gmin"
     set s_iota = "$&iota"
     set s_ibias = "$&ibias"
 
     ac dec 10 1 10g
     let gdb = db((v(outp)-v(outn))/(v(sump)-v(sumn)))
-    let g0 = gdb[0]
+    * read above the 11 hz corner of the bench inductors and caz, so that a held aux gate counts
+    let g0 = 0
+    meas ac g0 find gdb at=100
     let gbw = -1
     meas ac gbw when gdb=0
     let gbw = gbw/1e6
@@ -95,7 +99,6 @@ foreach speed 0 1
     if $ofs = 0
       echo "out_cm_v = $s_cm"
       if $speed = 0
-        let gm_ms = $s_gm
         let gbw_mhz = $s_gbw
         let ota_ua = $s_iota
         let bias_ua = $s_ibias
@@ -117,7 +120,7 @@ foreach speed 0 1
   end
 end
 
-print gain_db gain_1v_db gm_ms gbw_mhz ota_ua bias_ua
+print gain_db gain_1v_db gbw_mhz ota_ua bias_ua
 * cpu of this ngspice process, icarus included
 set pid = $$
 echo cpu_s = `ps -o times= -p $pid`

@@ -95,12 +95,13 @@ proc write_deck {path x d0 d1 hold_edge} {
         ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
         [deck::expand [file join $root cells loop.sp] $root] \
         [deck::expand [file join $root cells snocycle.sp] $root] \
-        "* the shunt lets the operating point solve with every switch off" \
-        ".option klu rshunt=1e12" \
+        "* the supplies rise in the first 40 ns of reset, because the operating point with every switch" \
+        "* off and the supplies up does not always solve; the shunt helps it further" \
+        ".option rshunt=1e12" \
         ".param vin_diff=$x tclk=$tclk slow_on=0" \
-        "vavdd avdd_s 0 $vdd" \
+        "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
         "ravdd avdd_s avdd 0.2" \
-        "vdvdd dvdd_s 0 $dvdd" \
+        "vdvdd dvdd_s 0 pwl(0 0 40n $dvdd)" \
         "rdvdd dvdd_s dvdd 0.2" \
         "vclk_src clk_s 0 [clock_pwl $final_edge $hold_edge]" \
         $converter \
@@ -113,7 +114,7 @@ proc write_deck {path x d0 d1 hold_edge} {
         "ccmplo cmp_lo_seen 0 5f" \
         "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req" \
         "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
-        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req refresh_req sense_req strobe_req" \
+        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req" \
         "+ cmp_hi_seen cmp_lo_seen snocycle" \
         ".control" {*}$control ".endc" ".end"] "\n"]
 }

@@ -3,8 +3,8 @@ startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/snocycle.sp
 .param vin_diff=0.270508 tclk=41.6667n slow_on=0
 
-* common mode to a few mV needs no tighter tolerance, which halves the run time
-.option reltol=1e-3 rshunt=1e12
+* the shunt lets the operating point solve with every switch off
+.option rshunt=1e12
 
 * supplies, avdd ramped from zero
 vavdd avdd_s 0 pwl(0 0 1u {vdd})
@@ -17,7 +17,7 @@ vclk_src clk_s 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 
 xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
-+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req refresh_req sense_req strobe_req
++ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
 + cmp_hi cmp_lo snocycle
 
 .control
@@ -40,6 +40,12 @@ while phase < 48
 end
 let cm_error_mv = 1000*worst
 print cm_error_mv
+* common mode just before the c0 p4 strobe of the first conversion that starts after the ramp
+* (c0 p1 at clock edge 59, c0 p4 at edge 62)
+let cm_first = 1
+meas tran cm_first find out_cm at=2.6229e-6
+let cm_first_c0_mv = 1000*cm_first
+print cm_first_c0_mv
 let cm_end = 1
 meas tran cm_end find out_cm at=5.0e-6
 let cm_end_mv = 1000*cm_end

@@ -23,10 +23,4 @@ xrvn_n csbn refresh vcm vss sg13_hv_nmos w=1u l=0.45u ; as the sense switches
 xrvn_p csbn refresh_b vcm avdd sg13_hv_pmos w=3u l=0.4u ; as the sense switches
 xrbp cstp refresh vbcm vss sg13_hv_nmos w=1u l=0.45u ; vbcm near 0.8 v
 xrbn cstn refresh vbcm vss sg13_hv_nmos w=1u l=0.45u ; matches xrbp
-
-* bottom plates and wires, estimated
-cwccp outp vss 12f ; xccp bottom plate
-cwccn outn vss 12f ; xccn bottom plate
-cwcsbp csbp vss 8f ; xcsp bottom plate
-cwcsbn csbn vss 8f ; xcsn bottom plate
 .ends

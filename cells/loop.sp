@@ -1,12 +1,12 @@
 .subckt loop vinp vinn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
-+ track track_b ch_cm ch_cm_b ch_out ch_out_b ch_sum ch_sum_b c1_out c1_out_b c1_cm c1_cm_b c1_sum c1_sum_b c1_refp c1_refp_b
-+ c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_sum_b c2_out c2_out_b c2_cm c2_cm_b idle idle_b refresh refresh_b sense sense_b
++ track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm c1_sum c1_refp c1_refp_b
++ c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b c2_cm c2_cm_b idle az refresh refresh_b sense sense_b
 + avdd vss
-xota sump sumn outp outn cmc vbn vbnc vbpc vbp avdd vss ota
+xota sump sumn azp azn outp outn cmc vbn vbnc vbpc vbp avdd vss ota
 xcmfb outp outn cmc vcm vbcm refresh refresh_b sense sense_b avdd vss cmfb
-xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn
-+ track track_b ch_cm ch_cm_b ch_out ch_out_b ch_sum ch_sum_b c1_out c1_out_b c1_cm c1_cm_b c1_sum c1_sum_b c1_refp c1_refp_b
-+ c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_sum_b c2_out c2_out_b c2_cm c2_cm_b idle idle_b
+xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn azp azn
++ track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm c1_sum c1_refp c1_refp_b
++ c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b c2_cm c2_cm_b idle az
 + avdd vss switched_caps
 cwcmc cmc vss 10f ; cmfb node wire, estimated
 .ends

@@ -1,9 +1,14 @@
-.subckt ota inp inn outp outn cmc vbn vbnc vbpc vbp avdd vss
+.subckt ota inp inn azp azn outp outn cmc vbn vbnc vbpc vbp avdd vss
 
 * input pair, inp pulls the outp fold
 xinp foldp inp tail vss sg13_hv_nmos w=100u l=0.6u ng=10 ; 1.7 ms at 140 ua at ss 95 c, about 0.14 pf on the summing node
 xinn foldn inn tail vss sg13_hv_nmos w=100u l=0.6u ng=10 ; matches xinp
 xtail tail vbn vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 28 bias units, 280 ua
+
+* auto-zero pair, a tenth of the main gm at the same density
+xazp foldp azp aztail vss sg13_hv_nmos w=10u l=0.6u ; 14 ua
+xazn foldn azn aztail vss sg13_hv_nmos w=10u l=0.6u ; matches xazp
+xaztail aztail vbn vss vss sg13_hv_nmos w=14u l=2u ; 2.8 bias units, 28 ua
 
 * folding sources
 xsrcp foldp vbp avdd avdd sg13_hv_pmos w=196u l=1u ng=28 ; 28 bias units, 280 ua, long for output resistance
@@ -18,11 +23,4 @@ xncasn outn vbnc sinkn vss sg13_hv_nmos w=60u l=1u ng=6 ; matches xncasp
 * sinks, common-mode control
 xsinkp sinkp cmc vss vss sg13_hv_nmos w=70u l=2u ng=7 ; 14 bias units, 140 ua at the vbcm density
 xsinkn sinkn cmc vss vss sg13_hv_nmos w=70u l=2u ng=7 ; matches xsinkp
-
-* wire loads, estimated
-cwfoldp foldp vss 15f
-cwfoldn foldn vss 15f
-cwtail tail vss 10f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
 .ends

@@ -4,6 +4,7 @@ Design review
 The plan of snocycle was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults that they could show.
 A second review of the plan added cases S1 to S6.
+The runs of the first landing at ss_hot added cases L1 to L5, and a review of the offset cancellation (``doc/architecture.rst``), made with only the specification and that text, added cases A1 to A7.
 The table keeps each finding, its severity, the fix, and the run that covers it.
 "Open" means the case stands in ``signoff/pending`` with its reason.
 
@@ -64,8 +65,8 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
    * - S1
      - An OTA input offset s reaches the code as about 4.3 s (2.3 s at the C0 P4 flip, 2 s more from the doubling), with no cancellation, budget or row. A 3 mV offset moves every code by 6.6 LSB.
      - breaks the codes row in silicon
-     - Open. The OTA offset must be cancelled in the loop or budgeted at 1.3 mV for 3 sigma, with a mismatch run that reports the code offset.
-     - open (``offset`` in ``signoff/pending``)
+     - An auxiliary input pair of a tenth of the main gm, auto-zeroed in C11 P3 to C0 P2 onto 0.5 pF, divides the offset by about 1000 (``doc/architecture.rst``).
+     - ``codes_mismatch`` (offset bench, eight fixed-seed samples of the whole converter at tt)
    * - S2
      - The level shifters were budgeted only at ss_cold, where AVDD and DVDD are both low. At slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V the pull-ups are stronger while the pull-downs keep 1.08 V of gate drive.
      - can break the switch order
@@ -91,3 +92,63 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - breaks the switch order after routing
      - Every request comes directly from its own flip-flop. The flow's request-to-request skew limit is open with the flow.
      - logic; open (``flow`` in ``signoff/pending``)
+   * - L1
+     - The full-scale inputs converted 12 LSB short at ss_hot, and the codes moved with the solver setting, because the CMFB capacitors started from the charge of a failed operating point and the output common mode was 0.2 to 0.5 V high at the first sample.
+     - breaks the codes row at the slow corners
+     - The logic presets the CMFB in C11 P1 and P2 and during reset (refresh and sense on together), and convert, startup and settle run at the configuration's tolerance.
+     - convert at every corner (``code_error_lsb``, ``cm_c0_worst_mv``), startup (``cm_first_c0_mv``), ``make solver-check``
+   * - L2
+     - One conversion took 421 to 487 s of CPU at ``reltol=1e-4`` at ss_hot, so convert at four corners no longer fitted a 30-minute CI.
+     - breaks the CI requirement
+     - Fewer devices in the phase generator, single NMOS switches on the b plates and summing nodes.
+     - ``cpu_conversion_s`` of convert at every corner
+   * - L3
+     - Settling missed at ss_hot (1.98 mV), with about 0.9 pF on the summing node.
+     - breaks the settling row
+     - Every b-plate and summing-node switch is a single NMOS, and the idle output short is gone.
+     - settle at every corner, model bench (``sum_parasitic_pf``, ``tau_ns``)
+   * - L4
+     - The early lead fell to 0.22 ns at ss_hot, because the rhigh delay shrinks when hot.
+     - can break bottom-plate sampling
+     - The phase generator's delays were reworked with its device count.
+     - phase bench at every corner (``lead_ns``)
+   * - L5
+     - The model's static loop error is a fixed zero and it has no offset, slewing or swing limit.
+     - the agreement row cannot catch a large-signal fault
+     - Open. The offset is cancelled in the loop, so its residue is not modelled; the static loop error waits for the extracted loop.
+     - agreement at every corner; open (``layout`` in ``signoff/pending``)
+   * - A1
+     - A coupling of 0.1 fF from an output onto a held auxiliary gate closes a local auxiliary loop and costs about 4 dB of OTA gain at 0.2 pF of hold capacitance.
+     - breaks the OTA gain row after layout
+     - The az switch is a T-switch whose middle node a PMOS ties to vcm while az is low, the hold capacitors are 0.5 pF, and the gain is read at 100 Hz, where a held gate is tied only by its capacitor.
+     - ota bench (``gain_db``), extracted in ``signoff/loop.toml``
+   * - A2
+     - In an ac bench the auxiliary gates have no DC path, so a few mV on them puts the output at a rail.
+     - breaks the ac benches
+     - The ac benches hold the auxiliary gates at vcm through 1 GH bench inductors and read the gain above their corner.
+     - ota, loop and model benches (``out_cm_v``)
+   * - A3
+     - The charge of the az switch follows the held level, which is about ten times the offset, so the offset is over-cancelled by about 1.8 % (0.2 LSB at 5 mV).
+     - degrades margin
+     - Accepted. The mismatch run of the whole converter measures what remains.
+     - ``codes_mismatch``
+   * - A4
+     - The auto-zero stores a sample of the OTA's own noise and of the idle switches' noise for the whole conversion (47 to 86 µV rms at the input), which the noise estimate did not count.
+     - degrades the SNDR margin by 0.5 to 1.6 dB
+     - The hold capacitors are 0.5 pF. The model's noise estimate does not include the stored sample yet.
+     - open; the model's SNDR margin is about 3.4 dB
+   * - A5
+     - A single NMOS on a summing-node switch is over 5 kΩ at vcm + 0.2 V at ss and 3.0 V, and the summing node steps about 0.38 V when ch flips.
+     - can degrade settling at ss
+     - Kept as single NMOS devices while settle holds at every corner, because a transmission gate puts back the summing-node capacitance.
+     - settle at ss_hot and ss_cold
+   * - A6
+     - A comparator kick shortly before az opens would be stored on the hold capacitors.
+     - would break the codes row
+     - No strobe occurs between C10 P4 and C0 P4, so none falls inside the auto-zero.
+     - logic (``rtl/snocycle_control.sv``), self-checking bench (az only while idle)
+   * - A7
+     - The text gave the auxiliary current as 17 µA a device against a 28 µA tail.
+     - cosmetic
+     - Corrected to 14 µA a device.
+     - ``doc/architecture.rst``

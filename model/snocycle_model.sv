@@ -138,7 +138,7 @@ module snocycle_model_run;
     real vin = 0.0;
     logic cmp_hi, cmp_lo;
     logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
-    logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req;
+    logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
     logic refresh_req, sense_req, strobe_req;
     logic [9:0] code;
     logic valid;

@@ -20,6 +20,7 @@ module snocycle_control (
     output logic       c2_out_req,
     output logic       c2_cm_req,
     output logic       idle_req,
+    output logic       az_req,
     output logic       refresh_req,
     output logic       sense_req,
     output logic       strobe_req,
@@ -30,9 +31,9 @@ module snocycle_control (
     localparam int LAST_CYCLE = 11;
 
     // request bit order, also the order of the output assignment below
-    localparam int TRACK = 16, CH_CM = 15, CH_OUT = 14, CH_SUM = 13, C1_OUT = 12, C1_CM = 11,
-                   C1_SUM = 10, C1_REFP = 9, C1_REFN = 8, C1_REFCM = 7, C2_SUM = 6, C2_OUT = 5,
-                   C2_CM = 4, IDLE = 3, REFRESH = 2, SENSE = 1, STROBE = 0;
+    localparam int TRACK = 17, CH_CM = 16, CH_OUT = 15, CH_SUM = 14, C1_OUT = 13, C1_CM = 12,
+                   C1_SUM = 11, C1_REFP = 10, C1_REFN = 9, C1_REFCM = 8, C2_SUM = 7, C2_OUT = 6,
+                   C2_CM = 5, IDLE = 4, AZ = 3, REFRESH = 2, SENSE = 1, STROBE = 0;
 
     logic [1:0]  reset_sync;
     logic        reset_n;
@@ -44,7 +45,7 @@ module snocycle_control (
     logic        decision_up, decision_down;
     logic        next_up, next_down;
     logic signed [12:0] acc, next_acc;
-    logic [16:0] requests;
+    logic [17:0] requests;
 
     // reset asserts at once and releases on a clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -90,13 +91,15 @@ module snocycle_control (
         end
     end
 
-    function automatic logic [16:0] decode(input logic [3:0] c, input logic [1:0] p,
+    function automatic logic [17:0] decode(input logic [3:0] c, input logic [1:0] p,
                                            input logic up, input logic down);
-        logic [16:0] r;
-        logic tracking, handover, bit_cycle;
+        logic [17:0] r;
+        logic tracking, handover, bit_cycle, preset, zeroing;
         tracking  = c == LAST_CYCLE || (c == 4'd0 && p != 2'd3);
         handover  = (c == 4'd0 && p == 2'd3) || (c == 4'd1 && p == 2'd0);
         bit_cycle = c >= 4'd1 && c <= 4'd10;
+        preset    = c == LAST_CYCLE && !p[1];
+        zeroing   = (c == LAST_CYCLE && p[1]) || (c == 4'd0 && !p[1]);
         r = '0;
         r[TRACK]    = tracking;
         r[IDLE]     = tracking;
@@ -112,8 +115,9 @@ module snocycle_control (
         r[C2_SUM]   = !(bit_cycle && p == 2'd2);
         r[C2_OUT]   = bit_cycle && p == 2'd1;
         r[C2_CM]    = tracking || handover || (bit_cycle && (p == 2'd0 || p == 2'd3));
-        r[REFRESH]  = !p[0];
-        r[SENSE]    = p[0];
+        r[AZ]       = zeroing;
+        r[REFRESH]  = !p[0] || preset;
+        r[SENSE]    = p[0] || preset;
         r[STROBE]   = c <= 4'd10 && p == 2'd3;
         return r;
     endfunction
@@ -159,6 +163,6 @@ module snocycle_control (
 
     assign {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req,
             c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req,
-            refresh_req, sense_req, strobe_req} = requests;
+            az_req, refresh_req, sense_req, strobe_req} = requests;
 
 endmodule

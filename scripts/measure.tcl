@@ -125,3 +125,14 @@ proc ::measure::read_cases {path} {
     }
     return $cases
 }
+
+# |a - b| as a share of |b|
+proc ::measure::relative_difference {a b} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} {
+        error "value '$a' or '$b' is no number"
+    }
+    if {$b == 0} {
+        error "reference value is zero"
+    }
+    return [expr {abs($a - $b) / abs($b)}]
+}

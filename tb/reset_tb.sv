@@ -10,7 +10,7 @@ module reset_tb;
     logic model_hi, model_lo;
     logic cmp_hi, cmp_lo;
     logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
-    logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req;
+    logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
     logic refresh_req, sense_req, strobe_req;
     logic [9:0] code;
     logic valid;
@@ -32,9 +32,9 @@ module reset_tb;
     assign cmp_hi = strobed ? model_hi : 1'bx;
     assign cmp_lo = strobed ? model_lo : 1'bx;
 
-    wire [28:0] outputs = {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req,
+    wire [29:0] outputs = {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req,
                            c1_sum_req, c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req,
-                           c2_cm_req, idle_req, refresh_req, sense_req, strobe_req, code, valid};
+                           c2_cm_req, idle_req, az_req, refresh_req, sense_req, strobe_req, code, valid};
 
     task automatic sample(input string where);
         if (checking && $isunknown(outputs)) begin

@@ -46,7 +46,7 @@ module snocycle_tb;
     for (genvar i = 0; i < CONFIGS; i++) begin : converter
         logic cmp_hi, cmp_lo;
         logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
-        logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req;
+        logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
         logic refresh_req, sense_req, strobe_req;
         real out;
         int high_clocks = 0;
@@ -56,6 +56,19 @@ module snocycle_tb;
         localparam real SHIFT_LO = MOVED[i] ? (LO_UP[i] ? 0.125 : -0.125) : 0.0;
 
         snocycle_model #(.TH_HI(0.25 + SHIFT_HI), .TH_LO(-0.25 + SHIFT_LO)) model (.*);
+
+        // auto-zero and preset only while the summing nodes are held at vcm
+        always @(posedge clk) begin
+            #1;
+            if (az_req && (ch_sum_req || strobe_req || !idle_req)) begin
+                $display("FAIL config %0d: az outside idle at %0t", i, $time);
+                failures++;
+            end
+            if (refresh_req && sense_req && (az_req || !idle_req)) begin
+                $display("FAIL config %0d: cmfb preset outside idle at %0t", i, $time);
+                failures++;
+            end
+        end
 
         // valid lasts exactly one clock
         always @(posedge clk) begin

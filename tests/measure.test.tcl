@@ -47,3 +47,10 @@ set case_dir [file join [file dirname [info script]] cases]
 check cases_convert {llength [measure::read_cases [file join $case_dir convert_inputs.txt]]} 8
 fails cases_missing {measure::read_cases [file join $case_dir no_such_file.txt]} "*no such file*"
 fails cases_garbled {measure::read_cases [file join $case_dir garbled_inputs.txt]} "*neither fast nor slow*"
+
+# relative difference against the reference
+check relative_known {measure::relative_difference 2.41 2.40} 0.0041667 1e-6
+check relative_order {measure::relative_difference 2.40 2.41} 0.0041494 1e-6
+check relative_sign {measure::relative_difference -2.0 -1.0} 1.0 1e-9
+fails relative_zero {measure::relative_difference 1.0 0} "*zero*"
+fails relative_garbled {measure::relative_difference 2.4mW 2.4} "*no number*"

@@ -1,0 +1,117 @@
+Offset cancellation and common-mode preset
+==========================================
+
+The residue loop of snocycle cancels the input offset of its OTA by an auxiliary input pair, as in the op-amp auto-zero circuit of "Automatic Synthesis of CMOS Algorithmic Analog-to-Digital Converter" (Appendix A, section A.4.5).
+Without it an OTA offset ``vos`` reaches the code about 4.3 times, so 1.3 mV already costs 2.9 LSB.
+The same idle time also presets the common-mode feedback, so that the first conversion after reset or after ``en`` rises starts with the output common mode at its target.
+
+Circuit
+-------
+
+The OTA gains a second NMOS input pair (``azp``, ``azn``) whose drains join the main pair's at the folding nodes, with a tail of its own.
+Its transconductance ``gm2`` is about a tenth of the main pair's ``gm1`` (the same current density at a tenth of the current), so the auxiliary gain is ``A2 = gm2·Rout ≈ A1/10``.
+Like the main pair, the auxiliary pair inverts: a rise of ``azp`` lowers ``outp``.
+
+``switched_caps`` holds the auto-zero hold capacitors and switches of each side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - connection
+     - size
+   * - ``caz`` p and n
+     - top plate at ``azp`` (``azn``), bottom plate at ``vss``
+     - 0.5 pF cap_cmim each
+   * - az T-switch p and n
+     - ``outp`` to ``azmp`` to ``azp`` (n side alike), two NMOS in series, gate ``az``
+     - NMOS 8u/0.45u each
+   * - az tie p and n
+     - ``azmp`` (``azmn``) to ``vcm``, gate ``az``
+     - PMOS 1u/0.4u, on while ``az`` is low
+
+The T-switch keeps the outputs from coupling onto the held auxiliary gates.
+A coupling ``Cx`` from ``outp`` onto a held ``azp`` closes a local auxiliary loop, and the OTA gain falls to ``A1/(1 + A2·Cx/Caz)``, so 0.1 fF across a single off switch already costs about 4 dB at 0.2 pF.
+With its middle node tied to ``vcm``, the off T-switch leaves only the coupling of the drawn wires, which the layout keeps away from ``azp`` and ``azn``.
+
+The earlier switch from ``outp`` to ``outn`` in idle is removed, since the auxiliary loop now sets the differential output during idle.
+The switches on the b plates and on the summing nodes (``ch_cm``, ``ch_sum``, ``c1_cm``, ``c1_sum``, ``c2_sum``, ``idle``) see only the ``vcm`` level, so they become single NMOS devices of 10u/0.45u with no complement, which cuts the summing-node capacitance.
+
+Sequence
+--------
+
+The idle time before a conversion is C11 and C0 P1 to P3 (seven phases, 292 ns at 24 MHz).
+``idle`` keeps both summing nodes at ``vcm`` throughout, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - CMFB
+     - az
+     - outputs
+   * - C11 P1, P2
+     - preset: ``refresh`` and ``sense`` both on
+     - off
+     - each output held at ``vcm`` through its sense and refresh switches in series
+   * - C11 P3, P4, C0 P1, P2
+     - refresh and sense alternate as usual
+     - on (early group)
+     - free; the auxiliary loop sets them
+   * - C0 P3
+     - alternates
+     - off, ``azp`` and ``azn`` hold
+     - free, main inputs still at ``vcm``
+   * - C0 P4 on
+     - alternates
+     - off
+     - ``ch`` flipped around the OTA as before
+
+With both CMFB switch pairs on, the bottom plates of the refresh capacitors join ``vcm`` to the outputs and their top plates join ``vbcm`` to ``cmc``.
+The fixed sense capacitors then hold exactly ``vbcm − vcm``, their charge in steady state, whatever charge they started from.
+While ``en`` is low the logic repeats C11, so the preset and the auto-zero repeat every four phases, and a conversion after any pause starts from both.
+During reset the requests of C11 P1 apply, so the preset holds for the whole reset.
+
+``az`` is an early group, so it opens about 0.5 ns before ``refresh`` and ``sense`` swap at the start of C0 P3 and before any charge from that swap reaches the outputs.
+
+Charge equations
+----------------
+
+During auto-zero the main inputs are both at ``vcm`` and the auxiliary inputs follow the outputs, so with the differential output ``vod``:
+
+.. math::
+
+   v_{od} = -A_1 v_{os1} - A_2 (v_{az} + v_{os2}), \qquad v_{az} = v_{od}
+
+   v_{az} = -\frac{A_1 v_{os1} + A_2 v_{os2}}{1 + A_2}
+
+where ``vos2`` is the offset of the auxiliary pair.
+When ``az`` opens, its switches put a differential error ``Δv2`` onto the hold capacitors.
+In the conversion that follows, with the main differential input ``vid``:
+
+.. math::
+
+   v_{od} = -A_1 \left(v_{id} + v_{os1}\right) - A_2 \left(v_{az} + \Delta v_2 + v_{os2}\right)
+          = -A_1 \left(v_{id} + \frac{v_{os1}}{1 + A_2} + \frac{A_2}{A_1}\,\frac{v_{os2}}{1 + A_2}
+            + \frac{A_2}{A_1}\Delta v_2\right)
+
+so the offset left at the main input is ``vos1/(1 + A2)`` from the OTA and ``(A2/A1)·Δv2`` from the hold switches; the auxiliary pair's own offset is stored with the rest.
+The channel charge of the T-switch depends on the held level, so ``Δv2`` follows ``vaz`` (about 1.8 % of it for a single 4u switch).
+Since ``vaz ≈ −10·vos1``, the offset is over-cancelled by about 1.8 %, which leaves about 0.2 LSB at the code for ``vos1`` of 5 mV after the factor of 4.3, and 0.65 LSB at the 16.5 mV that the auxiliary pair can cancel.
+The fixed-seed mismatch run of the whole converter (``codes_mismatch``) measures what remains.
+
+Loop during auto-zero
+---------------------
+
+The auxiliary loop is a unity-gain follower of ``gm2`` into the output load, which during idle is the CMFB capacitors, the comparator inputs, wiring and ``caz`` (about 0.45 pF a side), so its unity-gain frequency is about 35 MHz at 14 µA per device with 0.5 pF of ``caz``.
+The T-switch (about 2.4 kΩ at ss_hot) and ``caz`` add a pole near 130 MHz, and the folding nodes one near 500 MHz.
+The loop bench measures this loop in the C11 P4 configuration (``az_margin_*``).
+The CMFB swaps ``refresh`` and ``sense`` at every edge, including the start of C0 P2, so the auxiliary loop has the 42 ns of C0 P2 to settle again, about ten time constants.
+No comparator strobes between C11 P1 and C0 P4, so no kickback reaches the held value.
+
+Noise and power
+---------------
+
+The auxiliary pair adds ``gm2/gm1`` (a tenth) to the input-referred thermal noise power.
+The auto-zero also stores a sample of the OTA's own noise and of the ``idle`` switches' noise, which stays for the whole conversion (about 47 to 86 µV rms at the main input), and the sampled noise of ``caz``, ``sqrt(2kT/Caz)`` (0.13 mV differential at 0.5 pF), reaches the main input divided by ten.
+The auxiliary tail draws 28 µA (0.09 mW at 3.3 V), an eighth of that when slow.

@@ -57,11 +57,26 @@ The test now leaves rst_n undriven at time zero and asserts it at 0.5 ns, as at 
 ## CPU time of one conversion
 One conversion at 500 kS/s took 103.5 s at tt, against 90 s, and the convert bench 910 s a corner, against 900 s. These are ngspice's analysis times in a `signoff sim` run of convert at tt, with eight simulations on the eight cores.
 The converter has about 450 PSP instances, 250 of them in the phase generator and the request buffers, and ngspice spends about 7 ms a time point.
-The first run took 324 s. A 1 ns print step in place of 0.2 ns brought it to 260 s, and `reltol=1e-3` in place of 1e-4 to 128 s with the same codes and supply current within 0.01%.
+The first run took 324 s. A 1 ns print step in place of 0.2 ns brought it to 260 s, and `reltol=1e-3` in place of 1e-4 to 128 s.
+The codes and supply current at 1e-3 matched those at 1e-4 at tt only. At ss_hot the full-scale inputs gave 27 and 977 at 1e-3 against 16 and 987 at 1e-4, so convert and startup now run at the configuration's `reltol=1e-4`, and settle no longer uses KLU.
 KLU took 205 s at `reltol=1e-4`, but together with `reltol=1e-3` its operating point failed, so convert does not use it.
-The next step is fewer devices in the phase generator, for example one shared delay for all normal groups.
 
 ## Analysis time is not CPU time
 ngspice's "Total analysis time" is elapsed time. In the whole run, with sixteen simulations on eight cores, it read 213 to 258 s a conversion, and a small deck read 0.34 s alone and 1.09 s beside twelve busy loops while its CPU time stayed at 0.32 s.
 Every bench now prints the CPU time of its own ngspice process from `ps`, with Icarus included because d_cosim runs it in the same process.
 In the whole `signoff run` with that change, one conversion took 107 to 131 s of CPU and convert 945 to 1118 s a corner, over the four corners.
+
+## Slow-corner codes from an unsettled common mode
+At ss_hot the full-scale inputs converted 12 LSB short, and the codes moved with the solver setting.
+The operating point fails at time zero with every switch open, so the CMFB capacitors started from whatever charge the transient estimate left, and the output common mode was still 0.2 to 0.5 V high when the first conversion sampled. With the high output near 2.6 V at AVDD 3.0 V the OTA left saturation.
+The logic now presets the CMFB in C11 P1 and P2 and throughout reset, with refresh and sense on together, which ties each output to vcm and cmc to vbcm, so the sense capacitors start every conversion with their steady-state charge.
+A `signoff sim` run of convert at ss_hot on the two full-scale inputs then gave 15 and 989 against ideal codes of 15 and 988.
+
+## Summing-node capacitance
+The summing node carried about 0.9 pF, mostly the four full transmission gates that reach it, and the P4 time constant was 3.66 ns at ss_hot against 3 ns.
+Every switch on a b plate or on the summing node sees only the vcm level, so each became a single 10u/0.45u NMOS without its PMOS, and the output short of the idle group was removed.
+The model bench's block run at ss_hot then read 0.67 pF and a P4 time constant of 2.83 ns.
+
+## Gain reading blind to a held auxiliary gate
+The ac benches held the auto-zero inputs at vcm through 1 GH, which ties them at 1 Hz, where the gain was read.
+A held auxiliary gate is tied only by its 0.5 pF above about 11 Hz, and any coupling from the output onto it lowers the gain, so the ota and model benches now read the gain at 100 Hz, still far below the dominant pole.

@@ -84,6 +84,10 @@ lazn vcm azn 1g
 bcopy cmc_dc 0 v=v(vbcm)+0.5*(v(outp)+v(outn))-v(vcm)
 lcm cmc_dc cmc_ota 1g
 
+* the shunt lets the operating point solve in p2 at slow process and -40 c with avdd at 3.6 v,
+* where gmin and source stepping fail with the ch bottom plate floating
+.option rshunt=1e12
+
 .control
 save otap otan outp outn cmc vprp#branch vprn#branch vprc#branch
 setplot const

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# whole converter on two inputs of tests/cases, one mismatch sample a run
+# whole converter on the input of tests/cases/offset_inputs.txt, one mismatch sample a run
 
 set root [pwd]
 set case_file [file join $root tests cases offset_inputs.txt]

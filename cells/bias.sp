@@ -18,7 +18,7 @@ xdioden vbn vbn vss vss sg13_hv_nmos w=5u l=2u ; one tail unit
 
 * cmfb level, the sink gate at its nominal current
 xmircm vbcm vbp avdd avdd sg13_hv_pmos w=7u l=1u ; 10 ua
-xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=5u l=2u ; one sink unit
+xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=5.6u l=2u ; a sink unit at 126 of 140 ua, as the aux pair takes 14 ua of each fold
 xdecm vbcm vss cap_cmim w=18u l=18u ; 0.5 pf, absorbs the cmfb refresh charge
 
 * nmos cascode level
@@ -28,10 +28,4 @@ xdiodenc vbnc vbnc vss vss sg13_hv_nmos w=1u l=3u ; weak diode, puts about 0.45 
 * pmos cascode level
 xmirpc vbpc ibias vss vss sg13_hv_nmos w=5u l=2u ; 10 ua
 xdiodepc vbpc vbpc avdd avdd sg13_hv_pmos w=2.4u l=2.5u ; weak diode, leaves about 0.4 v across the sources
-
-* wire loads, estimated
-cwvbn vbn vss 50f
-cwvbp vbp vss 50f
-cwvbnc vbnc vss 30f
-cwvbpc vbpc vss 30f
 .ends

@@ -1,8 +1,8 @@
 .subckt level_shifter in out out_b up down avdd dvdd vss
 * out is pulled up through up and down through down; tie both to out where no delay is wanted
-xinv in_b in dvdd vss sg13g2_inv_1 ; kit inverter gives the complement at logic speed
-xn1 out_b in vss vss sg13_hv_nmos w=2u l=0.45u ; beats the weak pull-up with 1.08 V of gate drive at -40 C
-xn2 down in_b vss vss sg13_hv_nmos w=2u l=0.45u ; same as xn1
-xp1 out_b out avdd avdd sg13_hv_pmos w=0.35u l=1u ; long and narrow so 3.6 V pull-up loses the fight
-xp2 up out_b avdd avdd sg13_hv_pmos w=0.35u l=1u ; same as xp1
+* xndown has its gate on dvdd and its source on in, so a low request pulls out down without an inverter
+xndown down dvdd in vss sg13_hv_nmos w=10u l=0.45u ; the request buffer sinks its current, beats xpup with margin at ss 95 c
+xnup out_b in vss vss sg13_hv_nmos w=4u l=0.45u ; only fights the weak xpkeep
+xpup up out_b avdd avdd sg13_hv_pmos w=1u l=0.4u ; current is set by the resistor on up where there is one
+xpkeep out_b out avdd avdd sg13_hv_pmos w=0.35u l=1u ; long and narrow so 1.08 v of gate drive wins at -40 c
 .ends

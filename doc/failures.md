@@ -80,3 +80,32 @@ The model bench's block run at ss_hot then read 0.67 pF and a P4 time constant o
 ## Gain reading blind to a held auxiliary gate
 The ac benches held the auto-zero inputs at vcm through 1 GH, which ties them at 1 Hz, where the gain was read.
 A held auxiliary gate is tied only by its 0.5 pF above about 11 Hz, and any coupling from the output onto it lowers the gain, so the ota and model benches now read the gain at 100 Hz, still far below the dominant pole.
+
+## Output common mode 20 to 55 mV low after the auto-zero pair
+The auxiliary pair takes 14 µA from each folding node, so the cascodes and sinks carry 126 µA, while the CMFB level still set the sinks for 140 µA at vbcm.
+The CMFB then settled with cmc below vbcm, and the output common mode sat 21 mV low in the ota bench at tt and 51 to 86 mV low just before the C0 P4 strobe in the whole converter.
+The vbcm diode was widened from 5u to 5.6u, so that a sink unit carries 126 µA at vbcm. The ota bench then read 1.645 to 1.647 V at tt, ss_hot and ff_cold, and convert at tt read 4 mV low before the C0 P4 strobe.
+
+## Operating point of a mismatch sample
+Three of eight mismatch samples of the offset bench stopped at time zero with "Transient op failed, timestep too small", after gmin and source stepping had failed, while the other five converted to the ideal codes.
+The whole-converter decks now ramp both supplies from zero in the first 40 ns of reset, so the operating point is found with the supplies off. One of the failed samples then converted to its ideal code.
+
+## Drawn OTA gain of 67.6 dB
+The first drawn switched_caps coupled 1.26 fF from outp onto the held auxiliary input azp, from neighbouring legs of the two az switches, and the gain fell from 82.4 to 67.6 dB at tt.
+The az switches were reordered, azp and azn run on the outermost tracks behind a vss track, 12 µm away from the c1 bottom-plate connection, and the p-side capacitor tabs are mirrored. The coupling is 0.05 fF or less and the drawn gain 81.3 dB.
+
+## Coupling from out to the summing node in the first drawn switched_caps
+The n half was not mirrored finger by finger, so a summing-node leg faced an output leg (1.17 fF), and output legs of the c1 and c2 gates faced b-plate legs (1.4 to 3.9 fF).
+The n half is now mirrored finger by finger and those gates are flipped, which brought the out-to-b-plate coupling to 0.47 fF a side.
+
+## Drawing rules met on the way
+Contacts of the body-tie strips ran to the end of their Metal1 (M1.c1), so Metal1 now runs 0.1 µm past them.
+The TopMetal1 tab of a capacitor's top plate stopped at the TopVia1 centre and overhung the Vmim edge (TV1.d, TM1.a), so the tab now runs 1 µm past the via and ends flush with the Vmim.
+The 30 µm PMOS switch fingers lay more than 20 µm from their n-well tie (LU.a), so PMOS rows get a second tie above the gates.
+
+## Magic timestamp message
+`make layout` printed "writing out-of-date timestamp" for a generator cell that two drawn cells share in about one run in four, because each cell rewrote every generator cell. The script now writes all cells once, after the last.
+
+## Loop bench operating point at the slow, cold, high-supply crossing
+At slow process, -40 C and AVDD 3.6 V the P2 operating point of the loop bench failed (gmin and source stepping, then the transient estimate), with the ch bottom plate floating.
+The bench now sets `.option rshunt=1e12`, as the ota bench does, and gave 76.3° and 88.0° of differential and common-mode margin there.

@@ -176,7 +176,6 @@ proc row {units x0 ybase {order {}} {gate_order {}} {last {}}} {
         set x [expr {$origin + $sx + $gap}]
     }
     set x_end [expr {$x - $gap}]
-    set hh [open /tmp/cc/legs_$::top.txt a]; puts $hh "row $ybase"; foreach l $legs {puts $hh "  $l"}; close $hh
 
     set below {}
     foreach net $order {lappend below $net}
@@ -317,11 +316,12 @@ proc plates {top_net bottom_net w l x y {flip 0} {inset 1.2}} {
 }
 
 # spines join the tracks of each net on metal4; a net on several tracks and
-# no capacitor gets one just beside its tracks, on the side of the axis. the
-# capacitor spine of a local net lands on its lowest track only, and a spine
-# beside the tracks joins the rest
+# no capacitor gets one just beside its tracks, on the side of the axis. local
+# pairs net and x: the capacitor spine of such a net lands on its lowest track
+# only, and a spine at x joins its tracks
 proc spines {{axis 1e9} {local {}}} {
     global tracks spines
+    dict for {net x} $local {lappend spines [list $net $x {}]}
     set nets {}
     foreach track $tracks {
         lassign $track net y x1 x2
@@ -330,12 +330,11 @@ proc spines {{axis 1e9} {local {}}} {
     dict for {net ends} $nets {
         set have 0
         foreach spine $spines {if {[lindex $spine 0] eq $net} {set have 1}}
-        if {($have && $net ni $local) || [llength $ends] < 4} continue
+        if {$have || [llength $ends] < 4} continue
         set left [tcl::mathfunc::min {*}$ends]
         set right [tcl::mathfunc::max {*}$ends]
         set step [expr {($left + $right) / 2.0 > $axis ? -1.0 : 1.0}]
         set x [expr {$step > 0 ? $right + 0.8 : $left - 0.8}]
-        if {$net in $local} {set x [expr {$step > 0 ? $left - 0.8 : $right + 0.8}]}
         set moved 1
         while {$moved} {
             set moved 0
@@ -352,7 +351,7 @@ proc spines {{axis 1e9} {local {}}} {
         lassign $spine net sx sy
         set ys [expr {$sy eq "" ? {} : [list $sy]}]
         set only {}
-        if {$sy ne "" && $net in $local} {
+        if {$sy ne "" && [dict exists $local $net]} {
             foreach track $tracks {
                 lassign $track tnet ty
                 if {$tnet eq $net && ($only eq "" || $ty < $only)} {set only $ty}
@@ -381,7 +380,6 @@ proc spines {{axis 1e9} {local {}}} {
 }
 
 proc ports {cell} {
-    global spines tracks; set h [open /tmp/cc/geo_$cell.txt w]; foreach s $spines {puts $h "spine $s"}; foreach t $tracks {puts $h "track $t"}; close $h
     global subckts tracks
     set index 1
     foreach port [dict get $subckts $cell] {
@@ -530,7 +528,9 @@ finish ota
 
 # switched_caps: p half on the left, n half mirrored about x = 100; the
 # summing tracks run next to the row, with the body tap above and a vss
-# track below as shields, and out legs face static legs, never a b plate
+# track below as shields. the b plate and sum switches take the outer end of
+# the row and the a plate switches the inner end, so that no a plate or out
+# leg faces a b plate and the b tracks stop short of the a legs
 
 # the held aux inputs take the outermost tracks behind a vss track, where no
 # other spine crosses them: 0.1 ff from an out plate onto azp already costs
@@ -538,24 +538,28 @@ finish ota
 
 start switched_caps
 set center 100.0
-set units [mirrored [string map [list GAP $::env(CG)] {xazp1 xazp2 gap:GAP xidlep:h xc2sump:h xc1sump xchsump:h xchcmp xc1cmp:h
-    xc1outp/xn xc1refpp/xn:h xc1refnp/xn xc1refcmp/xn:h xc2cmp/xn xc2outp/xn:h xchoutp/xn:h xtrackp/xn}]]
+set units [mirrored {xazp1 xazp2 gap:20 xidlep:h xc2sump:h xc1sump xchsump:h xchcmp xc1cmp:h
+    xc1outp/xn xc1refpp/xn:h xc1refnp/xn xc1refcmp/xn:h xc2cmp/xn xc2outp/xn:h xchoutp/xn:h xtrackp/xn}]
 set y [row $units [expr {$center - [row_width $units] / 2.0}] 0 \
     {sump sumn vss vcm chbp chbn c1bp c1bn c2bp c2bn vss outp outn} {} {vss azp azn}]
 set units [mirrored {xaztiep xc2cmp/xp xc2outp/xp xc1refcmp/xp xc1refnp/xp xc1refpp/xp
     xc1outp/xp xchoutp/xp xtrackp/xp}]
 set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {avdd vcm}]
 
+# a plate against another capacitor's b plate is a fixed out to sum capacitor
+# that the ratio-independent scheme does not cancel. keep each top plate about
+# 8 um, the extractor's halo, from the next bottom plate, move the top tab
+# inward past the halo from the next bottom tab, and join the a tracks of both
+# rows beside the a switches, so that no b spine crosses an a track
 set y [expr {$y + 20.0}]
 foreach {side sign flip} {p -1 1 n 1 0} {
-    set A $::env(CA); set P $::env(CP); set I $::env(CI)
-    capacitor xch$side [expr {$center + $sign * $A}] $y $flip $I
-    capacitor xc1$side [expr {$center + $sign * ($A+$P)}] $y $flip $I
-    capacitor xc2$side [expr {$center + $sign * ($A+2*$P)}] $y $flip $I
-    plates vss vss 3.0 25.8 [expr {$center + $sign * ($A+2*$P+16.6)}] $y $flip
-    capacitor xcaz$side [expr {$center + $sign * ($A+2*$P+29.3)}] [expr {$y - 3.9}] $flip
+    capacitor xch$side [expr {$center + $sign * 16.0}] $y $flip 8.9
+    capacitor xc1$side [expr {$center + $sign * 50.0}] $y $flip 8.9
+    capacitor xc2$side [expr {$center + $sign * 84.0}] $y $flip 8.9
+    plates vss vss 3.0 25.8 [expr {$center + $sign * 100.6}] $y $flip
+    capacitor xcaz$side [expr {$center + $sign * 113.3}] [expr {$y - 3.9}] $flip
 }
-spines $center {chap c1ap c2ap chan c1an c2an}
+spines $center {chap 97.5 c1ap 90.5 c2ap 87.0 chan 102.5 c1an 109.5 c2an 112.5}
 finish switched_caps
 
 # bias: the reference between its two outputs, amid the seven slow units;

@@ -38,8 +38,22 @@ With 1u/2u drivers and 90u of rhigh in the turn-on path, the clock edge to switc
 Wider drivers and a 42u pull-up resistor brought it to 3.9 ns at tt and 4.9 ns at ss_cold.
 
 ## Early lead of 0.22 ns at ss_hot
-The early groups lead the normal ones by 0.53 ns at tt and 0.63 ns at ff_cold, where the budget is stated, but by only 0.22 ns at ss_hot, because the rhigh delay shrinks at 95 C while the drivers slow down.
-The fix is to lengthen the pull-down resistor of the normal groups (13u to about 18u) together with the pull-up resistor (42u to about 48u). It has not been run yet.
+The early groups led the normal ones by 0.53 ns at tt and 0.63 ns at ff_cold, where the budget is stated, but by only 0.22 ns at ss_hot, because the rhigh delay shrinks at 95 C while the drivers slow down.
+A narrower pull-down alone was no cure, because the pull-down current with a DVDD gate varies five times over the corners (23 µA/µm at ss_hot with 1.08 V, 114 µA/µm at ff_cold with 1.32 V), so a lead sized for ff_cold grew to about 2 ns at ss.
+The lead now comes from a 31 kΩ rppd in the normal groups' pull-down, which moves far less with corner and temperature than rhigh. The phase bench gave 0.61 to 0.68 ns at the four corners and at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
+
+## Switch gates driven straight from the level shifter
+A first cut of the smaller phase generator drove the switch gates from the level-shifter node, with the turn-on delay in a pull-up resistor or a long pull-up PMOS.
+The gates then rose as an RC tail, at half swing in 2 to 4 ns but at 90 % only after 5 to 13 ns. A cross-coupled shifter cannot make a node that rises fast and falls late, because its pull-down must beat its own pull-up.
+Each group keeps two inverters after its shifter, and the phase bench also prints the delay to 90 % swing (`delay_full_ns`).
+
+## Lead resistor against an unlimited pull-up
+With the lead resistor in series with the pull-down and a 1.5u PMOS pull-up, the pull-up current across the resistor stalled the node, and a normal turn-off took 4.6 ns at ss_cold.
+Every pull-up now has its own resistor, which limits the current that the pull-down must overcome.
+
+## Strobe ends after the clock edge
+The clk-gated NMOS of the strobe conducts only near the top of the 1 ns clock edge at -40 C, so the strobe ends 0.3 to 0.57 ns after the clock crosses half supply at the end of P4 (`strobe_late_ns`).
+The comparators hold their decision in the SR latch and the logic registers it at that edge, so the overlap does no harm, and it is left as it is.
 
 ## Whole-converter operating point
 In four of the eight convert runs the operating point failed ("Transient op failed, timestep too small").

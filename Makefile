@@ -29,7 +29,7 @@ crossings: rtl model layout
 test:
 	$(TCLSH) tests/run.tcl
 
-check: rtl model test
+check: rtl model layout test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

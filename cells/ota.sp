@@ -1,9 +1,9 @@
 .subckt ota inp inn azp azn outp outn cmc vbn vbnc vbpc vbp avdd vss
 
 * input pair, inp pulls the outp fold
-xinp foldp inp tail vss sg13_hv_nmos w=100u l=0.6u ng=10 ; 1.7 ms at 140 ua at ss 95 c, about 0.14 pf on the summing node
+xinp foldp inp tail vss sg13_hv_nmos w=100u l=0.6u ng=10 ; about 1.8 ms at 168 ua at ss 95 c, about 0.14 pf on the summing node
 xinn foldn inn tail vss sg13_hv_nmos w=100u l=0.6u ng=10 ; matches xinp
-xtail tail vbn vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 28 bias units, 280 ua
+xtail tail vbn vss vss sg13_hv_nmos w=168u l=2u ng=14 ; 33.6 bias units, 336 ua, the settling margin at ss_hot
 
 * auto-zero pair, a tenth of the main gm at the same density
 xazp foldp azp aztail vss sg13_hv_nmos w=10u l=0.6u ; 14 ua
@@ -11,16 +11,16 @@ xazn foldn azn aztail vss sg13_hv_nmos w=10u l=0.6u ; matches xazp
 xaztail aztail vbn vss vss sg13_hv_nmos w=14u l=2u ; 2.8 bias units, 28 ua
 
 * folding sources
-xsrcp foldp vbp avdd avdd sg13_hv_pmos w=196u l=1u ng=28 ; 28 bias units, 280 ua, long for output resistance
-xsrcn foldn vbp avdd avdd sg13_hv_pmos w=196u l=1u ng=28 ; matches xsrcp
+xsrcp foldp vbp avdd avdd sg13_hv_pmos w=215.6u l=1u ng=28 ; 30.8 bias units, 308 ua, long for output resistance
+xsrcn foldn vbp avdd avdd sg13_hv_pmos w=215.6u l=1u ng=28 ; matches xsrcp
 
 * cascodes
-xpcasp outp vbpc foldp avdd sg13_hv_pmos w=120u l=1u ng=12 ; 140 ua, wide for a low saturation voltage at 2.15 v out and 3.0 v supply
+xpcasp outp vbpc foldp avdd sg13_hv_pmos w=120u l=1u ng=12 ; 126 ua, wide for a low saturation voltage at 2.15 v out and 3.0 v supply
 xpcasn outn vbpc foldn avdd sg13_hv_pmos w=120u l=1u ng=12 ; matches xpcasp
-xncasp outp vbnc sinkp vss sg13_hv_nmos w=60u l=1u ng=6 ; 140 ua, leaves 0.3 v at the lowest output
+xncasp outp vbnc sinkp vss sg13_hv_nmos w=60u l=1u ng=6 ; 126 ua, leaves 0.3 v at the lowest output
 xncasn outn vbnc sinkn vss sg13_hv_nmos w=60u l=1u ng=6 ; matches xncasp
 
 * sinks, common-mode control
-xsinkp sinkp cmc vss vss sg13_hv_nmos w=70u l=2u ng=7 ; 14 bias units, 140 ua at the vbcm density
+xsinkp sinkp cmc vss vss sg13_hv_nmos w=70u l=2u ng=7 ; 126 ua at vbcm, 12.5 units of the vbcm diode
 xsinkn sinkn cmc vss vss sg13_hv_nmos w=70u l=2u ng=7 ; matches xsinkp
 .ends

@@ -6,3 +6,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/loop.tcl </dev/null
+
+# the picture in doc/, from the cells above
+.PHONY: layout-png
+layout-png: layout
+	klayout -zz -r layout/png.py

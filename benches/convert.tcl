@@ -9,7 +9,7 @@ deck::require_env convert {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VD
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
-set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
+set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 4}]
 if {![info exists case_file]} {
     set case_file [expr {[info exists env(SNOCYCLE_CASES)] ? $env(SNOCYCLE_CASES) : [file join $root tests cases convert_inputs.txt]}]
 }

@@ -75,8 +75,8 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
    * - S3
      - A fixed wire capacitance from out to sum on one side is never switched, so the ratio-independent scheme does not cancel it. 4 fF gives 0.51 LSB of DNL at the d0 transition, and no extracted row sees it.
      - breaks the DNL row after layout
-     - Open until the loop is drawn. The model's static loop error must come from the extracted loop, and out must be shielded from sum with their net coupling under 1 fF.
-     - open (``layout`` in ``signoff/pending``)
+     - The drawn switched_caps keeps every a plate at least 8 µm from another capacitor's b plate and runs no a-plate wire beside a b-plate or summing wire. Extracted, out couples 0.12 fF to sum and the b plates together on each side, and the largest coupling from one capacitor's a plate to another's b plate is 0.1 fF.
+     - convert on the extracted loop (codes at every corner); the model's static loop error is open (``model_loop``)
    * - S4
      - With the 0.27 input and d0 = +1, P4 steps 0.73 V, while a threshold at the edge of its budget allows 0.87 V from 0.13.
      - false pass of the settling row
@@ -100,8 +100,8 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
    * - L2
      - One conversion took 421 to 487 s of CPU at ``reltol=1e-4`` at ss_hot, so convert at four corners no longer fitted a 30-minute CI.
      - breaks the CI requirement
-     - Fewer devices in the phase generator, single NMOS switches on the b plates and summing nodes.
-     - ``cpu_conversion_s`` of convert at every corner
+     - The phase generator went from 184 to 146 transistors, and the b-plate and summing-node switches lost their PMOS. Extraction then split every finger of the OTA into a device of its own, so a conversion still costs about three times the budget (doc/failures.md).
+     - ``cpu_conversion_s`` of convert at every corner (open)
    * - L3
      - Settling missed at ss_hot (1.98 mV), with about 0.9 pF on the summing node.
      - breaks the settling row
@@ -110,13 +110,13 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
    * - L4
      - The early lead fell to 0.22 ns at ss_hot, because the rhigh delay shrinks when hot.
      - can break bottom-plate sampling
-     - The phase generator's delays were reworked with its device count.
-     - phase bench at every corner (``lead_ns``)
+     - The normal groups take their early lead from a 31 kΩ rppd in the level-shifter pull-down, which moves far less with temperature than rhigh.
+     - phase bench at every corner and at the level-shifter crossing (``lead_ns``)
    * - L5
      - The model's static loop error is a fixed zero and it has no offset, slewing or swing limit.
      - the agreement row cannot catch a large-signal fault
-     - Open. The offset is cancelled in the loop, so its residue is not modelled; the static loop error waits for the extracted loop.
-     - agreement at every corner; open (``layout`` in ``signoff/pending``)
+     - The model's block runs now use the extracted loop. Its static loop error is still a fixed zero, and the offset left after the auto-zero is not modelled.
+     - agreement at every corner; open (``model_loop`` in ``signoff/pending``)
    * - A1
      - A coupling of 0.1 fF from an output onto a held auxiliary gate closes a local auxiliary loop and costs about 4 dB of OTA gain at 0.2 pF of hold capacitance.
      - breaks the OTA gain row after layout
@@ -140,8 +140,8 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
    * - A5
      - A single NMOS on a summing-node switch is over 5 kΩ at vcm + 0.2 V at ss and 3.0 V, and the summing node steps about 0.38 V when ch flips.
      - can degrade settling at ss
-     - Kept as single NMOS devices while settle holds at every corner, because a transmission gate puts back the summing-node capacitance.
-     - settle at ss_hot and ss_cold
+     - Kept as single NMOS devices, because a transmission gate puts back the summing-node capacitance. The OTA tail went from 280 to 336 µA for settling margin at ss_hot.
+     - settle at every corner on the extracted loop
    * - A6
      - A comparator kick shortly before az opens would be stored on the hold capacitors.
      - would break the codes row

@@ -123,3 +123,8 @@ The 30 µm PMOS switch fingers lay more than 20 µm from their n-well tie (LU.a)
 ## Loop bench operating point at the slow, cold, high-supply crossing
 At slow process, -40 C and AVDD 3.6 V the P2 operating point of the loop bench failed (gmin and source stepping, then the transient estimate), with the ch bottom plate floating.
 The bench now sets `.option rshunt=1e12`, as the ota bench does, and gave 76.3° and 88.0° of differential and common-mode margin there.
+
+## Gain error of 0.3 % from neighbouring capacitor plates
+On the first drawn switched_caps the whole converter at tt read 17, 195, 379, 532, 650, 986, 99 and 792 against 15, 194, 378, 532, 650, 988, 97 and 793, a gain error of about 0.3 %, which the schematic did not show.
+The extraction had 3.2 fF from c1's a plate to ch's b plate and 3.3 fF from c2's a plate to c1's b plate, from switch legs 1 µm apart and metal4 spines 3.4 µm apart over about 97 µm. When ch is flipped in C0 P4, c1's a plate sits at the output and ch's b plate on the summing node, so the coupling acts as a fixed capacitor from out to sum, and V0 = Vin·C/(C + 3.2 fF).
+The b-plate and summing-node switches now sit at the outer end of their row, the capacitors are 8 µm apart, and the a-plate spines are kept away from the b-plate ones. Every such coupling is now under 0.1 fF, and a `signoff sim` run of convert at tt gave the ideal code on all eight inputs.

@@ -96,7 +96,7 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - The full-scale inputs converted 12 LSB short at ss_hot, and the codes moved with the solver setting, because the CMFB capacitors started from the charge of a failed operating point and the output common mode was 0.2 to 0.5 V high at the first sample.
      - breaks the codes row at the slow corners
      - The logic presets the CMFB in C11 P1 and P2 and during reset (refresh and sense on together), and convert, startup and settle run at the configuration's tolerance.
-     - convert at every corner (``code_error_lsb``, ``cm_c0_worst_mv``), startup (``cm_first_c0_mv``), ``make solver-check``
+     - convert at every corner (``code_error_lsb``, ``cm_c0_worst_mv``), startup (``cm_first_c0_mv``); ``make solver-check`` guards any faster solver setting and has not been run, since convert uses none
    * - L2
      - One conversion took 421 to 487 s of CPU at ``reltol=1e-4`` at ss_hot, so convert at four corners no longer fitted a 30-minute CI.
      - breaks the CI requirement

@@ -74,6 +74,9 @@ The converter has about 450 PSP instances, 250 of them in the phase generator an
 The first run took 324 s. A 1 ns print step in place of 0.2 ns brought it to 260 s, and `reltol=1e-3` in place of 1e-4 to 128 s.
 The codes and supply current at 1e-3 matched those at 1e-4 at tt only. At ss_hot the full-scale inputs gave 27 and 977 at 1e-3 against 16 and 987 at 1e-4, so convert and startup now run at the configuration's `reltol=1e-4`, and settle no longer uses KLU.
 KLU took 205 s at `reltol=1e-4`, but together with `reltol=1e-3` its operating point failed, so convert does not use it.
+A profile of one conversion at tt and `reltol=1e-4` (264 s of CPU) showed 24,000 accepted and 8,500 rejected time points with 4.6 iterations each, and 78 % of the time in device evaluation, most of the time points in the first few nanoseconds after each clock edge.
+The phase generator then went from 184 to 146 transistors and the b-plate switches lost their PMOS, and a conversion on the schematic took 235 s at tt with two at once.
+The drawn loop added more than it saved: the extraction gives every finger of the OTA a device of its own (about 140 in place of 14) and about 830 coupling capacitors, and a conversion took 340 to 440 s of CPU in the whole run at the four corners, against the 120 s aim. Merging the fingers back for simulation, or drawing multi-finger devices, is the next step.
 
 ## Analysis time is not CPU time
 ngspice's "Total analysis time" is elapsed time. In the whole run, with sixteen simulations on eight cores, it read 213 to 258 s a conversion, and a small deck read 0.34 s alone and 1.09 s beside twelve busy loops while its CPU time stayed at 0.32 s.
@@ -128,3 +131,8 @@ The bench now sets `.option rshunt=1e12`, as the ota bench does, and gave 76.3°
 On the first drawn switched_caps the whole converter at tt read 17, 195, 379, 532, 650, 986, 99 and 792 against 15, 194, 378, 532, 650, 988, 97 and 793, a gain error of about 0.3 %, which the schematic did not show.
 The extraction had 3.2 fF from c1's a plate to ch's b plate and 3.3 fF from c2's a plate to c1's b plate, from switch legs 1 µm apart and metal4 spines 3.4 µm apart over about 97 µm. When ch is flipped in C0 P4, c1's a plate sits at the output and ch's b plate on the summing node, so the coupling acts as a fixed capacitor from out to sum, and V0 = Vin·C/(C + 3.2 fF).
 The b-plate and summing-node switches now sit at the outer end of their row, the capacitors are 8 µm apart, and the a-plate spines are kept away from the b-plate ones. Every such coupling is now under 0.1 fF, and a `signoff sim` run of convert at tt gave the ideal code on all eight inputs.
+
+## Whole run stopped by bench time-outs
+The first whole `signoff run` of the drawn loop on a clean clone ended SIGNOFF FAIL after 45 minutes, because convert, settle and startup had not finished within their 30, 20 and 10 minutes.
+Those limits are wall time, and in a whole run every corner's convert, settle, startup and offset bench shares the eight cores, so a conversion of about 400 s of CPU took three to four times that in wall time.
+signoff/snocycle.toml now sets `patience = 3` and 30 minutes on each whole-converter bench, and convert and settle run four simulations at once instead of two.

@@ -6,7 +6,11 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 
-set candidate [expr {$argc > 0 ? [join $argv " "] : "klu"}]
+if {$argc == 0} {
+    puts stderr "solver check: name the setting to try, as in make solver-check SOLVER=..."
+    exit 1
+}
+set candidate [join $argv " "]
 set cases [file join $root tests cases solver_inputs.txt]
 set count [llength [measure::read_cases $cases]]
 set log [file join $root build signoff snocycle.sim.convert spec convert]

@@ -40,15 +40,15 @@ Wider drivers and a 42u pull-up resistor brought it to 3.9 ns at tt and 4.9 ns a
 ## Early lead of 0.22 ns at ss_hot
 The early groups led the normal ones by 0.53 ns at tt and 0.63 ns at ff_cold, where the budget is stated, but by only 0.22 ns at ss_hot, because the rhigh delay shrinks at 95 C while the drivers slow down.
 A narrower pull-down alone was no cure, because the pull-down current with a DVDD gate varies five times over the corners (23 µA/µm at ss_hot with 1.08 V, 114 µA/µm at ff_cold with 1.32 V), so a lead sized for ff_cold grew to about 2 ns at ss.
-The lead now comes from a 31 kΩ rppd in the normal groups' pull-down, which moves far less with corner and temperature than rhigh. The phase bench gave 0.61 to 0.68 ns at the four corners and at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
+The early lead now comes from a 31 kΩ rppd in the normal groups' pull-down, which moves far less with corner and temperature than rhigh. The phase bench gave 0.61 to 0.68 ns at the four corners and at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
 
 ## Switch gates driven straight from the level shifter
 A first cut of the smaller phase generator drove the switch gates from the level-shifter node, with the turn-on delay in a pull-up resistor or a long pull-up PMOS.
 The gates then rose as an RC tail, at half swing in 2 to 4 ns but at 90 % only after 5 to 13 ns. A cross-coupled shifter cannot make a node that rises fast and falls late, because its pull-down must beat its own pull-up.
 Each group keeps two inverters after its shifter, and the phase bench also prints the delay to 90 % swing (`delay_full_ns`).
 
-## Lead resistor against an unlimited pull-up
-With the lead resistor in series with the pull-down and a 1.5u PMOS pull-up, the pull-up current across the resistor stalled the node, and a normal turn-off took 4.6 ns at ss_cold.
+## Early-lead resistor against an unlimited pull-up
+With the early-lead resistor in series with the pull-down and a 1.5u PMOS pull-up, the pull-up current across the resistor stalled the node, and a normal turn-off took 4.6 ns at ss_cold.
 Every pull-up now has its own resistor, which limits the current that the pull-down must overcome.
 
 ## Strobe ends after the clock edge
@@ -136,3 +136,7 @@ The b-plate and summing-node switches now sit at the outer end of their row, the
 The first whole `signoff run` of the drawn loop on a clean clone ended SIGNOFF FAIL after 45 minutes, because convert, settle and startup had not finished within their 30, 20 and 10 minutes.
 Those limits are wall time, and in a whole run every corner's convert, settle, startup and offset bench shares the eight cores, so a conversion of about 400 s of CPU took three to four times that in wall time.
 signoff/snocycle.toml now sets `patience = 3` and 30 minutes on each whole-converter bench, and convert and settle run four simulations at once instead of two.
+
+## Non-overlap at the fast, hot, low-supply crossing
+The phase bench at fast process, 95 C, AVDD 3.0 V and DVDD 1.32 V gave 0.47 ns of non-overlap, against 1.0 ns budgeted at ff_cold and 1.22 ns there, because the rhigh turn-on delay shrinks when hot while the fast pull-downs turn the early groups off sooner. No switch pair overlapped.
+It is not mended yet. A turn-on delay from rppd, as the early lead already uses, would hold it better over temperature.

@@ -22,8 +22,8 @@ set cases [measure::read_cases $case_file]
 set solver [expr {[info exists env(SNOCYCLE_SOLVER)] ? $env(SNOCYCLE_SOLVER) : ""}]
 set converter [deck::local_logic [deck::expand [file join $root benches converter.inc] $root] $root $work]
 
-# reset and the synchronisers take seven clocks, then one whole conversion from c11 and valid at edge 55
-set clocks_to_stop 56
+# reset and the synchronisers take seven clocks, then one whole conversion from c11 and valid at edge 56
+set clocks_to_stop 57
 set window_start 7
 set window_clocks 48
 

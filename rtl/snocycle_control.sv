@@ -44,6 +44,7 @@ module snocycle_control (
     logic [1:0]  phase, next_phase;
     logic        decision_up, decision_down;
     logic        next_up, next_down;
+    logic        pending, first_pending;
     logic signed [12:0] acc, next_acc;
     logic [17:0] requests;
 
@@ -79,16 +80,15 @@ module snocycle_control (
         else if (cycle == LAST_CYCLE && phase == 2'd3) armed <= 1'b0;
         else if (cycle == LAST_CYCLE && phase == 2'd0) armed <= 1'b1;
 
+    // the raw decisions go straight into flip-flops at the edge that ends p4, and the
+    // accumulator adds them one clock later, so that no adder lies behind cmp_hi and cmp_lo
     always_comb begin
-        next_up = decision_up;
-        next_down = decision_down;
+        next_up = strobed ? compare_up : decision_up;
+        next_down = strobed ? compare_down : decision_down;
         next_acc = acc;
-        if (strobed) begin
-            next_up = compare_up;
-            next_down = compare_down;
-            next_acc = (cycle == 4'd0 ? 13'sd0 : acc <<< 1)
-                     + (compare_up ? 13'sd1 : compare_down ? -13'sd1 : 13'sd0);
-        end
+        if (pending)
+            next_acc = (first_pending ? 13'sd0 : acc <<< 1)
+                     + (decision_up ? 13'sd1 : decision_down ? -13'sd1 : 13'sd0);
     end
 
     function automatic logic [17:0] decode(input logic [3:0] c, input logic [1:0] p,
@@ -129,6 +129,8 @@ module snocycle_control (
             phase <= 2'd0;
             decision_up <= 1'b0;
             decision_down <= 1'b0;
+            pending <= 1'b0;
+            first_pending <= 1'b0;
             acc <= '0;
             requests <= decode(4'd11, 2'd0, 1'b0, 1'b0);
         end else begin
@@ -136,18 +138,20 @@ module snocycle_control (
             phase <= next_phase;
             decision_up <= next_up;
             decision_down <= next_down;
+            pending <= strobed;
+            first_pending <= strobed && cycle == 4'd0;
             acc <= next_acc;
             requests <= decode(next_cycle, next_phase, next_up, next_down);
         end
 
-    // code and valid for one clock at the start of the track cycle
+    // code and valid for one clock from c11 p2, once the last decision is added
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             code <= '0;
             valid <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (enable && cycle == 4'd10 && phase == 2'd3) begin
+            if (enable && cycle == LAST_CYCLE && phase == 2'd0 && pending) begin
                 code <= clip(next_acc);
                 valid <= 1'b1;
             end

@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-CONFIGS := $(filter-out signoff/work_% %.limits.toml,$(wildcard signoff/*.toml))
+# signoff/crossings.toml holds the crossings of the ranges, which run outside CI
+CONFIGS := $(filter-out signoff/work_% signoff/crossings.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all convert test check pending clean solver-check crossings
 
@@ -23,8 +24,8 @@ solver-check: rtl model
 # conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V; outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl model layout
-	$(SIGNOFF) sim signoff/work_crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
-	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/work_crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
+	$(SIGNOFF) sim signoff/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
 
 test:
 	$(TCLSH) tests/run.tcl

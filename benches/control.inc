@@ -9,7 +9,9 @@ actl [ctl_clk ctl_rst_n ctl_en ctl_cmp_hi ctl_cmp_lo]
 + ctl_c1_refcm ctl_c2_sum ctl_c2_out ctl_c2_cm ctl_idle ctl_az ctl_refresh ctl_sense ctl_strobe
 + ctl_code9 ctl_code8 ctl_code7 ctl_code6 ctl_code5 ctl_code4 ctl_code3 ctl_code2 ctl_code1 ctl_code0 ctl_valid]
 + ctl_logic
-.model ctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snocycle_control.vvp"] delay=100p
+* requests leave the logic 1.3 ns after the clock, so that they reach the phase generator about
+* 1.5 ns after the clk pin through the buffers below, the request budget of the routed logic
+.model ctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snocycle_control.vvp"] delay=1.3n
 
 actl_out [ctl_track ctl_ch_cm ctl_ch_out ctl_ch_sum ctl_c1_out ctl_c1_cm ctl_c1_sum ctl_c1_refp ctl_c1_refn
 + ctl_c1_refcm ctl_c2_sum ctl_c2_out ctl_c2_cm ctl_idle ctl_az ctl_refresh ctl_sense ctl_strobe]

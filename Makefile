@@ -1,7 +1,8 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-# signoff/crossings.toml holds the crossings of the ranges, which run outside CI
-CONFIGS := $(filter-out signoff/work_% signoff/crossings.toml %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings of the ranges and the reference of make solver-check run outside CI
+OUTSIDE_CI := signoff/crossings.toml signoff/plain.toml
+CONFIGS := $(filter-out signoff/work_% $(OUTSIDE_CI) %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all convert test check pending clean solver-check crossings
 
@@ -15,9 +16,10 @@ include mk/layout.mk
 convert: rtl
 	$(SIGNOFF) sim signoff/snocycle.toml convert --corner tt
 
-# a faster solver setting for convert, against the configuration's own (SOLVER=klu by default)
-SOLVER ?= klu
-solver-check: rtl model
+# the solver settings of the whole-converter benches against plain Magic extraction at the
+# configuration's own settings (SOLVER="xtrtol=7 klu" tries klu as well)
+SOLVER ?= xtrtol=7
+solver-check: rtl model layout
 	$(TCLSH) scripts/solver_check.tcl $(SOLVER)
 
 # the shortest bench of each block at the crossings of the specification's ranges, and one

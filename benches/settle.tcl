@@ -68,7 +68,7 @@ proc decision_pwl {which d0 d1} {
 }
 
 proc write_deck {path x d0 d1 hold_edge} {
-    global env root converter dvdd vdd tclk window held phases first_transfer last_edge
+    global converter dvdd tclk window held phases first_transfer last_edge
     set final_edge [expr {$hold_edge < 0 ? $last_edge : $hold_edge}]
     set t_stop [expr {$hold_edge < 0 ? [edge_time $last_edge] : [edge_time $hold_edge] + $held - 2e-9}]
     set control [list "save v(xconverter.outp) v(xconverter.outn) v(c2_out_req)" \
@@ -87,22 +87,9 @@ proc write_deck {path x d0 d1 hold_edge} {
         lappend control "meas tran held find out at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
         lappend control "print held"
     }
-    lappend control "print t_transfer" "set pid = \$\$" "echo cpu_s = `ps -o times= -p \$pid`"
+    lappend control "print t_transfer" {*}[deck::cpu_lines]
     deck::write $path [join [list \
-        "settle input $x hold $hold_edge" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-        [deck::expand [file join $root cells loop.sp] $root] \
-        [deck::expand [file join $root cells snocycle.sp] $root] \
-        "* the supplies rise in the first 40 ns of reset, because the operating point with every switch" \
-        "* off and the supplies up does not always solve; the shunt helps it further" \
-        ".option rshunt=1e12" \
-        ".param vin_diff=$x tclk=$tclk slow_on=0" \
-        "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
-        "ravdd avdd_s avdd 0.2" \
-        "vdvdd dvdd_s 0 pwl(0 0 40n $dvdd)" \
-        "rdvdd dvdd_s dvdd 0.2" \
+        [deck::converter_top "settle input $x hold $hold_edge" $x $tclk 0] \
         "vclk_src clk_s 0 [clock_pwl $final_edge $hold_edge]" \
         $converter \
         "vhi_src hi_s 0 [decision_pwl hi $d0 $d1]" \
@@ -112,10 +99,7 @@ proc write_deck {path x d0 d1 hold_edge} {
         "* comparators strobe as in operation into the logic's input load" \
         "ccmphi cmp_hi_seen 0 5f" \
         "ccmplo cmp_lo_seen 0 5f" \
-        "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req" \
-        "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
-        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req" \
-        "+ cmp_hi_seen cmp_lo_seen snocycle" \
+        [deck::converter_instance cmp_hi_seen cmp_lo_seen] \
         ".control" {*}$control ".endc" ".end"] "\n"]
 }
 

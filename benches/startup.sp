@@ -3,8 +3,9 @@ startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/snocycle.sp
 .param vin_diff=0.270508 tclk=41.6667n slow_on=0
 
-* the shunt lets the operating point solve with every switch off
-.option rshunt=1e12
+* the shunt lets the operating point solve with every switch off, and xtrtol=7 keeps the analog
+* truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices
+.option rshunt=1e12 xtrtol=7
 
 * supplies, avdd ramped from zero
 vavdd avdd_s 0 pwl(0 0 1u {vdd})

@@ -83,3 +83,45 @@ proc ::deck::require_env {bench names} {
         }
     }
 }
+
+# title, models, cells and supplies of a whole-converter deck; both supplies rise in the first
+# 40 ns of reset, because the operating point with every switch off and the supplies up does not
+# always solve, and the shunt helps it further. xtrtol=7 keeps the analog truncation tolerance,
+# which ngspice otherwise lowers to 1 for the logic's xspice devices; make solver-check passes
+# another setting, or none as plain
+proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"}} {
+    global env
+    set root [pwd]
+    set vdd $env(SIGNOFF_VDD)
+    set dvdd $env(SIGNOFF_DVDD)
+    if {$solver eq "plain"} {
+        set solver ""
+    }
+    return [join [list \
+        $title \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        [expand [file join $root cells loop.sp] $root] \
+        [expand [file join $root cells snocycle.sp] $root] \
+        [string trim ".option rshunt=1e12 $solver"] \
+        ".param vin_diff=$x tclk=$tclk slow_on=$slow" \
+        "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
+        "ravdd avdd_s avdd 0.2" \
+        "vdvdd dvdd_s 0 pwl(0 0 40n $dvdd)" \
+        "rdvdd dvdd_s dvdd 0.2"] "\n"]
+}
+
+# the converter's instance, with the comparator outputs on the given nets
+proc ::deck::converter_instance {cmp_hi cmp_lo} {
+    return [join [list \
+        "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req" \
+        "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
+        "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req" \
+        "+ $cmp_hi $cmp_lo snocycle"] "\n"]
+}
+
+# cpu of this ngspice process, icarus included, for the end of a control section
+proc ::deck::cpu_lines {} {
+    return [list "set pid = \$\$" "echo cpu_s = `ps -o times= -p \$pid`"]
+}

@@ -97,7 +97,7 @@ proc ::measure::power_mw {average_current_a supply_v} {
     return [expr {1000.0 * abs($average_current_a) * $supply_v}]
 }
 
-# each input line: x speed, with speed fast or slow
+# each input line: x speed, and for an input beyond full scale its clipped ideal code
 proc ::measure::read_cases {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -108,15 +108,21 @@ proc ::measure::read_cases {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2} {
-            error "case line '$line' is not 'input speed'"
+        if {[llength $line] ni {2 3}} {
+            error "case line '$line' is not 'input speed' or 'input speed code'"
         }
-        lassign $line x speed
-        if {![string is double -strict $x] || abs($x) >= 1.0} {
-            error "case input '$x' is not inside full scale"
+        lassign $line x speed code
+        if {![string is double -strict $x] || abs($x) > 1.5} {
+            error "case input '$x' is no number within 1.5 of full scale"
         }
         if {$speed ni {fast slow}} {
             error "case speed '$speed' is neither fast nor slow"
+        }
+        if {$code eq "" && abs($x) >= 1.0} {
+            error "case input '$x' lies beyond full scale and names no clipped code"
+        }
+        if {$code ne "" && $code ne [ideal_code $x]} {
+            error "case input '$x' names code '$code', not its ideal code [ideal_code $x]"
         }
         lappend cases [list $x $speed]
     }
@@ -124,6 +130,62 @@ proc ::measure::read_cases {path} {
         error "no cases in $path"
     }
     return $cases
+}
+
+# decision of the two comparator levels, as the logic takes them: +1 above the high
+# threshold, -1 below the low one
+proc ::measure::decision {high low supply} {
+    foreach level [list $high $low] {
+        if {![string is double -strict $level]} {
+            error "comparator level '$level' is no number"
+        }
+        set share [expr {$level / $supply}]
+        if {$share > 0.3 && $share < 0.7} {
+            error "comparator level $level V is neither 0 nor 1 at $supply V"
+        }
+    }
+    set high [expr {$high / $supply >= 0.7}]
+    set low [expr {$low / $supply >= 0.7}]
+    if {$high} {
+        return 1
+    }
+    return [expr {$low ? 0 : -1}]
+}
+
+# code before rounding, (sum of d_i 2^(10-i) for i = 0 to 9 + 2 V10 / Vref + 2048) / 4, with V10 the
+# residue held at the end of c10 p4, from which d10 is decided
+proc ::measure::fractional_code {decisions residue vref} {
+    if {[llength $decisions] != 10} {
+        error "expected 10 decisions, got [llength $decisions]"
+    }
+    if {![string is double -strict $residue] || ![string is double -strict $vref] || $vref <= 0} {
+        error "residue '$residue' or reference '$vref' is no number"
+    }
+    set sum 0
+    set weight 1024
+    foreach d $decisions {
+        if {$d ni {-1 0 1}} {
+            error "decision '$d' is not -1, 0 or 1"
+        }
+        incr sum [expr {$d * $weight}]
+        set weight [expr {$weight / 2}]
+    }
+    return [expr {($sum + 2.0 * $residue / $vref + 2048.0) / 4.0}]
+}
+
+# the code that the logic makes of its eleven decisions, d0 first
+proc ::measure::decisions_code {decisions} {
+    if {[llength $decisions] != 11} {
+        error "expected 11 decisions, got [llength $decisions]"
+    }
+    set acc 0
+    foreach d $decisions {
+        if {$d ni {-1 0 1}} {
+            error "decision '$d' is not -1, 0 or 1"
+        }
+        set acc [expr {2 * $acc + $d}]
+    }
+    return [expr {min(1023, max(0, ($acc + 2048) >> 2))}]
 }
 
 # |a - b| as a share of |b|

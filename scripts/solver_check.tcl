@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# convert on the full-scale inputs at ss_hot and ff_cold, plain and with a solver setting;
-# the setting passes only with equal codes and supply power within 0.5 %
+# convert on the full-scale inputs at ss_hot and ff_cold, once from the merged netlists with the
+# setting named and once from Magic's own extraction at the configuration's settings alone; the
+# setting passes only with equal codes, supply power within 0.5 % and the differential output
+# before every strobe within 0.2 mV
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
@@ -13,38 +15,51 @@ if {$argc == 0} {
 set candidate [join $argv " "]
 set cases [file join $root tests cases solver_inputs.txt]
 set count [llength [measure::read_cases $cases]]
-set log [file join $root build signoff snocycle.sim.convert spec convert]
-set different 0
+set power_share 0.005
+set residue_mv 0.2
 
-proc run_convert {corner solver} {
-    global env cases log count root
+proc run_convert {config corner solver name} {
+    global env cases count root
+    set out [file join $root build signoff solver_$name]
     set env(SNOCYCLE_CASES) $cases
     set env(SNOCYCLE_SOLVER) $solver
-    exec signoff sim signoff/snocycle.toml convert --corner $corner >@stdout 2>@stderr
-    set figures [measure::read_figures [deck::slurp [file join $log $corner command.log]]]
+    set env(SNOCYCLE_MODEL) 0
+    if {[catch {exec signoff sim $config convert --corner $corner --samples 0 --out $out >@stdout 2>@stderr} message]} {
+        puts stderr "solver check: convert at $corner ($name) failed: $message"
+        exit 1
+    }
+    set figures [measure::read_figures [deck::slurp [file join $out spec convert $corner command.log]]]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend result [measure::figure $figures code_$index] [measure::figure $figures power_mw_$index]
+        set residues [lmap cycle {0 1 2 3 4 5 6 7 8 9 10} {measure::figure $figures residue_${index}_${cycle}_mv}]
+        lappend result [list [measure::figure $figures code_$index] [measure::figure $figures power_mw_$index] $residues]
     }
+    lappend result [measure::figure $figures cpu_s]
     return $result
 }
 
+set different 0
 foreach corner {ss_hot ff_cold} {
-    set plain [run_convert $corner ""]
-    set trial [run_convert $corner $candidate]
-    foreach {code power} $plain {trial_code trial_power} $trial {
+    set plain [run_convert signoff/plain.toml $corner plain plain_$corner]
+    set trial [run_convert signoff/snocycle.toml $corner $candidate trial_$corner]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $plain $index] code power residues
+        lassign [lindex $trial $index] trial_code trial_power trial_residues
         set share [measure::relative_difference $trial_power $power]
-        set verdict [expr {$code == $trial_code && $share <= 0.005 ? "same" : "different"}]
-        puts [format "%s: code %d against %d, power %.4f against %.4f mW (%.3f %%), %s" \
-            $corner $trial_code $code $trial_power $power [expr {100 * $share}] $verdict]
-        if {$verdict ne "same"} {
+        set worst [measure::worst_difference $trial_residues $residues]
+        set same [expr {$code == $trial_code && $share <= $power_share && $worst <= $residue_mv}]
+        puts [format "%s input %d: code %d against %d, power %.4f against %.4f mW (%.3f %%), residue before the strobes within %.3f mV, %s" \
+            $corner $index $trial_code $code $trial_power $power [expr {100 * $share}] $worst \
+            [expr {$same ? "same" : "different"}]]
+        if {!$same} {
             set different 1
         }
     }
+    puts [format "%s: cpu %.1f s plain, %.1f s with '%s'" $corner [lindex $plain end] [lindex $trial end] $candidate]
 }
 
 if {$different} {
-    puts "solver check: '$candidate' differs from the configuration's settings"
+    puts "solver check: '$candidate' with merged fingers differs from plain extraction at the configuration's settings"
     exit 1
 }
-puts "solver check: '$candidate' gives the same codes and power"
+puts "solver check: '$candidate' with merged fingers gives the same codes, power and residues as plain extraction"

@@ -54,3 +54,28 @@ check relative_order {measure::relative_difference 2.40 2.41} 0.0041494 1e-6
 check relative_sign {measure::relative_difference -2.0 -1.0} 1.0 1e-9
 fails relative_zero {measure::relative_difference 1.0 0} "*zero*"
 fails relative_garbled {measure::relative_difference 2.4mW 2.4} "*no number*"
+check cases_beyond {llength [measure::read_cases [file join $case_dir overrange_cases.txt]]} 2
+fails cases_beyond_unnamed {measure::read_cases [file join $case_dir overrange_unnamed.txt]} "*names no clipped code*"
+fails cases_beyond_wrong {measure::read_cases [file join $case_dir overrange_wrong.txt]} "*not its ideal code*"
+
+# comparator levels to decisions, as the logic takes them
+check decision_up {measure::decision 1.2 1.2 1.2} 1
+check decision_zero {measure::decision 0 1.2 1.2} 0
+check decision_down {measure::decision 0.02 0 1.2} -1
+check decision_high_wins {measure::decision 1.1 0 1.2} 1
+fails decision_middle {measure::decision 0.6 0 1.2} "*neither*"
+fails decision_garbled {measure::decision 1.2 x 1.2} "*no number*"
+
+# fractional code; x = 0.930664 gives d0 to d9 = 1 1 1 1 0 0 -1 0 0 0 and V10 = (x 2^10 - 952) Vref
+set d988 {1 1 1 1 0 0 -1 0 0 0}
+check fraction_988 {measure::fractional_code $d988 [expr {0.930664 * 1024 - 952}] 1.0} [expr {512 * 1.930664}] 1e-6
+check fraction_residue_sign {measure::fractional_code $d988 0.25 1.0} 988.125 1e-9
+check fraction_residue_scale {measure::fractional_code $d988 0.25 0.5} 988.25 1e-9
+check fraction_msb_weight {measure::fractional_code {1 0 0 0 0 0 0 0 0 0} 0 1.0} 768 1e-9
+fails fraction_short {measure::fractional_code {1 1 1} 0 1.0} "*10 decisions*"
+fails fraction_bad_decision {measure::fractional_code {2 0 0 0 0 0 0 0 0 0} 0 1.0} "*not -1, 0 or 1*"
+fails fraction_garbled {measure::fractional_code $d988 0.1V 1.0} "*no number*"
+check code_of_decisions {measure::decisions_code {1 1 1 1 0 0 -1 0 0 0 1}} 988
+check code_of_decisions_clip {measure::decisions_code {1 1 1 1 1 1 1 1 1 1 1}} 1023
+check code_of_decisions_low {measure::decisions_code {-1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1}} 0
+fails code_of_decisions_short {measure::decisions_code {1 1}} "*11 decisions*"

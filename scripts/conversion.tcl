@@ -1,0 +1,247 @@
+package provide snocycle::conversion 1.0
+
+namespace eval ::conversion {}
+
+# reset and the synchronisers take seven clocks, then one whole conversion from c11; c0 p4
+# starts at clock edge 14, cn p4 at edge 14 + 4n, and valid rises at edge 56
+set ::conversion::clocks_to_stop 57
+set ::conversion::window_start 7
+set ::conversion::window_clocks 48
+set ::conversion::first_p4 14
+
+proc ::conversion::period {speed} {
+    return [expr {$speed eq "fast" ? 41.6667e-9 : 333.333e-9}]
+}
+
+# time of rising clock edge k; the bench clock starts half a period late
+proc ::conversion::edge {k tclk} {
+    return [expr {($k + 0.5) * $tclk}]
+}
+
+proc ::conversion::deck {path x speed converter solver} {
+    global env
+    variable clocks_to_stop
+    variable window_start
+    variable window_clocks
+    variable first_p4
+    set dvdd $env(SIGNOFF_DVDD)
+    set tclk [period $speed]
+    set t_stop [expr {$clocks_to_stop * $tclk}]
+    set t_from [edge $window_start $tclk]
+    set t_to [edge [expr {$window_start + $window_clocks}] $tclk]
+    set t_after [expr {40 * $tclk}]
+    set nodes [list v(valid) v(xconverter.outp) v(xconverter.outn) v(vcm) v(cmp_hi) v(cmp_lo) v(clk) v(c2_out_req)]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend nodes "v(code$bit)"
+    }
+
+    set control [list \
+        ".control" \
+        "save i(vavdd) [join $nodes { }]" \
+        "tran 1n $t_stop" \
+        "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
+        "let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)" \
+        "let out_diff = v(xconverter.outp) - v(xconverter.outn)"]
+
+    # the common mode and the residue just before each strobe, which kicks both; the decisions
+    # just before the edge that ends each p4, where the logic takes them
+    for {set cycle 0} {$cycle <= 10} {incr cycle} {
+        set start [edge [expr {$first_p4 + 4 * $cycle}] $tclk]
+        set strobe [expr {$start + $tclk / 2 - 0.5e-9}]
+        set end [expr {[edge [expr {$first_p4 + 4 * $cycle + 1}] $tclk] - 1e-9}]
+        lappend control \
+            "meas tran residue_$cycle find out_diff at=$strobe" \
+            "meas tran hi_$cycle find v(cmp_hi) at=$end" \
+            "meas tran lo_$cycle find v(cmp_lo) at=$end"
+        if {$cycle == 0} {
+            lappend control "meas tran cm_c0 find out_cm at=$strobe"
+        }
+        if {$cycle == 10} {
+            lappend control "meas tran held_c10 find out_diff at=$end"
+        }
+    }
+
+    # requests against the clk pin: c2_out rises at the edge that starts c1 p2
+    set request_edge [expr {$first_p4 + 2}]
+    lappend control \
+        "meas tran t_clock when v(clk)=[expr {$dvdd / 2}] rise=[expr {$request_edge + 1}]" \
+        "meas tran t_request when v(c2_out_req)=[expr {$dvdd / 2}] rise=1" \
+        "let request_delay_ns = 1e9*(t_request - t_clock)" \
+        "let cm_c0_mv = 1000*cm_c0" \
+        "meas tran t_valid when v(valid)=[expr {$dvdd / 2}] rise=1 from=$t_after" \
+        "let t_read = t_valid + 2n"
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend control [format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit]
+    }
+    set printed [list cm_c0_mv avdd_current t_valid request_delay_ns held_c10]
+    for {set cycle 0} {$cycle <= 10} {incr cycle} {
+        lappend printed residue_$cycle hi_$cycle lo_$cycle
+    }
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend printed bit$bit
+    }
+    lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
+
+    deck::write $path [join [list \
+        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] $solver] \
+        "vclk_src clk_s 0 pulse(0 $dvdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)" \
+        $converter \
+        [deck::converter_instance cmp_hi cmp_lo] \
+        {*}$control] "\n"]
+}
+
+# figures of one conversion log as a dict: code, power, cpu, cm_c0, request, decisions, residues, held
+proc ::conversion::read_run {log vdd dvdd} {
+    set figures [measure::read_figures $log]
+    set levels [lmap bit {0 1 2 3 4 5 6 7 8 9} {measure::figure $figures "bit$bit"}]
+    set decisions {}
+    set residues {}
+    for {set cycle 0} {$cycle <= 10} {incr cycle} {
+        lappend decisions [measure::decision [measure::figure $figures hi_$cycle] \
+            [measure::figure $figures lo_$cycle] $dvdd]
+        lappend residues [measure::figure $figures residue_$cycle]
+    }
+    return [dict create \
+        code [measure::bits_to_code $levels $dvdd] \
+        power [measure::power_mw [measure::figure $figures avdd_current] $vdd] \
+        cpu [measure::figure $figures cpu_s] \
+        cm_c0 [measure::figure $figures cm_c0_mv] \
+        request [measure::figure $figures request_delay_ns] \
+        decisions $decisions \
+        residues $residues \
+        held [measure::figure $figures held_c10]]
+}
+
+# runs the whole converter on every input of case_file and prints its figures; with_model also
+# runs the model on the same inputs. Returns 0 or exits on a failure
+proc ::conversion::run {bench case_file with_model} {
+    global env
+    set root [pwd]
+    deck::require_env $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD}
+    set work $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+    set dvdd $env(SIGNOFF_DVDD)
+    set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 4}]
+    if {[catch {set cases [measure::read_cases $case_file]} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+
+    # the deck's own solver option, replaced only by make solver-check
+    set solver [expr {[info exists env(SNOCYCLE_SOLVER)] ? $env(SNOCYCLE_SOLVER) : "xtrtol=7"}]
+    if {[info exists env(SNOCYCLE_MODEL)] && $env(SNOCYCLE_MODEL) eq "0"} {
+        set with_model 0
+    }
+    set converter [deck::local_logic [deck::expand [file join $root benches converter.inc] $root] $root $work]
+
+    set decks {}
+    set index 0
+    foreach case $cases {
+        lassign $case x speed
+        set deck [file join $work "${bench}_$index.sp"]
+        deck $deck $x $speed $converter $solver
+        lappend decks $deck
+        incr index
+    }
+    cd $work
+    set failed [deck::run_all $decks $jobs]
+    cd $root
+
+    set codes {}
+    set ideals {}
+    set fractions {}
+    set power_fast {}
+    set power_slow {}
+    set requests {}
+    set cpu_total 0.0
+    set cpu_fast 0.0
+    set cm_c0_worst 0.0
+    set broken 0
+    set index 0
+    foreach case $cases deck $decks {
+        lassign $case x speed
+        set log_path "[file rootname $deck].log"
+        if {$deck in $failed || [catch {
+            set run [read_run [deck::slurp $log_path] $vdd $dvdd]
+            set decisions [dict get $run decisions]
+            if {[measure::decisions_code $decisions] != [dict get $run code]} {
+                error "the decisions read before each edge give code [measure::decisions_code $decisions],\
+                    the logic gave [dict get $run code]"
+            }
+            set fraction [measure::fractional_code [lrange $decisions 0 9] [dict get $run held] 1.0]
+        } message]} {
+            puts stderr "$bench: input $x ($speed) failed: [expr {[info exists message] ? $message : {simulation error}}],\
+                see $log_path"
+            set broken 1
+            incr index
+            continue
+        }
+        set code [dict get $run code]
+        set ideal [measure::ideal_code $x]
+        puts "input_$index $x $speed: code $code, ideal $ideal, decisions [join $decisions { }]"
+        puts "code_$index = $code"
+        puts [format "fraction_$index = %.4f" $fraction]
+        puts [format "cm_c0_mv_$index = %.2f" [dict get $run cm_c0]]
+        puts [format "power_mw_$index = %.4f" [dict get $run power]]
+        foreach residue [dict get $run residues] cycle {0 1 2 3 4 5 6 7 8 9 10} {
+            puts [format "residue_%d_%d_mv = %.3f" $index $cycle [expr {1000.0 * $residue}]]
+        }
+        set cm_c0_worst [expr {max($cm_c0_worst, abs([dict get $run cm_c0]))}]
+        lappend codes $code
+        lappend ideals $ideal
+        lappend fractions $fraction
+        lappend power_[set speed] [dict get $run power]
+        lappend requests [dict get $run request]
+        set cpu [dict get $run cpu]
+        set cpu_total [expr {$cpu_total + $cpu}]
+        if {$speed eq "fast"} {
+            set cpu_fast [expr {max($cpu_fast, $cpu)}]
+        }
+        incr index
+    }
+    if {$broken} {
+        exit 1
+    }
+
+    puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
+    puts [format "cm_c0_worst_mv = %.2f" $cm_c0_worst]
+    puts [format "request_delay_ns = %.3f" [tcl::mathfunc::max {*}$requests]]
+    puts [format "cpu_conversion_s = %.1f" $cpu_fast]
+    if {[llength $power_fast] > 0} {
+        puts [format "power_fast_mw = %.3f" [tcl::mathfunc::max {*}$power_fast]]
+    }
+    if {[llength $power_slow] > 0} {
+        puts [format "power_slow_mw = %.3f" [tcl::mathfunc::max {*}$power_slow]]
+    }
+    if {!$with_model} {
+        puts [format "cpu_s = %.1f" $cpu_total]
+        return
+    }
+
+    # the model on the same inputs, with its own block runs at this corner
+    set model_dir [file join $work model]
+    file mkdir $model_dir
+    set model_log [file join $model_dir model.log]
+    if {[catch {
+        exec env SIGNOFF_DIR=$model_dir SNOCYCLE_MODEL_INPUTS=$case_file tclsh [file join $root benches model.tcl] > $model_log 2>@1
+    } message]} {
+        puts stderr "$bench: the model run failed: $message, see $model_log"
+        exit 1
+    }
+    if {[catch {
+        set model_figures [measure::read_figures [deck::slurp $model_log]]
+        set model_codes {}
+        set model_fractions {}
+        for {set index 0} {$index < [llength $cases]} {incr index} {
+            lappend model_codes [measure::figure $model_figures model_code_$index]
+            lappend model_fractions [measure::figure $model_figures model_fraction_$index]
+        }
+        set model_cpu [measure::figure $model_figures cpu_s]
+    } message]} {
+        puts stderr "$bench: the model run printed no usable figures: $message, see $model_log"
+        exit 1
+    }
+    puts [format "model_diff_lsb = %g" [measure::worst_difference $model_codes $codes]]
+    puts [format "residue_diff_lsb = %.4f" [measure::worst_difference $model_fractions $fractions]]
+    puts [format "cpu_s = %.1f" [expr {$cpu_total + $model_cpu}]]
+}

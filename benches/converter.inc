@@ -1,4 +1,4 @@
-* sources and logic around the converter; the including deck sets vin_diff, tclk and slow_on,
+* sources and logic around the converter; the including deck sets vin_diff, tclk, slow_on and en_low,
 * drives avdd, dvdd and clk_s, and places the converter
 
 * references and common mode, 50 ohm each
@@ -25,7 +25,7 @@ rclk clk_s clk 50
 * reset released in the low half of the second clock
 vrst_src rst_s 0 pwl(0 0 {1.9*tclk} 0 {1.9*tclk + 1n} {dvdd})
 rrst rst_s rst_n 50
-ven_src en_s 0 {dvdd}
+ven_src en_s 0 pwl(0 0 {en_low} 0 {en_low + 1n} {dvdd})
 ren en_s en 50
 vslow_src slow_s 0 {slow_on * dvdd}
 rslow slow_s slow_req 50

@@ -1,7 +1,7 @@
 startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/loop.sp
 .include $ROOT/cells/snocycle.sp
-.param vin_diff=0.270508 tclk=41.6667n slow_on=0
+.param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n
 
 * the shunt lets the operating point solve with every switch off, and xtrtol=7 keeps the analog
 * truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices
@@ -29,6 +29,7 @@ tran 1n 5.1u
 let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)
 let phase = 0
 let worst = 0
+let worst_phase = -1
 let period = 41.6667e-9
 while phase < 48
   let t_end = 3.0e-6 + period/2 + (phase + 1)*period - 1e-9
@@ -36,11 +37,15 @@ while phase < 48
   meas tran cm_now find out_cm at=$&t_end
   if abs(cm_now) > worst
     let worst = abs(cm_now)
+    let worst_phase = phase
   end
   let phase = phase + 1
 end
 let cm_error_mv = 1000*worst
 print cm_error_mv
+* clock edge that ends the worst phase; c0 p1 of a conversion starts at edge 11 + 48 k
+let worst_edge = worst_phase + 73
+print worst_edge
 * common mode just before the c0 p4 strobe of the first conversion that starts after the ramp
 * (c0 p1 at clock edge 59, c0 p4 at edge 62)
 let cm_first = 1

@@ -18,18 +18,26 @@ proc ::conversion::edge {k tclk} {
     return [expr {($k + 0.5) * $tclk}]
 }
 
-proc ::conversion::deck {path x speed converter solver} {
+# a pause of en low before the conversion moves every edge by as many clocks, and must be a
+# multiple of four so that the phase counter meets en as it does without a pause; en then
+# rises half a clock before edge 4 + pause, where the synchroniser first takes it
+proc ::conversion::deck {path x speed converter solver {pause 0}} {
     global env
     variable clocks_to_stop
     variable window_start
     variable window_clocks
     variable first_p4
+    if {$pause % 4 != 0} {
+        error "a pause of $pause clocks is no multiple of four"
+    }
     set dvdd $env(SIGNOFF_DVDD)
     set tclk [period $speed]
-    set t_stop [expr {$clocks_to_stop * $tclk}]
-    set t_from [edge $window_start $tclk]
-    set t_to [edge [expr {$window_start + $window_clocks}] $tclk]
-    set t_after [expr {40 * $tclk}]
+    set p4 [expr {$first_p4 + $pause}]
+    set start [expr {$window_start + $pause}]
+    set t_stop [expr {($clocks_to_stop + $pause) * $tclk}]
+    set t_from [edge $start $tclk]
+    set t_to [edge [expr {$start + $window_clocks}] $tclk]
+    set t_after [expr {(40 + $pause) * $tclk}]
     set nodes [list v(valid) v(xconverter.outp) v(xconverter.outn) v(vcm) v(cmp_hi) v(cmp_lo) v(clk) v(c2_out_req)]
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend nodes "v(code$bit)"
@@ -46,9 +54,8 @@ proc ::conversion::deck {path x speed converter solver} {
     # the common mode and the residue just before each strobe, which kicks both; the decisions
     # just before the edge that ends each p4, where the logic takes them
     for {set cycle 0} {$cycle <= 10} {incr cycle} {
-        set start [edge [expr {$first_p4 + 4 * $cycle}] $tclk]
-        set strobe [expr {$start + $tclk / 2 - 0.5e-9}]
-        set end [expr {[edge [expr {$first_p4 + 4 * $cycle + 1}] $tclk] - 1e-9}]
+        set strobe [expr {[edge [expr {$p4 + 4 * $cycle}] $tclk] + $tclk / 2 - 0.5e-9}]
+        set end [expr {[edge [expr {$p4 + 4 * $cycle + 1}] $tclk] - 1e-9}]
         lappend control \
             "meas tran residue_$cycle find out_diff at=$strobe" \
             "meas tran hi_$cycle find v(cmp_hi) at=$end" \
@@ -62,7 +69,7 @@ proc ::conversion::deck {path x speed converter solver} {
     }
 
     # requests against the clk pin: c2_out rises at the edge that starts c1 p2
-    set request_edge [expr {$first_p4 + 2}]
+    set request_edge [expr {$p4 + 2}]
     lappend control \
         "meas tran t_clock when v(clk)=[expr {$dvdd / 2}] rise=[expr {$request_edge + 1}]" \
         "meas tran t_request when v(c2_out_req)=[expr {$dvdd / 2}] rise=1" \
@@ -83,7 +90,8 @@ proc ::conversion::deck {path x speed converter solver} {
     lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
 
     deck::write $path [join [list \
-        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] $solver] \
+        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] $solver \
+            [expr {$pause > 0 ? ($pause + 4) * $tclk : 1e-9}]] \
         "vclk_src clk_s 0 pulse(0 $dvdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)" \
         $converter \
         [deck::converter_instance cmp_hi cmp_lo] \
@@ -114,7 +122,7 @@ proc ::conversion::read_run {log vdd dvdd} {
 
 # runs the whole converter on every input of case_file and prints its figures; with_model also
 # runs the model on the same inputs. Returns 0 or exits on a failure
-proc ::conversion::run {bench case_file with_model} {
+proc ::conversion::run {bench case_file with_model {pause 0}} {
     global env
     set root [pwd]
     deck::require_env $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD}
@@ -139,7 +147,7 @@ proc ::conversion::run {bench case_file with_model} {
     foreach case $cases {
         lassign $case x speed
         set deck [file join $work "${bench}_$index.sp"]
-        deck $deck $x $speed $converter $solver
+        deck $deck $x $speed $converter $solver $pause
         lappend decks $deck
         incr index
     }

@@ -89,7 +89,7 @@ proc ::deck::require_env {bench names} {
 # always solve, and the shunt helps it further. xtrtol=7 keeps the analog truncation tolerance,
 # which ngspice otherwise lowers to 1 for the logic's xspice devices; make solver-check passes
 # another setting, or none as plain
-proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"}} {
+proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"} {en_low 1e-9}} {
     global env
     set root [pwd]
     set vdd $env(SIGNOFF_VDD)
@@ -105,7 +105,7 @@ proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"}} {
         [expand [file join $root cells loop.sp] $root] \
         [expand [file join $root cells snocycle.sp] $root] \
         [string trim ".option rshunt=1e12 $solver"] \
-        ".param vin_diff=$x tclk=$tclk slow_on=$slow" \
+        ".param vin_diff=$x tclk=$tclk slow_on=$slow en_low=$en_low" \
         "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
         "ravdd avdd_s avdd 0.2" \
         "vdvdd dvdd_s 0 pwl(0 0 40n $dvdd)" \

@@ -13,6 +13,7 @@ if {$argc == 0} {
     exit 1
 }
 set candidate [join $argv " "]
+regsub -all {[^A-Za-z0-9]+} $candidate _ tag
 set cases [file join $root tests cases solver_inputs.txt]
 set count [llength [measure::read_cases $cases]]
 set power_share 0.005
@@ -24,11 +25,15 @@ proc run_convert {config corner solver name} {
     set env(SNOCYCLE_CASES) $cases
     set env(SNOCYCLE_SOLVER) $solver
     set env(SNOCYCLE_MODEL) 0
-    if {[catch {exec signoff sim $config convert --corner $corner --samples 0 --out $out >@stdout 2>@stderr} message]} {
-        puts stderr "solver check: convert at $corner ($name) failed: $message"
+    # signoff sim exits non-zero here for the rows that need the model, so the figures decide
+    catch {exec signoff sim $config convert --corner $corner --samples 0 --out $out >@stdout 2>@stderr}
+    if {[catch {
+        set figures [measure::read_figures [deck::slurp [file join $out spec convert $corner command.log]]]
+        measure::figure $figures code_error_lsb
+    } message]} {
+        puts stderr "solver check: convert at $corner ($name) gave no figures: $message"
         exit 1
     }
-    set figures [measure::read_figures [deck::slurp [file join $out spec convert $corner command.log]]]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
         set residues [lmap cycle {0 1 2 3 4 5 6 7 8 9 10} {measure::figure $figures residue_${index}_${cycle}_mv}]
@@ -40,8 +45,8 @@ proc run_convert {config corner solver name} {
 
 set different 0
 foreach corner {ss_hot ff_cold} {
-    set plain [run_convert signoff/plain.toml $corner plain plain_$corner]
-    set trial [run_convert signoff/snocycle.toml $corner $candidate trial_$corner]
+    set plain [run_convert signoff/plain.toml $corner plain ${tag}_plain_$corner]
+    set trial [run_convert signoff/snocycle.toml $corner $candidate ${tag}_$corner]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $plain $index] code power residues
         lassign [lindex $trial $index] trial_code trial_power trial_residues

@@ -4,13 +4,14 @@ TCLSH ?= tclsh
 OUTSIDE_CI := signoff/crossings.toml signoff/plain.toml
 CONFIGS := $(filter-out signoff/work_% $(OUTSIDE_CI) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test check pending clean solver-check crossings
+.PHONY: all convert test check pending clean solver-check crossings pause
 
 all: rtl model
 
 include mk/logic.mk
 include mk/model.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # the converter at typical on the eight dc inputs
 convert: rtl
@@ -28,6 +29,11 @@ CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl model layout
 	$(SIGNOFF) sim signoff/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
+
+# one conversion after en has been low for 100 us, at the hot slow corner where junctions leak
+# most from the charge-held nodes; outside CI, about 90 minutes of one core
+pause: rtl model layout
+	$(SIGNOFF) sim signoff/crossings.toml pause --corner ss_hot --samples 0 --out build/signoff/pause
 
 test:
 	$(TCLSH) tests/run.tcl

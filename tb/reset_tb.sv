@@ -66,16 +66,17 @@ module reset_tb;
     endtask
 
     initial begin
-        // power-up: rst_n undriven, then asserted; checked from just after it asserts
+        // power-up: rst_n undriven, then asserted; checked from 2 ns after it asserts, since
+        // the reset takes up to about 1 ns through the cells of the routed netlist
         #0.5 rst_n = 1'b0;
-        #0.1 checking = 1'b1;
-        #(1.8 * TCLK) rst_n = 1'b1;
+        #2 checking = 1'b1;
+        #(1.8 * TCLK - 2) rst_n = 1'b1;
         convert_once();
         repeat (48) @(posedge clk);
 
         // reset asserted in the middle of a conversion, away from any clock edge
         #(TCLK / 4.0) rst_n = 1'b0;
-        #0.1 sample("during reset");
+        #2 sample("during reset");
         repeat (2) @(posedge clk);
         #(TCLK / 4.0) rst_n = 1'b1;
         convert_once();

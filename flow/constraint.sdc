@@ -1,0 +1,46 @@
+# Constraints of the conversion logic, snocycle_control, at 24 MHz on sg13g2_stdcell.
+# Every delay counts from the clk pin of the block (the clock is propagated once the tree is
+# built), because the phase generator and the comparators take their time from that pin.
+
+current_design snocycle_control
+
+set clk_period 41.67
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# 5 % on-chip variation, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set requests [get_ports {track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req
+    c1_sum_req c1_refp_req c1_refn_req c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req
+    az_req refresh_req sense_req strobe_req}]
+set results [get_ports {code[*] valid}]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# each request drives one sg13g2_buf_2 of the phase generator (about 3 fF) and its wire
+set_load 0.010 [all_outputs]
+
+# cmp_hi and cmp_lo: the strobe leaves at most 27 ns into p4 and the decision takes at most
+# 10 ns (ss_cold), and the earliest decision comes about 21 ns into p4
+set_input_delay -clock clk -max 37.0 [get_ports {cmp_hi cmp_lo}]
+set_input_delay -clock clk -min 21.0 [get_ports {cmp_hi cmp_lo}]
+
+# the requests must reach their pins within 1.5 ns of the clk pin's rising edge; the phase
+# generator is a chain of gates, not a register, so the minimum of 0 only keeps a change from
+# coming before the edge
+set request_ns 1.5
+set_output_delay -clock clk -max [expr {$clk_period - $request_ns}] $requests
+set_output_delay -clock clk -min 0.0 $requests
+
+# code and valid go to a register of the user's that samples them at the next rising edge of
+# clk; half of the period is left to its wiring and setup
+set_output_delay -clock clk -max [expr {$clk_period / 2.0}] $results
+set_output_delay -clock clk -min 0.0 $results
+
+# rst_n and en have no timing relation to clk: the RTL asserts reset at once and releases it
+# through two flip-flops, and passes en through two flip-flops. Only the wire inside the block
+# to the first stage is bounded (a quarter of the period, clock tree left out); hold and removal
+# against an unrelated edge mean nothing, so they are cut.
+set_input_delay -clock clk 0.0 [get_ports {rst_n en}]
+set_max_delay -ignore_clock_latency [expr {$clk_period / 4.0}] -from [get_ports {rst_n en}]
+set_false_path -hold -from [get_ports {rst_n en}]

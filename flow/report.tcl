@@ -1,0 +1,36 @@
+# Run by the flow at the end of its final report, with the routed parasitics read. Writes
+# reports/.../6_snocycle.rpt, which flow/run.tcl reads:
+#   slack CORNER setup|hold NS ENDPOINT   worst slack of all path groups, with the derate
+#   request PORT max NS min NS            latest and earliest arrival at the slow corner
+# and results/.../6_final_fast.sdf, the fast corner's delays for the gate-level run.
+
+set report [open [file join $::env(REPORTS_DIR) 6_snocycle.rpt] w]
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set worst ""
+        foreach path [find_timing_paths -path_delay $delay -scenes $corner -group_path_count 1] {
+            set slack [get_property $path slack]
+            if {$worst eq "" || $slack < $worst} {
+                set worst $slack
+                set endpoint [get_full_name [get_property $path endpoint]]
+            }
+        }
+        if {$worst ne ""} {
+            puts $report "slack $corner $check $worst $endpoint"
+        }
+    }
+}
+foreach port [get_ports *_req] {
+    set line "request [get_full_name $port]"
+    foreach delay {max min} {
+        set path [find_timing_paths -to $port -path_delay $delay -scenes slow]
+        if {[llength $path] != 1} {
+            error "no single $delay path to [get_full_name $port]"
+        }
+        append line " $delay [get_property [lindex [get_property $path points] end] arrival]"
+    }
+    puts $report $line
+}
+close $report
+
+write_sdf -scene fast -divider . -include_typ [file join $::env(RESULTS_DIR) 6_final_fast.sdf]

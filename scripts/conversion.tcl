@@ -21,7 +21,7 @@ proc ::conversion::edge {k tclk} {
 # a pause of en low before the conversion moves every edge by as many clocks, and must be a
 # multiple of four so that the phase counter meets en as it does without a pause; en then
 # rises half a clock before edge 4 + pause, where the synchroniser first takes it
-proc ::conversion::deck {path x speed converter solver {pause 0}} {
+proc ::conversion::deck {path x speed converter {pause 0}} {
     global env
     variable clocks_to_stop
     variable window_start
@@ -90,7 +90,7 @@ proc ::conversion::deck {path x speed converter solver {pause 0}} {
     lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
 
     deck::write $path [join [list \
-        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] $solver \
+        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] \
             [expr {$pause > 0 ? ($pause + 4) * $tclk : 1e-9}]] \
         "vclk_src clk_s 0 pulse(0 $dvdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)" \
         $converter \
@@ -135,8 +135,6 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
         exit 1
     }
 
-    # the deck's own solver option, replaced only by make solver-check
-    set solver [expr {[info exists env(SNOCYCLE_SOLVER)] ? $env(SNOCYCLE_SOLVER) : "xtrtol=7"}]
     if {[info exists env(SNOCYCLE_MODEL)] && $env(SNOCYCLE_MODEL) eq "0"} {
         set with_model 0
     }
@@ -147,7 +145,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     foreach case $cases {
         lassign $case x speed
         set deck [file join $work "${bench}_$index.sp"]
-        deck $deck $x $speed $converter $solver $pause
+        deck $deck $x $speed $converter $pause
         lappend decks $deck
         incr index
     }

@@ -84,19 +84,26 @@ proc ::deck::require_env {bench names} {
     }
 }
 
+# solver options of the whole-converter decks: xtrtol=7 keeps the analog truncation tolerance,
+# which ngspice otherwise lowers to 1 for the logic's xspice devices. make solver-check sets
+# SNOCYCLE_SOLVER to another setting, or to plain for none
+set ::deck::solver_default "xtrtol=7"
+
+proc ::deck::solver {} {
+    global env
+    variable solver_default
+    set solver [expr {[info exists env(SNOCYCLE_SOLVER)] ? $env(SNOCYCLE_SOLVER) : $solver_default}]
+    return [expr {$solver eq "plain" ? "" : $solver}]
+}
+
 # title, models, cells and supplies of a whole-converter deck; both supplies rise in the first
 # 40 ns of reset, because the operating point with every switch off and the supplies up does not
-# always solve, and the shunt helps it further. xtrtol=7 keeps the analog truncation tolerance,
-# which ngspice otherwise lowers to 1 for the logic's xspice devices; make solver-check passes
-# another setting, or none as plain
-proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"} {en_low 1e-9}} {
+# always solve, and the shunt helps it further
+proc ::deck::converter_top {title x tclk slow {en_low 1e-9}} {
     global env
     set root [pwd]
     set vdd $env(SIGNOFF_VDD)
     set dvdd $env(SIGNOFF_DVDD)
-    if {$solver eq "plain"} {
-        set solver ""
-    }
     return [join [list \
         $title \
         ".include $env(SIGNOFF_HEADER)" \
@@ -104,7 +111,7 @@ proc ::deck::converter_top {title x tclk slow {solver "xtrtol=7"} {en_low 1e-9}}
         ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
         [expand [file join $root cells loop.sp] $root] \
         [expand [file join $root cells snocycle.sp] $root] \
-        [string trim ".option rshunt=1e12 $solver"] \
+        [string trim ".option rshunt=1e12 [solver]"] \
         ".param vin_diff=$x tclk=$tclk slow_on=$slow en_low=$en_low" \
         "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
         "ravdd avdd_s avdd 0.2" \

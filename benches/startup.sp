@@ -3,9 +3,10 @@ startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/snocycle.sp
 .param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n
 
-* the shunt lets the operating point solve with every switch off, and xtrtol=7 keeps the analog
-* truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices
-.option rshunt=1e12 xtrtol=7
+* the shunt lets the operating point solve with every switch off; xtrtol=7 keeps the analog
+* truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices, and
+* klu gave the same codes and supply power as plain extraction (make solver-check)
+.option rshunt=1e12 xtrtol=7 klu
 
 * supplies, avdd ramped from zero
 vavdd avdd_s 0 pwl(0 0 1u {vdd})

@@ -85,9 +85,10 @@ proc ::deck::require_env {bench names} {
 }
 
 # solver options of the whole-converter decks: xtrtol=7 keeps the analog truncation tolerance,
-# which ngspice otherwise lowers to 1 for the logic's xspice devices. make solver-check sets
+# which ngspice otherwise lowers to 1 for the logic's xspice devices, and klu gave the same codes
+# and supply power as plain extraction (make solver-check). make solver-check sets
 # SNOCYCLE_SOLVER to another setting, or to plain for none
-set ::deck::solver_default "xtrtol=7"
+set ::deck::solver_default "xtrtol=7 klu"
 
 proc ::deck::solver {} {
     global env

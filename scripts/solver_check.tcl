@@ -53,8 +53,15 @@ foreach corner {ss_hot ff_cold} {
         set share [measure::relative_difference $trial_power $power]
         set worst [measure::worst_difference $trial_residues $residues]
         set same [expr {$code == $trial_code && $share <= $power_share && $worst <= $residue_mv}]
-        puts [format "%s input %d: code %d against %d, power %.4f against %.4f mW (%.3f %%), residue before the strobes within %.3f mV, %s" \
-            $corner $index $trial_code $code $trial_power $power [expr {100 * $share}] $worst \
+
+        # the loop doubles each residue, so a difference before the strobe of cn is also shown
+        # divided by 2^n, as at the input
+        set referred 0.0
+        foreach a $trial_residues b $residues cycle {0 1 2 3 4 5 6 7 8 9 10} {
+            set referred [expr {max($referred, abs($a - $b) / 2.0 ** $cycle)}]
+        }
+        puts [format "%s input %d: code %d against %d, power %.4f against %.4f mW (%.3f %%), residue before the strobes within %.3f mV (%.4f mV at the input), %s" \
+            $corner $index $trial_code $code $trial_power $power [expr {100 * $share}] $worst $referred \
             [expr {$same ? "same" : "different"}]]
         if {!$same} {
             set different 1

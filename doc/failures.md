@@ -140,3 +140,23 @@ signoff/snocycle.toml now sets `patience = 3` and 30 minutes on each whole-conve
 ## Non-overlap at the fast, hot, low-supply crossing
 The phase bench at fast process, 95 C, AVDD 3.0 V and DVDD 1.32 V gave 0.47 ns of non-overlap, against 1.0 ns budgeted at ff_cold and 1.22 ns there, because the rhigh turn-on delay shrinks when hot while the fast pull-downs turn the early groups off sooner. No switch pair overlapped.
 It is not mended yet. A turn-on delay from rppd, as the early lead already uses, would hold it better over temperature.
+
+## Cost of a conversion on the drawn loop
+Magic gave every finger of the drawn cells a device of its own (146 in the ota where its schematic has 14), and ngspice lowered the truncation tolerance from 7 to 1 because the logic's xspice devices are present ("Reducing trtol to 1 for xspice 'A' devices").
+`make layout` now merges the fingers of signoff's extraction (`layout/merge_fingers.tcl`: same four nets up to a drain-source swap, same model and length, `ng` set to the count, w, ad, as, pd and ps summed, every capacitor kept) into build/merged, which each drawn cell's `extracted` key names, so that the ota has 15 devices and the bias 17. The whole-converter decks set `xtrtol=7 klu`.
+On the two full-scale inputs at ss_hot (`signoff sim ... convert`, with other simulations on the machine), a conversion took 300 s of CPU from plain extraction at the configuration's settings, 196 s from the merged netlist, 128 s with `xtrtol=7` and 108 s with `klu` as well. At ff_cold it took 386 s plain and 141 s merged with `xtrtol=7 klu`.
+
+## Solver check misses its residue bound
+`make solver-check` compares convert on the full-scale inputs at ss_hot and ff_cold, from the merged netlist with `xtrtol=7` (and with `xtrtol=7 klu`), against plain Magic extraction at the configuration's settings alone.
+Both settings gave the same codes (15 and 988 at both corners), supply power within 0.012 % and fractional codes within 0.002 LSB at ss_hot and 0.020 LSB at ff_cold, but the differential output just before the strobes differed by up to 3.2 mV at ss_hot and 40 mV at ff_cold, against 0.2 mV.
+The difference is below 0.15 mV before the C0 to C2 strobes at ff_cold and then about doubles each cycle, because the loop doubles the residue. At ss_hot the merged netlist alone, without `xtrtol`, already differed by 3.2 mV before the C10 strobe, and `xtrtol=7` by 0.4 mV before the C0 strobe, which falls while the output still settles.
+The merged netlist with `xtrtol=7 klu` stays in use, because codes, power and the held residue referred to the input agree, and the residue bound is listed in signoff/pending (`solver_residue`).
+
+## Output common mode in C11
+The startup bench read 42.3 mV at ss_hot at the end of C11 P3, the first auto-zero phase, with 8.6 mV before the C0 P4 strobe of the first conversion after the ramp and at most 7.7 mV at the phase ends of C1 to C10.
+A run of the same deck at ss_hot that wrote the common mode at every phase end showed the cause. In the CMFB preset (C11 P1 and P2) the refresh and sense switches hold cmc at vbcm, but at ss_hot the OTA needs cmc about 5 mV lower, so its sinks pull the outputs 25 to 30 mV below vcm against the on-resistance of those switches. The sense capacitors keep that charge when the preset ends, so the common mode falls to -42 mV in C11 P3 and then returns by about half at each refresh.
+The summing nodes stayed within 0.1 mV of vcm throughout, so the single NMOS summing-node switches do not cause it. It costs no output swing, because no residue is held in C11, so it is left as it is.
+
+## Gate-level reset test
+The reset test on the routed netlist counted 14 unknown outputs, all 0.6 to 1.0 ns after rst_n fell at power-up, because it checked from 0.1 ns and the reset takes up to about 1 ns through the cells.
+The test now checks from 2 ns after rst_n falls, which changes nothing on the RTL, and the routed netlist then gives none.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# gain-of-two settling: output 35 ns into p2, p3 and p4 of c1 and c2 against a run that holds that phase 400 ns
+# gain-of-two settling: output 35 ns into p2, p3 and p4 of c1 and c2 against the same phase held 400 ns
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
@@ -28,22 +28,38 @@ set last_edge [expr {$first_transfer + 7}]
 # input, then d0 and d1 forced by the bench; 0.13 with d0 = +1 gives the largest p4 step
 set inputs {0.93 +1 +1 0.13 +1 -1}
 
-proc edge_time {k} {
-    global tclk
-    return [expr {$tclk / 2 + $k * $tclk}]
+# every measured phase is held: the clock stays low after its first half until 400 ns, so one run
+# gives both the output 35 ns in and the final value of each phase. The phase after a held one
+# starts from a settled output rather than one 41.7 ns in, which moves its start by far less
+# than the error measured
+proc edge_times {} {
+    global tclk held phases last_edge
+    set times {}
+    set t [expr {$tclk / 2}]
+    for {set k 0} {$k <= $last_edge} {incr k} {
+        lappend times $t
+        set t [expr {$t + ([dict exists $phases $k] ? $held : $tclk)}]
+    }
+    return $times
 }
 
-# clock with 1 ns edges; a held phase keeps the clock low after its first half
-proc clock_pwl {last_edge hold_edge} {
-    global tclk dvdd held
+proc edge_time {k} {
+    return [lindex [edge_times] $k]
+}
+
+proc phase_length {k} {
+    global tclk held phases
+    return [expr {[dict exists $phases $k] ? $held : $tclk}]
+}
+
+# clock with 1 ns edges
+proc clock_pwl {} {
+    global tclk dvdd last_edge
     set points [list 0 0]
     for {set k 0} {$k <= $last_edge} {incr k} {
         set t [edge_time $k]
         lappend points $t 0 [expr {$t + 1e-9}] $dvdd
         lappend points [expr {$t + $tclk / 2}] $dvdd [expr {$t + $tclk / 2 + 1e-9}] 0
-        if {$k == $hold_edge} {
-            break
-        }
     }
     return "pwl([join $points { }])"
 }
@@ -67,30 +83,24 @@ proc decision_pwl {which d0 d1} {
     return "pwl(0 $before $t $before [expr {$t + 1e-9}] $after)"
 }
 
-proc write_deck {path x d0 d1 hold_edge} {
-    global converter dvdd tclk window held phases first_transfer last_edge
-    set final_edge [expr {$hold_edge < 0 ? $last_edge : $hold_edge}]
-    set t_stop [expr {$hold_edge < 0 ? [edge_time $last_edge] : [edge_time $hold_edge] + $held - 2e-9}]
+proc write_deck {path x d0 d1} {
+    global converter dvdd tclk window phases last_edge
+    set t_stop [edge_time $last_edge]
     set control [list "save v(xconverter.outp) v(xconverter.outn) v(c2_out_req)" \
         "tran 0.5n $t_stop" \
         "meas tran t_transfer when v(c2_out_req)=[expr {$dvdd / 2}] rise=1" \
         "let out = v(xconverter.outp) - v(xconverter.outn)"]
-    if {$hold_edge < 0} {
-        foreach {k name} $phases {
-            set t [edge_time $k]
-            lappend control "meas tran out_$name find out at=[expr {$t + $window}]"
-            lappend control "meas tran begin_$name find out at=[expr {$t - 0.5e-9}]"
-            lappend control "meas tran end_$name find out at=[expr {$t + $tclk - 0.5e-9}]"
-            lappend control "print out_$name begin_$name end_$name"
-        }
-    } else {
-        lappend control "meas tran held find out at=[expr {[edge_time $hold_edge] + $held - 5e-9}]"
-        lappend control "print held"
+    foreach {k name} $phases {
+        set t [edge_time $k]
+        lappend control "meas tran out_$name find out at=[expr {$t + $window}]"
+        lappend control "meas tran begin_$name find out at=[expr {$t - 0.5e-9}]"
+        lappend control "meas tran held_$name find out at=[expr {$t + [phase_length $k] - 5e-9}]"
+        lappend control "print out_$name begin_$name held_$name"
     }
     lappend control "print t_transfer" {*}[deck::cpu_lines]
     deck::write $path [join [list \
-        [deck::converter_top "settle input $x hold $hold_edge" $x $tclk 0] \
-        "vclk_src clk_s 0 [clock_pwl $final_edge $hold_edge]" \
+        [deck::converter_top "settle input $x" $x $tclk 0] \
+        "vclk_src clk_s 0 [clock_pwl]" \
         $converter \
         "vhi_src hi_s 0 [decision_pwl hi $d0 $d1]" \
         "rhi hi_s cmp_hi 50" \
@@ -104,17 +114,11 @@ proc write_deck {path x d0 d1 hold_edge} {
 }
 
 set decks {}
-set runs {}
 set case 0
 foreach {x d0 d1} $inputs {
-    set deck [file join $work "settle_${case}_run.sp"]
-    write_deck $deck $x $d0 $d1 -1
+    set deck [file join $work "settle_$case.sp"]
+    write_deck $deck $x $d0 $d1
     lappend decks $deck
-    foreach {k name} $phases {
-        set deck [file join $work "settle_${case}_$name.sp"]
-        write_deck $deck $x $d0 $d1 $k
-        lappend decks $deck
-    }
     incr case
 }
 cd $work
@@ -131,7 +135,7 @@ set errors {}
 set cpu 0.0
 set case 0
 foreach {x d0 d1} $inputs {
-    set figures [measure::read_figures [deck::slurp [file join $work "settle_${case}_run.log"]]]
+    set figures [measure::read_figures [deck::slurp [file join $work "settle_$case.log"]]]
     set transfer [measure::figure $figures t_transfer]
     set expected [edge_time $first_transfer]
     if {$transfer < $expected || $transfer > $expected + $tclk / 2} {
@@ -139,14 +143,12 @@ foreach {x d0 d1} $inputs {
         exit 1
     }
     foreach {k name} $phases {
-        set log [deck::slurp [file join $work "settle_${case}_$name.log"]]
-        set final [measure::figure [measure::read_figures $log] held]
+        set final [measure::figure $figures held_$name]
         set error [measure::settle_error_mv [measure::figure $figures out_$name] $final]
-        set step [expr {1000.0 * ([measure::figure $figures end_$name] - [measure::figure $figures begin_$name])}]
+        set step [expr {1000.0 * ($final - [measure::figure $figures begin_$name])}]
         puts [format "error_%d_%s_mv = %.4f" $case $name $error]
         puts [format "step_%d_%s_mv = %.1f" $case $name $step]
         lappend errors $error
-        set cpu [expr {$cpu + [measure::figure [measure::read_figures $log] cpu_s]}]
     }
     set cpu [expr {$cpu + [measure::figure $figures cpu_s]}]
     incr case

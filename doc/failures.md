@@ -160,3 +160,8 @@ The summing nodes stayed within 0.1 mV of vcm throughout, so the single NMOS sum
 ## Gate-level reset test
 The reset test on the routed netlist counted 14 unknown outputs, all 0.6 to 1.0 ns after rst_n fell at power-up, because it checked from 0.1 ns and the reset takes up to about 1 ns through the cells.
 The test now checks from 2 ns after rst_n falls, which changes nothing on the RTL, and the routed netlist then gives none.
+
+## Settle bench cost
+The settle bench ran fourteen simulations a corner, one for each input and one for each of the six held phases of each input, each from time zero, and took 611 s of CPU at ss_hot with the merged netlist and `xtrtol=7`.
+Each input now runs once with all six measured phases held 400 ns, so that one run gives both the output 35 ns into a phase and its final value. The phase after a held one then starts from a settled output instead of one 41.7 ns in.
+At ss_hot the worst error was 0.5912 mV against 0.5933 mV from the fourteen runs, every phase within 0.002 mV of its old figure, in 143 s of CPU.

@@ -97,7 +97,8 @@ proc write_deck {path x d0 d1} {
         lappend control "meas tran held_$name find out at=[expr {$t + [phase_length $k] - 5e-9}]"
         lappend control "print out_$name begin_$name held_$name"
     }
-    lappend control "print t_transfer" {*}[deck::cpu_lines]
+    # the differential output for the datasheet's settling plot (make plots)
+    lappend control "print t_transfer" "wrdata [file rootname [file tail $path]].dat out" {*}[deck::cpu_lines]
     deck::write $path [join [list \
         [deck::converter_top "settle input $x" $x $tclk 0] \
         "vclk_src clk_s 0 [clock_pwl]" \

@@ -5,6 +5,7 @@ The plan of snocycle was reviewed before design work by reviewers who had no par
 They worked concrete cases through the plan and reported only faults that they could show.
 A second review of the plan added cases S1 to S6.
 The runs of the first landing at ss_hot added cases L1 to L5, and a review of the offset cancellation (``doc/architecture.rst``), made with only the specification and that text, added cases A1 to A7.
+Runs on the second landing added M1 and M2, and a review of the plan's third part, made with only the specification and the plan, added T1 to T4.
 The table keeps each finding, its severity, the fix, and the run that covers it.
 "Open" means the case stands in ``signoff/pending`` with its reason.
 
@@ -152,3 +153,33 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - cosmetic
      - Corrected to 14 µA a device.
      - ``doc/architecture.rst``
+   * - M1
+     - One conversion cost 261 s of CPU at ss_hot on the extracted loop, and the benches of a whole run 422 CPU-minutes, so CI on two cores would run for about 3.5 hours.
+     - breaks the CI requirement
+     - ``make layout`` merges the fingers of signoff's extraction into one device each (``layout/merge_fingers.tcl``), the whole-converter decks set ``xtrtol=7 klu``, and the settle bench holds all its measured phases in one run per input.
+     - ``cpu_conversion_s`` and the summed ``cpu_s`` of the whole run in the README, ``make solver-check`` (doc/failures.md)
+   * - M2
+     - The phase generator's non-overlap was 0.47 ns at fast process, 95 C and AVDD 3.0 V, against 1.0 ns.
+     - can break the codes row at that crossing
+     - An rppd turn-on delay in place of rhigh.
+     - phase bench at the four corners and in ``make crossings``
+   * - T1
+     - A DC sweep of the gain-of-two step under the ac benches' 1 GH inductors runs the OTA as a follower and shows 1/2.3 of the gain error, and code agreement alone cannot see it, since a code-centre input allows 1.375 LSB before a code moves.
+     - hides a model error
+     - The model takes the static transfer from a transient of the real P4 transfer, and convert compares the fractional codes of model and transistors (``residue_diff_lsb``).
+     - model bench (printed parameters), convert (``residue_diff_lsb``, a row of ``signoff/snocycle.toml``)
+   * - T2
+     - An input delay of 22.5 ns for cmp_hi and cmp_lo is 14.5 ns earlier than the budgets allow, and an adder between those pins and the edge that ends P4 would fail at the slow corner unseen.
+     - would break the slack row in silicon
+     - Input delay 37 ns maximum and 21 ns minimum, and the raw decisions are registered before the accumulator adds them one clock later.
+     - flow bench (``slow_slack_ns``), logic bench
+   * - T3
+     - The phase generator's lead and non-overlap assumed that every request changes at once, and the benches' request delay was copied from a flow report.
+     - degrades margin
+     - A request budget of 1.5 ns from the clk pin, as the flow's output delay on every request and as the request delay of the benches (``request_delay_ns`` in convert), the request spread bounded at 0.2 ns, and phase budgets at ff_cold of 0.7 ns lead and 1.2 ns non-overlap.
+     - flow bench (``slow_slack_ns``, ``request_spread_ns``), convert, phase bench
+   * - T4
+     - A conversion under a whole run's load costs 1.3 to 1.8 times its CPU alone, so 97 s alone would have been over the 120 s budget in CI.
+     - breaks the CI requirement
+     - One budget of 120 s alone at tt for a conversion and 200 CPU-minutes for the benches of a whole run.
+     - ``cpu_conversion_s`` and the summed ``cpu_s`` in the README

@@ -2,21 +2,31 @@
 
 .subckt early_channel req on avdd dvdd vss
 xls req hv hv_b up hv avdd dvdd vss level_shifter
-xrup up hv vss rhigh w=0.5u l=86u ; about 270 k on the shifter node delays turn-on by the non-overlap time
-xpb on_b hv avdd avdd sg13_hv_pmos w=2u l=0.4u ; squares up the slow rise of hv
+xrup up hv vss rppd w=0.5u l=194u ; about 100 k on the shifter node delays turn-on by the non-overlap time, rppd as it barely moves with temperature
+xpb on_b hv avdd avdd sg13_hv_pmos w=6u l=0.4u ; three times xnb puts the threshold near half avdd, late in the rise of hv where the delay varies least over the corners
 xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; as xpb
 xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; two 10u nmos gates and wire
-xnd on on_b vss vss sg13_hv_nmos w=2u l=0.45u ; turn-off edge in about 0.1 ns
+xnd on on_b vss vss sg13_hv_nmos w=4u l=0.45u ; turn-off edge, where the early lead starts
 .ends
 
 .subckt normal_channel req on on_b avdd dvdd vss
 xls req hv hv_b up down avdd dvdd vss level_shifter
-xrup up hv vss rhigh w=0.5u l=32u ; 100 k, shorter than in early_channel as two stages follow
-xrdown down hv vss rppd w=0.5u l=60u ; 31 k holds turn-off until the early groups are open, rppd as it barely moves with temperature
+xrup up hv vss rppd w=0.5u l=146u ; 75 k, shorter than in early_channel for the heavier load on hv
+xrdown down hv vss rppd w=0.5u l=46u ; 24 k holds turn-off until the early groups are open
 xpb on_b hv avdd avdd sg13_hv_pmos w=8u l=0.4u ; two 30u pmos gates, turn-off edge
-xnb on_b hv vss vss sg13_hv_nmos w=3u l=0.45u ; turn-on edge, no hurry
-xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; two 10u nmos gates and wire
-xnd on on_b vss vss sg13_hv_nmos w=2u l=0.45u ; turn-off edge in about 0.1 ns
+xnb on_b hv vss vss sg13_hv_nmos w=3u l=0.45u ; turn-on edge, threshold near half avdd with xpb
+xpd on on_b avdd avdd sg13_hv_pmos w=6u l=0.4u ; two 10u nmos gates and wire, turn-on edge
+xnd on on_b vss vss sg13_hv_nmos w=4u l=0.45u ; turn-off edge, the last gate to open
+.ends
+
+.subckt cmfb_channel req on on_b avdd dvdd vss
+xls req hv hv_b up down avdd dvdd vss level_shifter
+xrup up hv vss rppd w=0.5u l=183u ; 94 k, longer than in normal_channel for the lighter load on hv, so both switch together
+xrdown down hv vss rppd w=0.5u l=59u ; 30 k, as xrup
+xpb on_b hv avdd avdd sg13_hv_pmos w=5u l=0.4u ; two 3u pmos gates and wire, turn-off edge
+xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; turn-on edge, threshold near half avdd with xpb
+xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; four 1u nmos gates and wire, turn-on edge
+xnd on on_b vss vss sg13_hv_nmos w=3u l=0.45u ; turn-off edge
 .ends
 
 .subckt phase_generator clk
@@ -45,8 +55,10 @@ xc1_refn c1_refn_req c1_refn c1_refn_b avdd dvdd vss normal_channel
 xc1_refcm c1_refcm_req c1_refcm c1_refcm_b avdd dvdd vss normal_channel
 xc2_out c2_out_req c2_out c2_out_b avdd dvdd vss normal_channel
 xc2_cm c2_cm_req c2_cm c2_cm_b avdd dvdd vss normal_channel
-xrefresh refresh_req refresh refresh_b avdd dvdd vss normal_channel
-xsense sense_req sense sense_b avdd dvdd vss normal_channel
+
+* cmfb groups
+xrefresh refresh_req refresh refresh_b avdd dvdd vss cmfb_channel
+xsense sense_req sense sense_b avdd dvdd vss cmfb_channel
 
 * strobe in the low half of clk
 * strobe rises only while strobe_req is high and clk is low, and falls as soon as clk rises

@@ -40,7 +40,7 @@ Wider drivers and a 42u pull-up resistor brought it to 3.9 ns at tt and 4.9 ns a
 ## Early lead of 0.22 ns at ss_hot
 The early groups led the normal ones by 0.53 ns at tt and 0.63 ns at ff_cold, where the budget is stated, but by only 0.22 ns at ss_hot, because the rhigh delay shrinks at 95 C while the drivers slow down.
 A narrower pull-down alone was no cure, because the pull-down current with a DVDD gate varies five times over the corners (23 µA/µm at ss_hot with 1.08 V, 114 µA/µm at ff_cold with 1.32 V), so a lead sized for ff_cold grew to about 2 ns at ss.
-The early lead now comes from a 31 kΩ rppd in the normal groups' pull-down, which moves far less with corner and temperature than rhigh. The phase bench gave 0.61 to 0.68 ns at the four corners and at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
+The early lead now comes from an rppd in the normal groups' pull-down (31 kΩ then, 24 kΩ since the non-overlap fix below), which moves far less with corner and temperature than rhigh. The phase bench gave 0.61 to 0.68 ns at the four corners and at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
 
 ## Switch gates driven straight from the level shifter
 A first cut of the smaller phase generator drove the switch gates from the level-shifter node, with the turn-on delay in a pull-up resistor or a long pull-up PMOS.
@@ -139,7 +139,9 @@ signoff/snocycle.toml now sets `patience = 3` and 30 minutes on each whole-conve
 
 ## Non-overlap at the fast, hot, low-supply crossing
 The phase bench at fast process, 95 C, AVDD 3.0 V and DVDD 1.32 V gave 0.47 ns of non-overlap, against 1.0 ns budgeted at ff_cold and 1.22 ns there, because the rhigh turn-on delay shrinks when hot while the fast pull-downs turn the early groups off sooner. No switch pair overlapped.
-It is not mended yet. A turn-on delay from rppd, as the early lead already uses, would hold it better over temperature.
+The rhigh turn-on resistors lose about a quarter of their value from -40 C to 95 C and another quarter at bcs, while the rppd turn-off delay barely moves.
+Every turn-on resistor is now rppd, the early channel's first inverter has its PMOS three times its NMOS so that it switches near half of AVDD, where the rise of its input varies least over the corners, and refresh and sense have drivers sized to their own light load, so that they no longer switch about 0.1 ns ahead of the heavy groups.
+The phase bench then gave 1.26 ns of non-overlap at that crossing, 1.29 ns with 0.74 ns of early lead at ff_cold, and 4.98 ns from the clk pin to the switch gates at ss_cold against 6.48 ns before, with 173 devices as before (`signoff sim` of phase at each corner and crossing).
 
 ## Cost of a conversion on the drawn loop
 Magic gave every finger of the drawn cells a device of its own (146 in the ota where its schematic has 14), and ngspice lowered the truncation tolerance from 7 to 1 because the logic's xspice devices are present ("Reducing trtol to 1 for xspice 'A' devices").

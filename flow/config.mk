@@ -1,5 +1,4 @@
-# Conversion logic through the stock OpenROAD flow on sg13g2_stdcell.
-# Run by flow/run.tcl: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> in its work folder.
+# the conversion logic on sg13g2_stdcell, made by flow/run.tcl with DESIGN_CONFIG set to this file
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 

@@ -1,8 +1,4 @@
-# Run by the flow at the end of its final report, with the routed parasitics read. Writes
-# reports/.../6_snocycle.rpt, which flow/run.tcl reads:
-#   slack CORNER setup|hold NS ENDPOINT   worst slack of all path groups, with the derate
-#   request PORT max NS min NS            latest and earliest arrival at the slow corner
-# and results/.../6_final_fast.sdf, the fast corner's delays for the gate-level run.
+# run by the flow after its final report, with the routed parasitics read, for flow/run.tcl
 
 set report [open [file join $::env(REPORTS_DIR) 6_snocycle.rpt] w]
 foreach corner $::env(CORNERS) {

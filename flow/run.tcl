@@ -1,22 +1,9 @@
 #!/usr/bin/env tclsh
-# Takes rtl/snocycle_control.sv through the stock OpenROAD flow (flow/config.mk, timed at the
-# slow and fast corners with a 5 % derate), then runs the routed netlist with the fast corner's
-# delays in tb/snocycle_tb.sv and tb/reset_tb.sv. Prints (the first five from the flow's reports):
-#   route_violations     detailed-route DRC violations
-#   slow_slack_ns        worst setup or hold slack at the slow corner
-#   fast_slack_ns        worst setup or hold slack at the fast corner
-#   request_latest_ns    latest arrival of a request output after the clk pin, slow corner,
-#                        rise or fall, late derate
-#   request_spread_ns    that minus the earliest arrival of a request output, slow corner,
-#                        rise or fall, early derate
-#   gate_failures        failures of the self-checking bench on the routed netlist
-#   gate_reset_unknowns  unknown outputs of the reset test on the routed netlist; that test
-#                        checks from 0.1 ns after rst_n falls at power-up, so it also counts
-#                        outputs that the reset has not yet reached through the cells' delays
-#   cpu_s                CPU seconds of all the processes that this script started
-# Works in $SIGNOFF_DIR/flow, or build/flow, which it empties first. NUM_CORES: default 2.
+# the conversion logic through the stock OpenROAD flow, then the routed netlist with the fast corner's
+# delays in tb/snocycle_tb.sv and in tb/reset_tb.sv, which checks from 2 ns after rst_n falls
 
 set root [pwd]
+source [file join $root flow reports.tcl]
 set build [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ?
                  [file join $env(SIGNOFF_DIR) flow] : [file join $root build flow]}]
 set flow_minutes 25
@@ -51,19 +38,18 @@ proc run {log seconds args} {
         }
         fail "[lindex $args 0] failed (exit $code), see $log"
     }
-    set lines [split [string trim $output] \n]
-    if {[llength $lines] != 2 ||
-        ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
-        fail "unparsed CPU times: $output"
+    if {[catch {reports::cpu_seconds $output} seconds]} {
+        fail $seconds
     }
-    set ::cpu [expr {$::cpu + 60 * $um + $us + 60 * $sm + $ss}]
+    set ::cpu [expr {$::cpu + $seconds}]
 }
 
-proc number {value what} {
-    if {![string is double -strict $value] || abs($value) > 1e6} {
-        fail "$what is not a number: '$value'"
+# a reading of a report, which stops the script on its error
+proc reading {name script} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail "$name: $result"
     }
-    return $value
+    return $result
 }
 
 foreach tool {make timeout bash openroad yosys iverilog vvp} {
@@ -102,42 +88,14 @@ set reports [file join $build reports ihp-sg13g2 snocycle_control base]
 set results [file join $build results ihp-sg13g2 snocycle_control base]
 set logs [file join $build logs ihp-sg13g2 snocycle_control base]
 
-# detailed-route violations: the router's report, which must agree with its metric
-package require json
-set violations [regexp -all -line {^\s*violation type:} [slurp [file join $reports 5_route_drc.rpt]]]
-set metrics [json::json2dict [slurp [file join $logs 5_2_route.json]]]
-if {![dict exists $metrics detailedroute__route__drc_errors]} {
-    fail "5_2_route.json has no detailedroute__route__drc_errors"
-}
-set metric [dict get $metrics detailedroute__route__drc_errors]
-if {![string is integer -strict $metric] || $metric != $violations} {
-    fail "route violations: metric '$metric', report $violations"
-}
-
-# slack and request arrivals: the report that flow/report.tcl writes in the final stage
-set slack {}
-set arrival {}
-foreach line [split [string trim [slurp [file join $reports 6_snocycle.rpt]]] \n] {
-    if {[regexp {^slack (slow|fast) (setup|hold) (\S+) \S+$} $line -> corner check value]} {
-        dict set slack $corner $check [number $value "$corner $check slack"]
-    } elseif {[regexp {^request (\S+) max (\S+) min (\S+)$} $line -> port latest earliest]} {
-        dict set arrival $port [list [number $latest "$port arrival"] [number $earliest "$port arrival"]]
-    } else {
-        fail "unparsed line in 6_snocycle.rpt: $line"
-    }
-}
-foreach corner {slow fast} {
-    foreach check {setup hold} {
-        if {![dict exists $slack $corner $check]} {
-            fail "6_snocycle.rpt has no $check slack at the $corner corner"
-        }
-    }
-}
-if {[lsort [dict keys $arrival]] ne [lsort $requests]} {
-    fail "6_snocycle.rpt has arrivals for [lsort [dict keys $arrival]], not for the 18 requests"
-}
-set latest [tcl::mathfunc::max {*}[lmap {port times} $arrival {lindex $times 0}]]
-set earliest [tcl::mathfunc::min {*}[lmap {port times} $arrival {lindex $times 1}]]
+# detailed-route violations, and slack and request arrivals from flow/report.tcl
+set drc [slurp [file join $reports 5_route_drc.rpt]]
+set metrics [slurp [file join $logs 5_2_route.json]]
+set violations [reading "detailed route" {reports::route_violations $drc $metrics}]
+set timing [reading 6_snocycle.rpt {reports::read_timing [slurp [file join $reports 6_snocycle.rpt]]}]
+set slow_slack [reading 6_snocycle.rpt {reports::worst_slack $timing slow}]
+set fast_slack [reading 6_snocycle.rpt {reports::worst_slack $timing fast}]
+lassign [reading 6_snocycle.rpt {reports::request_arrivals $timing $requests}] latest earliest
 
 # the routed netlist under the name that the benches instantiate, through tb/gate_control.sv,
 # with the fast corner's delays; Icarus reads no COND of an SDF, and annotates by module name
@@ -182,8 +140,8 @@ foreach {top figure} {snocycle_tb failures reset_tb reset_unknowns} {
 }
 
 puts "route_violations = $violations"
-puts [format "slow_slack_ns = %.3f" [expr {min([dict get $slack slow setup], [dict get $slack slow hold])}]]
-puts [format "fast_slack_ns = %.3f" [expr {min([dict get $slack fast setup], [dict get $slack fast hold])}]]
+puts [format "slow_slack_ns = %.3f" $slow_slack]
+puts [format "fast_slack_ns = %.3f" $fast_slack]
 puts [format "request_latest_ns = %.3f" $latest]
 puts [format "request_spread_ns = %.3f" [expr {$latest - $earliest}]]
 foreach {figure value} $gate_figures {

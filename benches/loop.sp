@@ -171,6 +171,8 @@ foreach speed 0 1
       let t = x/(1-x)
       let tmag = mag(t)
       let tph = 180/pi*cph(t)
+*     loop gain and phase for the datasheet (make plots)
+      wrdata loop_{$case}_{$loop}.dat tmag tph
       let fu = -1
       let ph = 0
       meas ac fu when tmag=1 fall=1

@@ -110,3 +110,25 @@ plot '[file join $out settle.dat]' using 1:3 with lines lw 2 title 'error', 1 wi
 unset multiplot
 "
 puts "plots: doc/plot_settling.png from settle at ss_hot (step [format %.1f $begin_edge_mv] mV)"
+
+# loop gain of the gain-of-two loop in p4 at 500 kS/s, tt
+set run [bench loop tt]
+set rows [table [file join $run loop_p4_fast_1.dat] 4]
+write_rows [file join $out loop.dat] [lmap row $rows {list [lindex $row 0] [expr {20.0 * log10([lindex $row 1])}] [lindex $row 3]}]
+set figures [measure::read_figures [deck::slurp [file join $run run.log]]]
+set margin [measure::figure $figures pm_p4_fast_deg]
+set crossing [measure::figure $figures fu_p4_fast_hz]
+gnuplot "$style
+set output '[file join $root doc plot_loop_gain.png]'
+set multiplot layout 2,1
+set logscale x
+set format x '10^{%L}'
+set arrow 1 from $crossing, graph 0 to $crossing, graph 1 nohead dt 2
+set ylabel 'loop gain (dB)'
+plot '[file join $out loop.dat]' using 1:2 with lines lw 2 title 'P4 at 500 kS/s, tt'
+set xlabel 'frequency (Hz)'
+set ylabel 'phase (deg)'
+plot '[file join $out loop.dat]' using 1:3 with lines lw 2 title sprintf('phase margin %.1f deg', $margin)
+unset multiplot
+"
+puts "plots: doc/plot_loop_gain.png from loop at tt (margin $margin deg)"

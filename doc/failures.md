@@ -149,10 +149,11 @@ Magic gave every finger of the drawn cells a device of its own (146 in the ota w
 On the two full-scale inputs at ss_hot (`signoff sim ... convert`, with other simulations on the machine), a conversion took 300 s of CPU from plain extraction at the configuration's settings, 196 s from the merged netlist, 128 s with `xtrtol=7` and 108 s with `klu` as well. At ff_cold it took 386 s plain and 141 s merged with `xtrtol=7 klu`.
 
 ## Solver check misses its residue bound
-`make solver-check` compares convert on the full-scale inputs at ss_hot and ff_cold, from the merged netlist with `xtrtol=7` (and with `xtrtol=7 klu`), against plain Magic extraction at the configuration's settings alone.
-Both settings gave the same codes (15 and 988 at both corners), supply power within 0.012 % and fractional codes within 0.002 LSB at ss_hot and 0.020 LSB at ff_cold, but the differential output just before the strobes differed by up to 3.2 mV at ss_hot and 40 mV at ff_cold, against 0.2 mV.
-The difference is below 0.15 mV before the C0 to C2 strobes at ff_cold and then about doubles each cycle, because the loop doubles the residue. At ss_hot the merged netlist alone, without `xtrtol`, already differed by 3.2 mV before the C10 strobe, and `xtrtol=7` by 0.4 mV before the C0 strobe, which falls while the output still settles.
-The merged netlist with `xtrtol=7 klu` stays in use, because codes, power and the held residue referred to the input agree, and the residue bound is listed in signoff/pending (`solver_residue`).
+`make solver-check` compares convert on the full-scale inputs at ss_hot and ff_cold, from the merged netlist with a solver setting, against plain Magic extraction at the configuration's settings alone.
+Its last run, on the circuits of this landing with `SOLVER="xtrtol=7 klu"`, gave the same codes (15 and 988 at both corners), supply power within 0.013 % and fractional codes within 0.005 LSB at ss_hot and 0.017 LSB at ff_cold. The differential output just before the strobes differed by up to 8.1 mV at ss_hot and 33 mV at ff_cold, against 0.2 mV, which is 0.31 and 0.034 mV once the difference before the strobe of Cn is divided by 2^n. Two conversions took 594 s of CPU plain and 219 s with the setting at ss_hot, and 643 and 261 s at ff_cold.
+An earlier run, before the phase generator change, gave the same picture with `xtrtol=7` alone. The difference is below 0.15 mV before the C0 to C2 strobes at ff_cold and then about doubles each cycle, because the loop doubles the residue. At ss_hot the merged netlist alone, without `xtrtol`, already differed from plain extraction by 3.2 mV before the C10 strobe, and `xtrtol=7` by 0.4 mV before the C0 strobe, which falls while the output is still settling.
+The merged netlist with `xtrtol=7 klu` stays in use, because codes, power and the held residue referred to the input agree. The residue bound is listed in signoff/pending (`solver_residue`).
+With and without `klu` the settle bench gave 0.0219 and 0.0218 mV at ff_cold, and the startup bench 42.32 and 42.28 mV at ss_hot and 40.46 and 40.27 mV at ff_cold.
 
 ## Output common mode in C11
 The startup bench read 42.3 mV at ss_hot at the end of C11 P3, the first auto-zero phase, with 8.6 mV before the C0 P4 strobe of the first conversion after the ramp and at most 7.7 mV at the phase ends of C1 to C10.

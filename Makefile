@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 OUTSIDE_CI := signoff/crossings.toml signoff/plain.toml
 CONFIGS := $(filter-out signoff/work_% $(OUTSIDE_CI) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test check pending clean solver-check crossings pause
+.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics
 
 all: rtl model
 
@@ -23,17 +23,29 @@ SOLVER ?= xtrtol=7
 solver-check: rtl model layout
 	$(TCLSH) scripts/solver_check.tcl $(SOLVER)
 
-# the shortest bench of each block at the crossings of the specification's ranges, and one
-# conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V; outside CI
+# the shortest bench of each block at the crossings of the specification's ranges, one
+# conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full
+# scale at tt; outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl model layout
 	$(SIGNOFF) sim signoff/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
+	SNOCYCLE_CASES=tests/cases/overrange_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner tt --samples 0 --out build/signoff/crossing_overrange
 
 # one conversion after en has been low for 100 us, at the hot slow corner where junctions leak
 # most from the charge-held nodes; outside CI, about 90 minutes of one core
 pause: rtl model layout
 	$(SIGNOFF) sim signoff/crossings.toml pause --corner ss_hot --samples 0 --out build/signoff/pause
+
+# the datasheet's plots in doc/, generated files (gnuplot)
+plots: rtl model layout-png
+	$(TCLSH) scripts/plots.tcl
+
+# the datasheet's table of characteristics from a whole run's figures
+RUN_VALUES ?= build/signoff/snocycle/spec/values.csv
+RUN_NAME ?= signoff run signoff/snocycle.toml
+characteristics:
+	$(TCLSH) scripts/characteristics.tcl $(RUN_VALUES) "$(RUN_NAME)"
 
 test:
 	$(TCLSH) tests/run.tcl

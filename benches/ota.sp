@@ -40,9 +40,12 @@ xcaps vinp vinn vrefp vrefn vcm sump sumn outp outn azp azn
 + on off off off
 + avdd 0 switched_caps
 
-* auto-zero inputs held at vcm, as after a zero offset
+* auto-zero inputs held at vcm, as after a zero offset; the current sources drive them only for the
+* model, and add no unknown to the matrix
 lazp vcm azp 1g
 lazn vcm azn 1g
+iazp 0 azp dc 0 ac 0
+iazn 0 azn dc 0 ac 0 180
 
 * dc feedback, open above 1 hz; the offset sets the differential output to 2*v(offset)
 vofs offset 0 0
@@ -121,6 +124,42 @@ foreach speed 0 1
 end
 
 print gain_db gain_1v_db gbw_mhz ota_ua bias_ua
+
+* for the model: output noise in p4 at the fast speed with the loop closed through c1, an estimate
+* because .noise sees no sampling; the save list above would leave .noise nothing to store
+delete all
+alter vspeed dc=0
+alter vofs dc=0
+alter cacp 1e-20
+alter cacn 1e-20
+noise v(outp,outn) vacp dec 20 1k 10g
+let output_noise_uv = 1e6*onoise_total
+print output_noise_uv
+setplot const
+
+* for the model: gm of the auto-zero pair against the main pair's, from the gain of each pair
+* driven in turn; the held aux inputs still move with the main drive, so their share is taken out
+alter cacp 1
+alter cacn 1
+alter vacp acmag=0
+alter vacn acmag=0
+alter iazp acmag=1n
+alter iazn acmag=1n
+ac lin 1 1k 1k
+let aux = (v(outp)-v(outn))/(v(azp)-v(azn))
+set azplot = $curplot
+alter iazp acmag=0
+alter iazn acmag=0
+alter vacp acmag=0.5
+alter vacn acmag=0.5
+ac lin 1 1k 1k
+let main = ((v(outp)-v(outn)) - {$azplot}.aux*(v(azp)-v(azn)))/(v(sump)-v(sumn))
+let ratio = mag({$azplot}.aux/main)
+set s_ratio = "$&ratio"
+setplot const
+let az_gm_ratio = $s_ratio
+print az_gm_ratio
+
 * cpu of this ngspice process, icarus included
 set pid = $$
 echo cpu_s = `ps -o times= -p $pid`

@@ -37,7 +37,9 @@ proc ::linearity::sine {points cycles dbfs} {
 }
 
 # transition level T(k), k = 1 .. levels-1, from a rising ramp: midway between the last point
-# below code k and the first point at or above it
+# below code k and the first point at or above it. A transition that the ramp passes before its
+# first point is put there, and one that it never reaches at its last point, so that the codes
+# missing at either end read as codes of no width
 proc ::linearity::transitions {inputs codes levels} {
     numbers $inputs "ramp input"
     numbers $codes "code"
@@ -56,18 +58,28 @@ proc ::linearity::transitions {inputs codes levels} {
     set last_input [lindex $inputs 0]
     foreach x $inputs code $codes {
         while {$next < $levels && $code >= $next} {
-            if {$x == [lindex $inputs 0]} {
-                error "ramp starts above transition $next"
-            }
             lappend levels_seen [expr {0.5 * ($last_input + $x)}]
             incr next
         }
         set last_input $x
     }
-    if {$next < $levels} {
-        error "ramp never reaches code $next"
+    while {$next < $levels} {
+        lappend levels_seen $last_input
+        incr next
     }
     return $levels_seen
+}
+
+# codes 0 and levels-1 that a full-scale ramp never gives; the end-point dnl cannot show them
+proc ::linearity::missing_end_codes {codes levels} {
+    numbers $codes "code"
+    set missing 0
+    foreach end [list 0 [expr {$levels - 1}]] {
+        if {$end ni $codes} {
+            incr missing
+        }
+    }
+    return $missing
 }
 
 # dnl of codes 1 .. levels-2 in LSB, from the end-point LSB

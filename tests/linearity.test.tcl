@@ -113,7 +113,19 @@ fails ramp_empty {linearity::dnl {} {} 1024} "*no ramp input*"
 fails ramp_garbled {linearity::dnl {-0.5 x 0.5} {0 1 2} 4} "*no number*"
 fails ramp_short_codes {linearity::dnl $ramp [lrange $ideal 1 end] 1024} "*against*"
 fails ramp_falling {linearity::dnl [lreverse $ramp] $ideal 1024} "*does not rise*"
-fails ramp_never_top {linearity::dnl $ramp [quantize $ramp {1023 1022}] 1024} "*never reaches code 1023*"
+
+# codes missing at the ends: the top transition sits at the ramp's end, the bottom one at its start
+set no_top [quantize $ramp {1023 1022}]
+check never_top_edge {lindex [linearity::transitions $ramp $no_top 1024] end} [lindex $ramp end] 1e-12
+check never_top_missing {linearity::missing_end_codes $no_top 1024} 1
+set no_ends [quantize $ramp {0 1 1023 1022}]
+check never_bottom_edge {lindex [linearity::transitions $ramp $no_ends 1024] 0} [lindex $ramp 0] 1e-12
+check never_ends_missing {linearity::missing_end_codes $no_ends 1024} 2
+check ends_present {linearity::missing_end_codes $ideal 1024} 0
+set squeezed [quantize $ramp {1020 1019 1021 1019 1022 1019 1023 1019}]
+check never_top_wide {lindex [linearity::dnl $ramp $squeezed 1024] 1018} 4 0.02
+check never_top_gone {lindex [linearity::dnl $ramp $squeezed 1024] 1020} -1 0.02
+fails missing_garbled {linearity::missing_end_codes {0 1 x} 1024} "*no number*"
 fails sndr_empty {linearity::sndr_db {} 2039} "*no code*"
 fails sndr_garbled {linearity::sndr_db [lreplace $sine_codes 7 7 1o2] 2039} "*no number*"
 fails sndr_bin_nyquist {linearity::sndr_db $sine_codes 2048} "*not between*"

@@ -1,0 +1,189 @@
+package provide snocycle::model_decks 1.0
+
+namespace eval ::model_decks {
+    # request bits in the order that the logic's sequence module prints them
+    variable groups {track ch_cm ch_out ch_sum c1_out c1_cm c1_sum c1_refp c1_refn c1_refcm c2_sum
+        c2_out c2_cm idle az refresh sense strobe}
+    # early groups switch a b plate or a summing node, and have no complement net
+    variable early {ch_cm ch_sum c1_cm c1_sum c2_sum idle az}
+
+    # bench switch drive after the phase bench at tt, half swing to half swing: early groups open
+    # first, the others 0.76 ns later, and groups close 1.5 ns after the last has opened
+    # the gates open in 0.1 ns as the drivers turn them off and close in 0.5 ns, through 50 ohm,
+    # because slower edges move the charge that the switches inject and with it the fitted offsets
+    variable lead 0.76e-9
+    variable off_edge 0.1e-9
+    variable on_edge 0.5e-9
+    variable nonoverlap 1.5e-9
+}
+
+# a project deck as signoff runs it: its title, then the corner's models and the cells, then its body
+proc ::model_decks::project {path root header netlist} {
+    set lines [split [deck::expand $path $root] "\n"]
+    set title [string trim [lindex $lines 0]]
+    if {$title eq "" || [string index $title 0] in {. *}} {
+        error "[file tail $path] has no title line"
+    }
+    return [join [list $title ".include $header" ".include $netlist" {*}[lrange $lines 1 end]] "\n"]
+}
+
+# requests after rising clock edges 0 to last_edge, one string of bits an edge, from the logic
+# itself with one decision (p, z or n) a strobe
+proc ::model_decks::read_sequence {text last_edge} {
+    set states {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^edge (\d+) \d+ \d+ ([01]{18})$} $line -> k bits]} {
+            if {$k != [llength $states]} {
+                error "sequence line for edge $k follows [llength $states] edges"
+            }
+            lappend states $bits
+        } elseif {[regexp {^error} $line]} {
+            error "sequence: $line"
+        }
+    }
+    if {[llength $states] != $last_edge + 1} {
+        error "sequence has [llength $states] edges, not [expr {$last_edge + 1}]"
+    }
+    return $states
+}
+
+proc ::model_decks::sequence {root work decisions last_edge} {
+    if {![regexp {^[pzn]+$} $decisions]} {
+        error "decisions '$decisions' are not a string of p, z and n"
+    }
+    set image [file join $work model_sequence.vvp]
+    if {![file exists $image]} {
+        exec iverilog -g2012 -s snocycle_model_sequence -o $image \
+            [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv] 2>@1
+    }
+    return [read_sequence [exec vvp -n $image +decisions=$decisions +edges=$last_edge] $last_edge]
+}
+
+# pwl sources for every group and complement, edge k at the k-th time of edges; strobe stays low
+proc ::model_decks::group_sources {states edges vdd} {
+    variable groups
+    variable early
+    variable lead
+    variable off_edge
+    variable on_edge
+    variable nonoverlap
+    set close_after [expr {$lead + $off_edge / 2 + $nonoverlap - $on_edge / 2}]
+    if {[llength $states] != [llength $edges]} {
+        error "[llength $states] request states against [llength $edges] edge times"
+    }
+    set lines {}
+    set index 0
+    foreach group $groups {
+        if {$group eq "strobe"} {
+            incr index
+            continue
+        }
+        set level [string index [lindex $states 0] $index]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach bits [lrange $states 1 end] t [lrange $edges 1 end] {
+            set next [string index $bits $index]
+            if {$next == $level} {
+                continue
+            }
+            if {$next} {
+                set start [expr {$t + $close_after}]
+            } elseif {$group in $early} {
+                set start $t
+            } else {
+                set start [expr {$t + $lead}]
+            }
+            set edge_time [expr {$next ? $on_edge : $off_edge}]
+            lappend points $start [expr {$level * $vdd}] [expr {$start + $edge_time}] [expr {$next * $vdd}]
+            set level $next
+        }
+        lappend lines "vg_$group ${group}_s 0 pwl([join $points { }])" "rg_$group ${group}_s $group 50"
+        if {$group ni $early} {
+            set complement {}
+            foreach {t v} $points {
+                lappend complement $t [expr {$vdd - $v}]
+            }
+            lappend lines "vg_${group}_b ${group}_b_s 0 pwl([join $complement { }])" "rg_${group}_b ${group}_b_s ${group}_b 50"
+        }
+        incr index
+    }
+    lappend lines "vg_strobe strobe_s 0 0" "rg_strobe strobe_s strobe 50" \
+        "vg_strobe_b strobe_b_s 0 $vdd" "rg_strobe_b strobe_b_s strobe_b 50"
+    return $lines
+}
+
+# edge times: reset, the synchronisers, c11 and c0 p1 to p3 at the clock of operation, then every
+# phase from c0 p4 on held for hold seconds, so that each transfer is settled
+proc ::model_decks::edge_times {last_edge tclk first_held hold} {
+    set times {}
+    for {set k 0} {$k <= $last_edge} {incr k} {
+        if {$k <= $first_held} {
+            lappend times [expr {($k + 0.5) * $tclk}]
+        } else {
+            lappend times [expr {($first_held + 0.5) * $tclk + ($k - $first_held) * $hold}]
+        }
+    }
+    return $times
+}
+
+# one conversion of the loop with bench-set decisions, up to the p4 of the last decision: the residue
+# held at the end of c0 p4 and of each cn p4, the output common mode after c0 p4, and the steepest
+# rise and fall of the output in c9 p4 once its switches have settled
+proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd} {
+    set cycles [string length $decisions]
+    if {[llength $edges] != $first_p4 + 4 * $cycles - 2} {
+        error "[llength $edges] edges do not end the p4 of decision [expr {$cycles - 1}]"
+    }
+    set control [list ".control" "save outp outn vcm" "tran 5n [lindex $edges end]" \
+        "let out_diff = v(outp) - v(outn)" "let out_cm = (v(outp) + v(outn))/2 - v(vcm)" \
+        "let slope = deriv(out_diff)"]
+    set printed {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set k [expr {$first_p4 + 4 * $cycle}]
+        set end [expr {[lindex $edges [expr {$k + 1}]] - 0.2e-9}]
+        lappend control "meas tran held_$cycle find out_diff at=$end"
+        lappend printed held_$cycle
+        if {$cycle == 0} {
+            lappend control "meas tran cm_c0 find out_cm at=$end"
+            lappend printed cm_c0
+        }
+        if {$cycle == 9} {
+            set from [expr {[lindex $edges $k] + 5e-9}]
+            lappend control "meas tran slope_max max slope from=$from to=$end" \
+                "meas tran slope_min min slope from=$from to=$end"
+            lappend printed slope_max slope_min
+        }
+    }
+    lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
+    return [join [list "gain-of-two transfer, input $x, decisions $decisions" \
+        ".include $header" ".include $netlist" \
+        "* without the shunt the operating point meets a singular matrix and needs gmin stepping" \
+        ".option rshunt=1e12" \
+        ".param vin_diff=$x" \
+        [deck::expand [file join $root benches transfer.inc] $root] \
+        {*}[group_sources $states $edges $vdd] \
+        {*}$control] "\n"]
+}
+
+# a figure that is one finite number; ngspice prints nan where a vector was empty
+proc ::model_decks::finite {figures name} {
+    set value [measure::figure $figures $name]
+    if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "figure $name has no number: '$value'"
+    }
+    return $value
+}
+
+# held residues, common mode and, where the run reaches c9, slopes of one transfer run, in V and V/s
+proc ::model_decks::read_transfer {text cycles} {
+    set figures [measure::read_figures $text]
+    set held {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend held [finite $figures held_$cycle]
+    }
+    set run [dict create held $held cm [finite $figures cm_c0] cpu [finite $figures cpu_s]]
+    if {$cycles > 9} {
+        dict set run rise [finite $figures slope_max]
+        dict set run fall [finite $figures slope_min]
+    }
+    return $run
+}

@@ -1,0 +1,1 @@
+v1 a 0 1

@@ -1,0 +1,4 @@
+block deck with an included part
+.include $ROOT/tests/cases/model_block.inc
+r1 a 0 1k
+.end

@@ -1,0 +1,86 @@
+source [file join $root scripts deck.tcl]
+source [file join $root scripts model_decks.tcl]
+
+set case_dir [file join $root tests cases]
+
+# a project deck keeps its title first, then takes the corner's header and cells
+set block [split [model_decks::project [file join $case_dir model_block.sp] $root /run/header.spice /run/cells.spice] "\n"]
+check block_title {lindex $block 0} "block deck with an included part"
+check block_header {lindex $block 1} ".include /run/header.spice"
+check block_cells {lindex $block 2} ".include /run/cells.spice"
+check block_inlined {expr {"v1 a 0 1" in $block && "r1 a 0 1k" in $block}} 1
+check block_end {expr {[lsearch -exact $block .end] > [lsearch -exact $block "r1 a 0 1k"]}} 1
+fails block_untitled {model_decks::project [file join $case_dir model_untitled.sp] $root h c} "*no title line*"
+fails block_missing {model_decks::project [file join $case_dir no_such_deck.sp] $root h c} "*no such file*"
+
+# the logic's requests, one string an edge; d0 = +1 picks vrefp in c1 p2 and d1 = 0 vcm in c2 p2
+set text [deck::slurp [file join $case_dir model_sequence.txt]]
+set states [model_decks::read_sequence $text 23]
+check sequence_edges {llength $states} 24
+check sequence_c0_p4 {lindex $states 14} 001111000010100011
+check sequence_c1_p2_refp {string index [lindex $states 16] 7} 1
+check sequence_c2_p2_refcm {string range [lindex $states 20] 7 9} 001
+fails sequence_short {model_decks::read_sequence $text 30} "*24 edges, not 31*"
+fails sequence_gap {model_decks::read_sequence [deck::slurp [file join $case_dir model_sequence_gap.txt]] 23} "*edge 10 follows 9*"
+fails sequence_error {model_decks::read_sequence "edge 0 11 0 110001000110110110\nerror: strobe 0 has no decision" 0} "*no decision*"
+fails sequence_decisions {model_decks::sequence $root [file join $root build] pq 5} "*not a string of p, z and n*"
+
+# edge times: operation's clock up to the first held edge, then the hold
+check edges_operation {lindex [model_decks::edge_times 16 40e-9 14 100e-9] 14} 580e-9 1e-18
+check edges_held {lindex [model_decks::edge_times 16 40e-9 14 100e-9] 16} 780e-9 1e-18
+check edges_count {llength [model_decks::edge_times 16 40e-9 14 100e-9]} 17
+
+# switch drive: ch_cm (early) opens at the edge in 0.1 ns, track 0.76 ns later, and ch_out closes
+# in 0.5 ns, its half swing 1.5 ns after track's
+set two [list [string repeat 0 18] 110000000000000000 001000000000000000]
+set lines [model_decks::group_sources $two {0 10e-9 20e-9} 3.3]
+proc pwl_of {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq "vg_$name"} {
+            regexp {pwl\((.*)\)} $line -> points
+            return $points
+        }
+    }
+    error "no source vg_$name"
+}
+check drive_early_off {lindex [pwl_of $lines ch_cm] 6} 20e-9 1e-18
+check drive_early_off_edge {lindex [pwl_of $lines ch_cm] 8} 20.1e-9 1e-18
+check drive_normal_off {lindex [pwl_of $lines track] 6} 20.76e-9 1e-18
+check drive_on {lindex [pwl_of $lines ch_out] 2} 22.06e-9 1e-18
+check drive_on_edge {lindex [pwl_of $lines ch_out] 4} 22.56e-9 1e-18
+check drive_on_level {lindex [pwl_of $lines ch_out] 5} 3.3 1e-12
+check drive_complement {lindex [pwl_of $lines track_b] 5} 0.0 1e-12
+check drive_complement_after {lindex [pwl_of $lines track_b] 9} 3.3 1e-12
+check drive_early_single {expr {[catch {pwl_of $lines ch_cm_b}] && ![catch {pwl_of $lines ch_out_b}]}} 1
+check drive_strobe_low {expr {"vg_strobe strobe_s 0 0" in $lines}} 1
+fails drive_unequal {model_decks::group_sources $two {0 10e-9} 3.3} "*against*"
+
+# a transfer log: held residues, common mode, and the slopes of a run that reaches c9
+set run [model_decks::read_transfer [deck::slurp [file join $case_dir model_transfer.log]] 11]
+check transfer_held_count {llength [dict get $run held]} 11
+check transfer_held_first {lindex [dict get $run held] 0} 0.9794588 1e-12
+check transfer_held_last {lindex [dict get $run held] 10} 3.214391 1e-12
+check transfer_rise {dict get $run rise} 1.458e8 1
+check transfer_fall {dict get $run fall} -4.12e7 1
+check transfer_cm {dict get $run cm} -6.123e-3 1e-12
+check transfer_short_run {dict exists [model_decks::read_transfer [deck::slurp [file join $case_dir model_transfer.log]] 6] rise} 0
+fails transfer_missing {model_decks::read_transfer [deck::slurp [file join $case_dir model_transfer_short.log]] 11} "*held_7 is missing*"
+fails transfer_garbled {model_decks::read_transfer [deck::slurp [file join $case_dir model_transfer_garbled.log]] 11} "*held_4 has no number*"
+
+# a transfer deck reads each held residue just before the edge that ends its p4
+set edges [model_decks::edge_times 23 40e-9 14 100e-9]
+set deck [split [model_decks::transfer $root /run/header.spice /run/cells.spice 0.5 pzn $states $edges 14 3.3] "\n"]
+proc meas_time {deck name} {
+    foreach line $deck {
+        if {[regexp "^meas tran $name find out_diff at=(\\S+)\$" $line -> t]} {
+            return $t
+        }
+    }
+    error "no measure $name"
+}
+check transfer_deck_v0 {meas_time $deck held_0} [expr {[lindex $edges 15] - 0.2e-9}] 1e-18
+check transfer_deck_v2 {meas_time $deck held_2} [expr {[lindex $edges 23] - 0.2e-9}] 1e-18
+check transfer_deck_stop {expr {"tran 5n [lindex $edges end]" in $deck}} 1
+check transfer_deck_input {expr {".param vin_diff=0.5" in $deck}} 1
+check transfer_deck_no_slope {lsearch -glob $deck "*slope_max*"} -1
+fails transfer_deck_edges {model_decks::transfer $root h n 0.5 pz $states $edges 14 3.3} "*do not end the p4 of decision 1*"

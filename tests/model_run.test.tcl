@@ -1,0 +1,95 @@
+source [file join $root scripts deck.tcl]
+
+# the real-number model with the logic, built with the given parameters and run on the inputs;
+# returns one line a conversion: code, eleven decisions and the residue held in c10 p4
+proc model_details {name parameters inputs} {
+    global root
+    set work [file join $root build tests]
+    file mkdir $work
+    set image [file join $work $name.vvp]
+    set command [list iverilog -g2012 -s snocycle_model_run -o $image]
+    foreach {parameter value} $parameters {
+        lappend command -P snocycle_model_run.$parameter=$value
+    }
+    exec {*}$command [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv] 2>@1
+    deck::write [file join $work $name.inputs] [join $inputs "\n"]
+    set text [exec vvp -n $image +inputs=[file join $work $name.inputs] +codes=[file join $work $name.codes] \
+        +details=[file join $work $name.details] 2>@1]
+    if {![regexp "conversions = [llength $inputs]" $text]} {
+        error "model run $name: $text"
+    }
+    return [split [string trim [deck::slurp [file join $work $name.details]]] "\n"]
+}
+
+proc fraction {line} {
+    return [measure::fractional_code [lrange $line 1 10] [lindex $line 12] 1.0]
+}
+
+# ideal model: the fractional code is 512 (1 + x), and the details agree with the code
+set ideal [model_details ideal {} {0.1 -0.3}]
+check model_ideal_fraction {fraction [lindex $ideal 0]} 563.2 1e-6
+check model_ideal_negative {fraction [lindex $ideal 1]} 358.4 1e-6
+check model_ideal_code {measure::decisions_code [lrange [lindex $ideal 0] 1 11]} [lindex $ideal 0 0]
+
+# a sampling offset moves it by 512 per volt, a bit-cycle offset by 511.5, a first offset by 256,
+# and a first gain by 256 V0
+check model_sample_offset {fraction [lindex [model_details sample {SAMPLE_OFFSET 1e-3} {0.1}] 0]} 563.712 1e-6
+check model_sample_error {fraction [lindex [model_details gain {SAMPLE_ERROR 1e-3} {0.5}] 0]} [expr {512 * (1 + 0.5 * 0.999)}] 1e-6
+check model_offset {fraction [lindex [model_details offset {OFFSET -1e-3} {0.1}] 0]} [expr {563.2 - 0.5115}] 1e-6
+check model_first_offset {fraction [lindex [model_details first {FIRST_OFFSET 1e-3} {0.1}] 0]} 563.456 1e-6
+check model_first_gain {fraction [lindex [model_details first_gain {FIRST_GAIN -1e-3} {0.5}] 0]} [expr {768 - 0.128}] 1e-6
+
+# a reference error moves the residue by REF_ERROR d Vref in every cycle that subtracts
+set reference [model_details reference {REF_ERROR 1e-3} {0.6}]
+set expected 0.0
+set weight 256.0
+foreach d [lrange [lindex $reference 0] 1 10] {
+    set expected [expr {$expected + $weight * $d * 1e-3}]
+    set weight [expr {$weight / 2}]
+}
+check model_reference {expr {[fraction [lindex $reference 0]] - 512 * 1.6}} $expected 1e-6
+
+# beyond full scale the swing holds the residue past the thresholds, so the code clips
+set beyond [model_details beyond {SWING_HI 3.2 SWING_LO -3.2} {1.1 -1.1}]
+check model_overrange_high {lindex $beyond 0 0} 1023
+check model_overrange_low {lindex $beyond 1 0} 0
+check model_swing_acts {lindex [model_details clipped {SWING_HI 0.9 SWING_LO -0.9} {0.95}] 0 0} 972
+
+# the model's settling and cubic transfer against model_fit's, a slow and a fast slew rate
+source [file join $root scripts model_fit.tcl]
+proc model_functions {name parameters} {
+    global root
+    set image [file join $root build tests $name.vvp]
+    set command [list iverilog -g2012 -s model_functions -o $image]
+    foreach {parameter value} $parameters {
+        lappend command -P model_functions.$parameter=$value
+    }
+    exec {*}$command [file join $root tests cases model_functions.sv] [file join $root model snocycle_model.sv] 2>@1
+    set text [exec vvp -n $image 2>@1]
+    if {![regexp -line {^settle (\S+) (\S+) (\S+) (\S+)$} $text -> a b c d]
+        || ![regexp -line {^transfer (\S+) (\S+) (\S+)$} $text -> e f g]} {
+        error "model functions $name: $text"
+    }
+    return [list $a $b $c $d $e $f $g]
+}
+set fast [model_functions fast {SLEW 0.15}]
+check model_settle_linear {lindex $fast 0} [model_fit::settle 0.1 0.0 2e-9 150e6 20e-9] 1e-12
+check model_settle_slewing {lindex $fast 1} [model_fit::settle 0.87 0.0 2e-9 150e6 20e-9] 1e-12
+check model_settle_falling {lindex $fast 2} [model_fit::settle 0.0 0.87 2e-9 150e6 20e-9] 1e-12
+set slow [model_functions slow {SLEW 0.05}]
+check model_settle_slow {lindex $slow 1} [model_fit::settle 0.87 0.0 2e-9 50e6 20e-9] 1e-12
+check model_settle_unfinished {lindex $slow 3} 1.0 1e-12
+
+# Vn = linear + CUBIC Vn^3, solved, and clipped at the swing
+proc cubic_root {linear cubic} {
+    set vn $linear
+    for {set i 0} {$i < 50} {incr i} {
+        set vn [expr {$linear + $cubic * $vn ** 3}]
+    }
+    return $vn
+}
+check model_cubic {lindex $fast 4} [cubic_root 1.0 0.01] 1e-9
+check model_cubic_odd {lindex $fast 5} [cubic_root -0.5 0.01] 1e-9
+check model_cubic_clipped {lindex $fast 6} 1.5 1e-12
+
+fails model_no_inputs {model_details empty {} {}} "*no input*"

@@ -105,10 +105,11 @@ At slow process and -40 C with AVDD 3.6 V the P2 operating point of the loop ben
 | comparator | cells/comparator.sp | StrongARM latch with a signal and a threshold pair, SR latch at DVDD |
 | thresholds | cells/thresholds.sp | rhigh ladder with taps at vcm ± Vref/8, 2 pF on each tap |
 | bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, 8:1 cut when slow |
-| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, resistor delays for non-overlap and early lead, strobe gated by clk |
+| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk |
 | loop, snocycle | cells/loop.sp, cells/snocycle.sp | wiring only |
-| layout | layout/loop.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics |
-| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, decisions, code = (acc + 2048) >> 2 |
+| layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
+| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 |
+| flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, and its routed netlist in the self-checking bench and the reset test |
 | model | model/snocycle_model.sv | real-number model of the loop and comparators around the same logic |
 
 The drawn cells are judged in signoff/loop.toml (DRC, LVS, extraction and the gain of the drawn OTA), and the same extractions replace their schematics in signoff/snocycle.toml.

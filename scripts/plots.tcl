@@ -5,6 +5,8 @@
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts linearity.tcl]
+source [file join $root scripts spectrum.tcl]
 
 set out [file join $root build plots]
 file mkdir $out
@@ -122,6 +124,7 @@ gnuplot "$style
 set output '[file join $root doc plot_loop_gain.png]'
 set multiplot layout 2,1
 set logscale x
+set xrange \[1e3:1e10\]
 set format x '10^{%L}'
 set arrow 1 from $crossing, graph 0 to $crossing, graph 1 nohead dt 2
 set ylabel 'loop gain (dB)'
@@ -132,3 +135,62 @@ plot '[file join $out loop.dat]' using 1:3 with lines lw 2 title sprintf('phase 
 unset multiplot
 "
 puts "plots: doc/plot_loop_gain.png from loop at tt (margin $margin deg)"
+
+# dnl and inl against code, and the spectrum of the sine record, from the model at tt
+set run [bench model tt]
+set log [deck::slurp [file join $run command.log]]
+if {![regexp -line {^corner = tt$} $log]} {
+    fail "the model log names no corner tt"
+}
+regsub -all -line {^corner = \S+$} $log {} log
+set figures [measure::read_figures $log]
+proc lines_of {path} {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+    return [split [string trim [deck::slurp $path]] "\n"]
+}
+set inputs [lines_of [file join $run model_ramp_inputs.txt]]
+set codes [lines_of [file join $run model_ramp_codes.txt]]
+set dnl [linearity::dnl $inputs $codes 1024]
+set inl [linearity::inl $inputs $codes 1024]
+set rows {}
+set code 1
+foreach d $dnl i [lrange $inl 0 end-1] {
+    lappend rows [list $code $d $i]
+    incr code
+}
+write_rows [file join $out linearity.dat] $rows
+gnuplot "$style
+set output '[file join $root doc plot_dnl_inl.png]'
+set multiplot layout 2,1
+set xrange \[0:1023\]
+set ylabel 'DNL (LSB)'
+plot '[file join $out linearity.dat]' using 1:2 with lines title sprintf('model at tt, worst %.3f LSB', [measure::figure $figures dnl_lsb])
+set xlabel 'code'
+set ylabel 'INL (LSB)'
+plot '[file join $out linearity.dat]' using 1:3 with lines title sprintf('end-point, worst %.3f LSB', [measure::figure $figures inl_lsb])
+unset multiplot
+"
+puts "plots: doc/plot_dnl_inl.png from model at tt"
+
+set sine [lines_of [file join $run model_sine_codes.txt]]
+set bins [spectrum::bins_db $sine]
+set rate 500e3
+set rows {}
+set k 0
+foreach level $bins {
+    lappend rows [list [expr {$k * $rate / [llength $sine] / 1e3}] $level]
+    incr k
+}
+write_rows [file join $out spectrum.dat] [lrange $rows 1 end]
+gnuplot "$style
+set output '[file join $root doc plot_spectrum.png]'
+set xrange \[0:250\]
+set yrange \[-140:5\]
+set xlabel 'frequency (kHz)'
+set ylabel 'power (dB of the signal)'
+set key bottom right opaque
+plot '[file join $out spectrum.dat]' using 1:2 with lines title sprintf('model at tt, 4096 points, SNDR %.2f dB', [measure::figure $figures sndr_db])
+"
+puts "plots: doc/plot_spectrum.png from model at tt"

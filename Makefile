@@ -14,7 +14,7 @@ include mk/layout.mk
 include mk/flow.mk
 
 # the converter at typical on the eight dc inputs
-convert: rtl
+convert: rtl model layout
 	$(SIGNOFF) sim signoff/snocycle.toml convert --corner tt
 
 # the solver settings of the whole-converter benches against plain Magic extraction at the
@@ -43,7 +43,7 @@ plots: rtl model layout-png
 
 # the datasheet's table of characteristics from a whole run's figures
 RUN_VALUES ?= build/signoff/snocycle/spec/values.csv
-RUN_NAME ?= signoff run signoff/snocycle.toml
+RUN_NAME ?= the whole run of signoff/snocycle.toml
 characteristics:
 	$(TCLSH) scripts/characteristics.tcl $(RUN_VALUES) "$(RUN_NAME)"
 

@@ -150,7 +150,7 @@ The requests of the logic must reach the phase generator within 1.5 ns of the ``
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest value of each figure over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
+The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit abefa88, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
 A figure from the model comes from the real-number model with parameters from block simulations at the same corner.
 A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
 A figure from the extracted layout is a block bench on the extracted residue loop.
@@ -181,4 +181,5 @@ Typical performance
 
    Layout of the OTA, the CMFB, the bias and the switched capacitors, from left to right.
 
-The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs), and the layout picture by ``make layout-png`` (``layout/png.py``).
+The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on the circuits of commit abefa88, and the layout picture by ``make layout-png`` (``layout/png.py``).
+The table of characteristics is a generated file too, written by ``make characteristics`` (``scripts/characteristics.tcl``) from the figures of the whole run named in it.

@@ -32,68 +32,77 @@ The picture shows, from left to right, the drawn ota, cmfb, bias and switched_ca
 
 ## Results
 
-The residue loop (ota, cmfb, switched_caps) and bias are simulated from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
-The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone with eight cores, run on the circuits of this page (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model) "on the schematic", while their netlists hold the extracted loop.
+The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
+The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit abefa88 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) "on the schematic", while their netlists hold the extracted loop.
+That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | codes from ideal, eight DC inputs | ≤ 3 LSB | 0 | 0 | 0 | 0 | transistors, convert |
-| analog power, 500 kS/s | ≤ 4.5 mW | 2.75 | | | | transistors, convert |
-| analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.389 | | | | transistors, convert |
-| OTA DC gain | ≥ 76 dB | 82.4 | 81.8 | 81.1 | 82.6 | extracted, ota |
-| settling 35 ns into each transfer phase | ≤ 1 mV | 0.020 | 0.069 | 0.447 | 0.025 | extracted, settle |
-| phase margin, gain-of-two loop | ≥ 55° | 73.7 | 71.8 | 71.0 | 70.2 | extracted, loop |
-| phase margin, common-mode loop | ≥ 45° | 88.9 | 89.7 | 90.5 | 88.5 | extracted, loop |
-| output common mode after start-up | ≤ 50 mV | 33.3 | 22.7 | 42.4 | 40.8 | transistors, startup |
-| DNL | ≤ 0.8 LSB | 0.047 | 0.047 | 0.063 | 0.047 | model |
-| INL (stretch) | ≤ 1 LSB | 0.067 | 0.067 | 0.076 | 0.065 | model |
-| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.99 | 61.02 | 60.66 | 61.13 | model |
-| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.047 in every sample | | | | model |
-| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.90 to 61.03 | | | | model |
+| analog power, 500 kS/s | ≤ 4.5 mW | 2.705 | | | | transistors, convert |
+| analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.384 | | | | transistors, convert |
+| OTA DC gain | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
+| settling 35 ns into each transfer phase | ≤ 1 mV | 0.019 | 0.060 | 0.539 | 0.023 | extracted, settle |
+| phase margin, gain-of-two loop | ≥ 55° | 73.2 | 71.4 | 70.6 | 69.6 | extracted, loop |
+| phase margin, common-mode loop | ≥ 45° | 88.9 | 89.7 | 90.6 | 88.5 | extracted, loop |
+| output common mode after start-up | ≤ 50 mV | 33.7 | 22.9 | 42.5 | 40.0 | transistors, startup |
+| DNL | ≤ 0.8 LSB | 0.016 | 0.016 | 0.032 | 0.016 | model |
+| INL (stretch) | ≤ 1 LSB | 0.016 | 0.026 | 0.041 | 0.024 | model |
+| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.89 | 60.91 | 60.65 | 61.05 | model |
+| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.0157 to 0.0158 | | | | model |
+| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.89 to 61.03 | | | | model |
 | codes from ideal, eight mismatch samples at tt, input 0.930664 | ≤ 3 LSB | 0 in every sample | | | | transistors, offset |
-| model against transistors | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
+| model against transistors, codes | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
+| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.060 (missed) | 0.031 (missed) | 0.045 (missed) | 0.099 (missed) | model and convert |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 82.4 | 81.8 | 81.1 | 82.6 | extracted, ota |
+| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.295, 0.124 | | | | stock flow |
+| request spread (project row) | ≤ 0.2 ns | 0.15 | | | | stock flow |
+| drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
 
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
-The DNL is the resolution of a ramp of 64 points a code (3/64 to 4/64 LSB), so the finite-gain error lies below it.
-The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch, because ngspice has no periodic noise analysis, and it leaves out the noise sample that the auto-zero stores.
-Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.4 mV of vcm at every corner (`cm_c0_worst_mv`), and in the startup bench within 11.6 mV at the first conversion that starts after the 1 µs supply ramp (`cm_first_c0_mv`).
+The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the analysis covers the model's fits and its settling but not the difference between the switch drive of the model's block runs and that of the phase generator, so the row stands in signoff/pending.
+The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer, the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
+The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch and the stored auto-zero sample, because ngspice has no periodic noise analysis.
+Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.4 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
+The requests reached the phase generator 1.48 to 1.60 ns after the clk pin in convert (`request_delay_ns`), against the 1.5 ns budget of the routed logic, whose latest request arrives 0.93 ns after the clk pin at the slow corner (`request_latest_ns`).
 
 | design aid | tt | ss_cold | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
-| auto-zero loop margin, C11 P4, worst of both speeds | 81.7° | 79.6° | 79.0° | 82.3° | none stated |
-| non-overlap, ns | 1.69 | 2.75 | 1.83 | 1.22 | ≥ 1.0 at ff_cold |
-| early lead, ns | 0.68 | 0.65 | 0.66 | 0.67 | ≥ 0.5 at ff_cold |
-| clock edge to switch gate, half and 90 % swing, ns | 3.88, 4.21 | 5.27, 5.58 | 4.53, 4.90 | 3.28, 3.56 | ≤ 6 at ss_cold |
-| strobe start after the start of P4, ns | 21.5 | 21.85 | 21.94 | 21.32 | in the second half (20.83) |
-| strobe end after the clock rises at the end of P4, ns | 0.40 | 0.55 | 0.53 | 0.29 | none stated |
-| phase generator power, µW | 462 | 324 | 268 | 779 | 600 at tt |
+| auto-zero loop margin, C11 P4, both speeds | 81.6°, 85.1° | 79.5°, 84.5° | 78.9°, 84.9° | 82.1°, 84.7° | none stated |
+| non-overlap, ns | 1.50 | 1.52 | 1.79 | 1.29 | ≥ 1.2 at ff_cold |
+| early lead, ns | 0.76 | 0.76 | 0.73 | 0.74 | ≥ 0.7 at ff_cold |
+| clk pin to switch gate, half and 90 % swing, ns | 4.56, 4.83 | 4.98, 5.16 | 5.32, 5.64 | 4.06, 4.28 | ≤ 6 at ss_cold |
+| phase generator power, µW | 420 | 266 | 257 | 699 | 600 at tt |
 
-The phase figures come from `signoff sim signoff/snocycle.toml phase` at each corner, with every gate loaded by its real switch devices, and the auto-zero margins from the loop bench in the whole run (extracted), which prints them apart from the locked rows.
+The phase figures come from `signoff sim signoff/snocycle.toml phase` at each corner on the circuits of this page, with the requests 1.5 ns after the clk pin and every gate loaded by its real switch devices; the whole run does not run the phase and comparator benches, which have no row. The auto-zero margins come from the loop bench of the whole run.
 The comparator and thresholds have not changed since the first landing, whose comparator bench gave a threshold error of 0.1 mV, a decision delay of 0.41 to 0.84 ns and kickback of 0.72 to 0.79 mV differential and 2.2 to 2.9 mV common mode at the four corners.
-The strobe ends up to 0.57 ns after the clock edge, because its clk-gated NMOS conducts only near the top of the edge at -40 C. The comparators hold their decision in the SR latch, so this does no harm.
 
-One conversion at 500 kS/s took 349 to 456 s of CPU in the whole run (`cpu_conversion_s`, 369 at ss_hot, 411 at ss_cold, 417 at tt and 456 at ff_cold), against an aim of 120 s, because the extraction gives every finger of the OTA a device of its own. On the schematic it took 235 s at tt. The whole of .ci/run took 66 minutes on eight cores against the 30 minutes aimed at (about 65 of them in `signoff run signoff/snocycle.toml`), and its first attempt stopped at bench time-outs (doc/failures.md).
+### Cost
+
+The benches and planted faults of that whole run printed 12,261 s of `cpu_s` in all, 204 CPU-minutes against the 200 budgeted (convert 5,896 s, model 2,495 s, startup 1,288 s, offset 1,007 s, faults 932 s, settle 497 s, flow 125 s), and `.ci/run` took 30.5 minutes on eight cores against 30.
+One conversion at 500 kS/s took 129 s of CPU alone at tt against 120 s (`signoff sim` of convert on one input with the machine otherwise idle), and 141 to 155 s in the whole run (`cpu_conversion_s`).
+The fingers of the extracted loop are merged for simulation and the whole-converter decks set `xtrtol=7 klu`, which took a conversion at ss_hot from 300 s to 108 s of CPU; doc/failures.md has the figures and the solver check.
 
 ## Crossings
 
-Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, and one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
-The corners are defined in signoff/work_crossings.toml, which CI leaves out.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (signoff/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
+Its commands were run on the circuits of this page, with the conversions' model step left out (`SNOCYCLE_MODEL=0`) because the model was still being changed.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
-| ota gain, dB (at ±0.5 V offset) | 82.7 (81.7) | 81.1 (73.6) | 82.5 (81.4) | 82.2 (81.0) |
-| loop margin, differential and common mode | 74.4°, 88.1° | 71.9°, 89.9° | 74.6°, 88.7° | 72.4°, 89.1° |
-| auto-zero loop margin | 83.0° | 79.9° | 82.2° | 81.1° |
+| ota gain, dB (at ±1 V output) | 82.74 (81.68) | 81.10 (73.63) | 82.51 (81.41) | 82.16 (81.04) |
+| loop margin, differential and common mode | 74.2°, 88.1° | 71.5°, 89.9° | 74.2°, 88.7° | 71.9°, 89.1° |
+| auto-zero loop margin, both speeds | 82.9°, 85.3° | 79.8°, 84.7° | 82.2°, 85.4° | 81.0°, 84.8° |
 | comparator threshold error, mV, and delay, ns | 0.10, 0.50 | 0.10, 0.69 | 0.10, 0.51 | 0.10, 0.66 |
 | comparator kickback, differential and common mode, mV | 0.78, 2.4 | 0.74, 2.6 | 0.76, 2.7 | 0.75, 2.3 |
-| phase generator non-overlap, lead, delay, ns | 2.93, 0.61, 5.36 | 0.47 (missed), 0.73, 2.83 | 2.10, 0.78, 4.51 | 1.09, 0.59, 3.30 |
+| phase generator non-overlap, lead, delay from the clk pin, ns | 1.60, 0.69, 5.02 | 1.26, 0.75, 4.32 | 1.63, 0.88, 4.70 | 1.41, 0.64, 4.47 |
 | one conversion, input 0.930664 | code 988 (ideal 988) | | | |
 
-The comparator columns and the conversion ran before the last change of the OTA tail current and of the capacitor placement; the other rows ran on the circuits of this page.
-At fast process, 95 C and AVDD 3.0 V the non-overlap of the phase generator falls to 0.47 ns against the 1.0 ns budgeted at ff_cold, because the rhigh turn-on delay shrinks when hot while the fast pull-downs turn the early groups off sooner. No switch pair overlapped there (`mismatches` 0), but the case is listed in signoff/pending.
-At slow process and -40 C with AVDD 3.6 V the P2 operating point of the loop bench failed until the bench set a 1 TΩ shunt (doc/failures.md).
+At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.1 and -1.10), and the model gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
+
+`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.7 mV before the C0 P4 strobe), in 3307 s of CPU.
+
+`make solver-check` (SOLVER="xtrtol=7 klu") gave the same codes and supply power within 0.013 % as plain Magic extraction at the configuration's settings, and fractional codes within 0.017 LSB, but it misses its bound on the residue before the strobes (doc/failures.md).
 
 ## Blocks
 
@@ -120,18 +129,31 @@ Two commands do the whole set-up on a fresh machine of this kind.
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the logic and runs the whole converter at the typical corner on the eight DC inputs of tests/cases/convert_inputs.txt, printing each code and the worst error |
-| `make check` | builds the logic, the model and the layout, runs the measurement tests (`tclsh tests/run.tcl`) and then `signoff run` on every configuration in signoff/ |
+| `make convert` | builds the logic, the model and the layout and runs the whole converter at the typical corner on the eight DC inputs of tests/cases/convert_inputs.txt, printing each code, its fractional code and the worst error |
+| `make check` | builds the logic, the model and the layout, runs the measurement tests (`tclsh tests/run.tcl`) and then `signoff run` on signoff/loop.toml and signoff/snocycle.toml |
 
 `.ci/run` installs the Debian packages that these use and calls `make check`.
-Other targets are `make layout` (the drawn cells into build/layout), `make layout-png` (doc/loop_layout.png, a generated file), `make crossings` (above) and `make solver-check`, which converts the two full-scale inputs at ss_hot and ff_cold with and without a faster solver setting (`SOLVER=klu` by default) and passes only with equal codes and supply power within 0.5 %. convert uses no such setting, and `make solver-check` has not been run on this commit.
+The other targets run outside CI.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the cells into build/layout, extracts them with `signoff extract` and merges their fingers into build/merged |
+| `make flow` | the logic through the stock OpenROAD flow (flow/run.tcl), as the flow bench runs it |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges (signoff/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
+| `make pause` | one conversion after en has been low for 100 µs, at ss_hot |
+| `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7`) against plain Magic extraction (signoff/plain.toml) at the configuration's settings alone |
+| `make plots` | the datasheet's plots in doc/ (generated files, drawn by gnuplot from the benches that scripts/plots.tcl runs) |
+| `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
+| `make layout-png` | doc/loop_layout.png (a generated file) |
 
 ## Sign-off
 
 snocycle needs the sign-off command `signoff`, which is installed on this machine kind.
-`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification. `signoff run signoff/loop.toml` does the same for the drawn loop.
+`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification and to the project's own rows (the fractional code and the request spread). `signoff run signoff/loop.toml` does the same for the drawn loop.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every row, part and fault not built or not met yet, with its reason.
+
+The planted faults are patches that signoff applies to a copy: a one-side cascode gate in the drawn OTA (caught on ota_gain), a swapped slow select in the bias, which leaves the OTA at an eighth of its current at 500 kS/s (caught on sndr through the model), a decision added one cycle late in the logic (caught on logic_bench), and a slow unit drawn too narrow in the bias (caught by LVS in signoff/loop.toml).
 
 ## Open items
 
@@ -139,10 +161,6 @@ signoff/pending lists each open item with its reason. In short:
 
 | item | state |
 |---|---|
-| CPU time of a conversion | 340 to 440 s against 120 s, from the per-finger extraction of the OTA |
-| CI time | 66 minutes on eight cores against 30 |
-| conversion after a 100 µs pause with en low | not run (about four hours of CPU) |
-| phase generator non-overlap at ff, 95 C, AVDD 3.0 V | 0.47 ns against 1.0 ns |
-| the model's static loop error, slewing, swing and the stored auto-zero noise | not modelled |
-| logic through the stock OpenROAD flow | not run |
-| datasheet, planted faults in the model and the logic | not built |
+| model against transistors on the fractional code | 0.031 to 0.099 LSB against 0.02 LSB |
+| CPU of a whole run, of one conversion, and CI time | 204 CPU-minutes against 200, 129 s alone at tt against 120 s, 30.5 minutes against 30 (doc/failures.md) |
+| residue before the strobes in `make solver-check` | up to 33 mV against 0.2 mV, with equal codes and power |

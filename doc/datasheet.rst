@@ -143,7 +143,7 @@ The logic registers each decision at the edge that ends P4 and adds it one clock
     valid  _________________________________________________ ... ___________|^^^^|_________
     code   ==== previous ===================================== ... ===========X== new =====
 
-After reset, or after ``en`` rises, the first conversion starts once a whole C11 has run with ``en`` high, that is eleven clocks after ``rst_n`` rises with ``en`` high.
+After reset, or after ``en`` rises, the first conversion starts once ``rst_n`` and ``en`` have passed their two-stage synchronisers and a whole C11 has run with ``en`` high, about ten clocks after ``rst_n`` rises with ``en`` high.
 While ``en`` is low the logic repeats C11, so the CMFB preset and the auto-zero run every four clocks, and the conversion after a pause of any length starts from both.
 The requests of the logic must reach the phase generator within 1.5 ns of the ``clk`` pin, and within 0.2 ns of each other.
 

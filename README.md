@@ -119,7 +119,7 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 | layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
 | logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 |
 | flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, and its routed netlist in the self-checking bench and the reset test |
-| model | model/snocycle_model.sv | real-number model of the loop and comparators around the same logic |
+| model | model/snocycle_model.sv, benches/model.tcl | real-number model of the loop and comparators around the same logic, with its static transfer, slew rate, swing, settling, thresholds and noise taken from block runs at the same corner (scripts/model_decks.tcl, scripts/model_fit.tcl) |
 
 The drawn cells are judged in signoff/loop.toml (DRC, LVS, extraction and the gain of the drawn OTA), and the same extractions replace their schematics in signoff/snocycle.toml.
 

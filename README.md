@@ -80,7 +80,7 @@ The comparator and thresholds have not changed since the first landing, whose co
 ### Cost
 
 The benches and planted faults of that whole run printed 12,261 s of `cpu_s` in all, 204 CPU-minutes against the 200 budgeted (convert 5,896 s, model 2,495 s, startup 1,288 s, offset 1,007 s, faults 932 s, settle 497 s, flow 125 s), and `.ci/run` took 30.5 minutes on eight cores against 30.
-A second clean-clone `.ci/run`, of commit e6e5c6f (the circuits and benches of abefa88 with the docs, plots and two test files of this page), was green as well, with the same verdicts, in 33.4 minutes and 223 CPU-minutes of `cpu_s`, so the two runs differ by about 9 %.
+A second clean-clone `.ci/run`, of commit e6e5c6f (the circuits and benches of abefa88 with the docs, the plots, Makefile targets that CI does not use and three test files), was green as well, with the same verdicts, in 33.4 minutes and 223 CPU-minutes of `cpu_s`, so the two runs differ by about 9 %.
 One conversion at 500 kS/s took 129 s of CPU alone at tt against 120 s (`signoff sim` of convert on one input with the machine otherwise idle), and 141 to 155 s in the whole run (`cpu_conversion_s`).
 The fingers of the extracted loop are merged for simulation and the whole-converter decks set `xtrtol=7 klu`, which took a conversion at ss_hot from 300 s to 108 s of CPU; doc/failures.md has the figures and the solver check.
 

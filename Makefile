@@ -18,8 +18,8 @@ convert: rtl model layout
 	$(SIGNOFF) sim signoff/snocycle.toml convert --corner tt
 
 # the solver settings of the whole-converter benches against plain Magic extraction at the
-# configuration's own settings (SOLVER="xtrtol=7 klu" tries klu as well)
-SOLVER ?= xtrtol=7
+# configuration's own settings; the default is the setting that the decks use
+SOLVER ?= xtrtol=7 klu
 solver-check: rtl model layout
 	$(TCLSH) scripts/solver_check.tcl $(SOLVER)
 

@@ -142,7 +142,7 @@ The other targets run outside CI.
 | `make flow` | the logic through the stock OpenROAD flow (flow/run.tcl), as the flow bench runs it |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges (signoff/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
 | `make pause` | one conversion after en has been low for 100 µs, at ss_hot |
-| `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7`) against plain Magic extraction (signoff/plain.toml) at the configuration's settings alone |
+| `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (signoff/plain.toml) at the configuration's settings alone |
 | `make plots` | the datasheet's plots in doc/ (generated files, drawn by gnuplot from the benches that scripts/plots.tcl runs) |
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
 | `make layout-png` | doc/loop_layout.png (a generated file) |

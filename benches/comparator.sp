@@ -56,7 +56,8 @@ save v(vd) v(kd) v(kc) v(taph) v(tapl) v(out_hi) v(out_lo) v(avdd) v(dvdd) i(vav
 let tph = 41.6667e-9
 let tst = tph/2 + 0.5e-9
 
-tran 0.2n 12.46u
+* a step of at most 1 ns: 0.2 ns took 1.5 times the cpu time for the same figures (doc/failures.md)
+tran 1n 12.46u
 
 let va = mean(v(avdd))
 let half = mean(v(dvdd))/2
@@ -107,6 +108,7 @@ let ladder_ua = -iref*1e6
 let power_uw = -(iav*va + idv*2*half)*1e6
 print th_hi_mv th_lo_mv th_error_mv kick_diff_mv kick_cm_mv tap_step_mv ladder_ua power_uw
 
+* the model's block run ends before the delay, as it takes the thresholds alone (benches/model.tcl)
 * delay, rerun with the input toggling od either side of the measured thresholds
 * phases 25-29 flip the high comparator and 30-35 the low one, rising in odd phases
 let vhi_new = th_hi_mv/1000

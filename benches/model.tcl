@@ -49,9 +49,11 @@ set hold 100e-9
 
 # block runs
 set decks {}
-foreach name {comparator loop ota} {
+# the comparator deck's delay rerun is left out, since the model takes the thresholds alone
+foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
     set path [file join $work model_$name.sp]
-    deck::write $path [model_decks::project [file join $root benches $name.sp] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    deck::write $path [model_decks::project [file join $root benches $name.sp] $root \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $until]
     lappend decks $path
 }
 foreach {name x decisions} $transfer_runs {

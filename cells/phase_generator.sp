@@ -61,8 +61,9 @@ xrefresh refresh_req refresh refresh_b avdd dvdd vss cmfb_channel
 xsense sense_req sense sense_b avdd dvdd vss cmfb_channel
 
 * strobe in the low half of clk
-* strobe rises only while strobe_req is high and clk is low, and falls as soon as clk rises
-xsreq strobe dvdd strobe_req vss sg13_hv_nmos w=8u l=0.45u ; gate on dvdd, a low request pulls strobe down
+* strobe rises only while strobe_req is high and clk is low, and falls as soon as clk rises; the
+* requests change only while clk is high, when strobe is already low, so strobe_req drives one
+* gate and no current (a pass device from strobe_req to strobe held it low through xsclk)
 xsclk strobe clk vss vss sg13_hv_nmos w=24u l=0.45u ; wide, since it conducts only near the top of the clock edge at -40 c
 xsbreq strobe_b strobe_req strobe_mid vss sg13_hv_nmos w=4u l=0.45u ; series pair against the weak xsbkeep
 xsbclk strobe_mid dvdd clk vss sg13_hv_nmos w=4u l=0.45u ; gate on dvdd, conducts only while clk is low

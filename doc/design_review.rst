@@ -6,6 +6,7 @@ They worked concrete cases through the plan and reported only faults that they c
 A second review of the plan added cases S1 to S6.
 The runs of the first landing at ss_hot added cases L1 to L5, and a review of the offset cancellation (``doc/architecture.rst``), made with only the specification and that text, added cases A1 to A7.
 Runs on the second landing added M1 and M2, and a review of the plan's third part, made with only the specification and the plan, added T1 to T4.
+Runs of the third part with the routed logic's own port buffer added N1 and N2.
 The table keeps each finding, its severity, the fix, and the run that covers it.
 "Open" means the case stands in ``signoff/pending`` with its reason.
 
@@ -183,3 +184,13 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - breaks the CI requirement
      - One budget of 120 s alone at tt for a conversion and 200 CPU-minutes for the benches of a whole run.
      - ``cpu_conversion_s`` and the summed ``cpu_s`` in the README
+   * - N1
+     - The strobe's pass device from strobe_req to strobe conducted while clk held strobe low, so the request pin fed xsclk; the output stage of the flow's sg13g2_buf_1 could not hold the request high, and no strobe fired.
+     - breaks the function
+     - The pass device is removed: requests change only while clk is high, when strobe is already low.
+     - phase bench (``strobes``) at the four corners and in ``make crossings``
+   * - N2
+     - The benches drove the requests with an sg13g2_buf_2 where the flow placed sg13g2_buf_1 into a 10 fF load, while a request pin loads its driver like 13 to 28 fF and joins the level shifter's node to the pin when low; with sg13g2_buf_1 the early lead fell to 0.69 ns at ff_cold.
+     - degrades margin
+     - The flow buffers every port with sg13g2_buf_2 into 35 fF, and the benches drive each request with that cell's output stage (``benches/drivers.inc``).
+     - flow bench (``request_spread_ns``, ``slow_slack_ns``), phase bench (``early_lead_ns``), convert (``request_delay_ns``)

@@ -24,6 +24,11 @@ export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# every port gets an sg13g2_buf_2, whose output stage the benches drive each request with
+# (benches/drivers.inc): the default sg13g2_buf_1 discharges an early channel's level shifter more
+# slowly, and the phase bench then gave 0.69 ns of early lead at ff_cold against 0.7
+export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_2
+
 # Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -17,8 +17,11 @@ set requests [get_ports {track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1
 set results [get_ports {code[*] valid}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-# each request drives one sg13g2_buf_2 of the phase generator (about 3 fF) and its wire
-set_load 0.010 [all_outputs]
+# to half of DVDD, a request pin of the phase generator loads an sg13g2_inv_2 like 13 fF on its
+# falling edge and 24 to 28 fF on its rising one (transient at tt); 30 fF and 5 fF of wire
+set_load 0.035 $requests
+# code and valid go to the user's register, one gate and its wire
+set_load 0.010 $results
 
 # cmp_hi and cmp_lo: the strobe leaves at most 27 ns into p4 and the decision takes at most
 # 10 ns (ss_cold), and the earliest decision comes about 21 ns into p4

@@ -17,14 +17,30 @@ namespace eval ::model_decks {
     variable nonoverlap 1.5e-9
 }
 
-# a project deck as signoff runs it: its title, then the corner's models and the cells, then its body
-proc ::model_decks::project {path root header netlist} {
+# a project deck as signoff runs it: its title, then the corner's models and the cells, then its
+# body; with until, the body ends at the first line that starts with it, and the deck prints its
+# cpu time and ends there
+proc ::model_decks::project {path root header netlist {until {}}} {
     set lines [split [deck::expand $path $root] "\n"]
     set title [string trim [lindex $lines 0]]
     if {$title eq "" || [string index $title 0] in {. *}} {
         error "[file tail $path] has no title line"
     }
-    return [join [list $title ".include $header" ".include $netlist" {*}[lrange $lines 1 end]] "\n"]
+    set body [lrange $lines 1 end]
+    if {$until ne ""} {
+        set last -1
+        foreach line $body {
+            incr last
+            if {[string first $until $line] == 0} {
+                break
+            }
+        }
+        if {[string first $until [lindex $body $last]] != 0} {
+            error "[file tail $path] has no line '$until'"
+        }
+        set body [list {*}[lrange $body 0 [expr {$last - 1}]] {*}[deck::cpu_lines] ".endc" ".end"]
+    }
+    return [join [list $title ".include $header" ".include $netlist" {*}$body] "\n"]
 }
 
 # requests after rising clock edges 0 to last_edge, one string of bits an edge, from the logic

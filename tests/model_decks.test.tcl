@@ -13,6 +13,15 @@ check block_end {expr {[lsearch -exact $block .end] > [lsearch -exact $block "r1
 fails block_untitled {model_decks::project [file join $case_dir model_untitled.sp] $root h c} "*no title line*"
 fails block_missing {model_decks::project [file join $case_dir no_such_deck.sp] $root h c} "*no such file*"
 
+# with until, the body stops at the first line that starts with it and the deck prints its cpu time
+set cut [split [model_decks::project [file join $case_dir model_block_control.sp] $root h c "* rerun"] "\n"]
+check block_cut_kept {expr {[lsearch -exact $cut "print v(a)"] > [lsearch -exact $cut "op"]}} 1
+check block_cut_dropped {expr {[lsearch -exact $cut "alter v1 2"] < 0 && [lsearch -exact $cut "* rerun at twice the voltage"] < 0}} 1
+check block_cut_prints {llength [lsearch -all -exact $cut "print v(a)"]} 1
+check block_cut_cpu {expr {[lsearch -glob $cut "echo cpu_s = *"] > [lsearch -exact $cut "print v(a)"]}} 1
+check block_cut_end {lrange $cut end-1 end} {.endc .end}
+fails block_cut_missing {model_decks::project [file join $case_dir model_block_control.sp] $root h c "* no such line"} "*has no line '\* no such line'*"
+
 # the logic's requests, one string an edge; d0 = +1 picks vrefp in c1 p2 and d1 = 0 vcm in c2 p2
 set text [deck::slurp [file join $case_dir model_sequence.txt]]
 set states [model_decks::read_sequence $text 23]

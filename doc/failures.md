@@ -174,3 +174,21 @@ The whole run of signoff/snocycle.toml in `.ci/run` on a clean clone with eight 
 Most of a conversion's CPU is device evaluation (78 % in a profile at tt), and the phase generator and the request buffers hold about 220 of its transistors. The model bench takes 180 to 250 s a run against the 3 minutes planned, 70 to 95 s of it in its run of the comparator deck, and convert runs it once more at each corner for the model's codes.
 A second clean-clone run, of commit e6e5c6f, printed 223 CPU-minutes and took 33.4 minutes, with 155 to 166 s a conversion, so the figures move by about 9 % from run to run with the load.
 Neither figure is met yet. Running the model bench's comparator deck without its delay rerun, and fewer devices in the request buffers, are the next steps.
+
+## Strobe request held low through the strobe's pull-down
+The phase generator's strobe had a pass device from strobe_req to strobe, gate on DVDD, that pulled strobe down while the request was low.
+While clk was high, xsclk held strobe low, so a high strobe_req drove current through that device and xsclk to ground. The sg13g2_buf_2 that drove each request in the benches held strobe_req up, but the output stage of the sg13g2_buf_1 that the stock flow put on every port let it fall below half of DVDD, and the phase bench counted no strobe at any of the four corners. The same path took about 40 µW from DVDD at tt.
+The requests change only while clk is high, when xsclk has already pulled strobe low, so the pass device did nothing that xsclk does not; it is removed, and strobe_req now drives one gate.
+The phase bench then gave 11 strobes at every corner again, strobe timing within 0.1 ns of its old figures, and 5.0 µW from DVDD at tt instead of 44.6 µW, with the drivers below (`signoff sim` of phase at the four corners and the four crossings).
+
+## Request drivers of the benches and of the flow
+The benches drove each request from the logic's bridge through an sg13g2_buf_2, while the stock flow put an sg13g2_buf_1 on every port and was told that each request pin loads 10 fF.
+A request pin of the phase generator is 16 fF at a high request and 74 to 79 fF at a low one (ac at 1 MHz, tt), because the level shifter's pass device then joins its output node to the pin. Driven by an sg13g2_inv_2 to half of DVDD, it behaves like 13 fF on a falling edge and 24 to 28 fF on a rising one.
+With the output stage of sg13g2_buf_1 driving each request (the same two devices as sg13g2_inv_1), the phase bench gave 0.69 ns of early lead at ff_cold against the 0.7 ns budget, since an early channel's level shifter discharges through that driver. With sg13g2_buf_1 and 85 fF the flow spread the requests over 0.243 ns against 0.2.
+The flow now buffers every port with sg13g2_buf_2 (`BUFFER_PORTS_ARGS`) and loads each request with 35 fF; it gave 0.968 ns for the latest request and 0.161 ns of spread, slack 0.297 and 0.125 ns, no route violation, and no failure or unknown in the gate-level runs (`make flow`).
+The benches drive each request with the output stage of sg13g2_buf_2, the two devices of sg13g2_inv_2, from an inverting bridge with 100 ps edges in place of the buffer's first stage (benches/drivers.inc), with the logic's delay set to 1.41 ns so that the requests still reach their pins about 1.5 ns after the clk pin (1.51 ns at tt).
+That is 36 transistors fewer in every whole-converter deck. One conversion at tt then took 94 s of CPU alone instead of 102 s on the same machine, with the same code and supply power within 0.02 %; the phase bench gave 1.29 ns of non-overlap and 0.74 ns of early lead at ff_cold as before.
+
+## Comparator deck step and the model's comparator run
+The comparator deck ran its threshold ramp with a step of at most 0.2 ns. At 1 ns it gave the same thresholds (to 0.001 mV), kickback within 0.002 mV and power within 0.05 % at tt, ss_cold, ss_hot and ff_cold, in 51 to 55 s of CPU instead of 68 to 75 s (`signoff sim` of comparator at the four corners, before and after).
+The model takes the thresholds alone, so its run of the comparator deck now ends before the delay rerun, which took about 30 s: the model's comparator run took 35 s at tt instead of 71 s, and the model bench 147 s instead of 178 s.

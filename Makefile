@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 OUTSIDE_CI := signoff/crossings.toml signoff/plain.toml
 CONFIGS := $(filter-out signoff/work_% $(OUTSIDE_CI) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics
+.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics residue-check
 
 all: rtl model
 
@@ -31,6 +31,12 @@ crossings: rtl model layout
 	$(SIGNOFF) sim signoff/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
 	SNOCYCLE_CASES=tests/cases/overrange_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner tt --samples 0 --out build/signoff/crossing_overrange
+
+# convert at tt with the model's transfer runs driven through the phase generator and the request
+# drivers (SNOCYCLE_TRANSFER=phase), where its fractional codes meet the transistors' closest;
+# outside CI, since it doubles the cost of a model run
+residue-check: rtl model layout
+	SNOCYCLE_TRANSFER=phase $(SIGNOFF) sim signoff/snocycle.toml convert --corner tt --samples 0 --out build/signoff/residue_check
 
 # one conversion after en has been low for 100 us, at the hot slow corner where junctions leak
 # most from the charge-held nodes; outside CI, about 90 minutes of one core

@@ -25,6 +25,12 @@ set corner $env(SIGNOFF_CORNER)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 1}]
 set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 3}]
 set cases_mode [info exists env(SNOCYCLE_MODEL_INPUTS)]
+# the transfer runs drive the switches from pwl sources (bench), or through the phase generator and
+# the request drivers of the conversion benches (phase), which costs about 160 s more (make residue-check)
+set drive [expr {[info exists env(SNOCYCLE_TRANSFER)] ? $env(SNOCYCLE_TRANSFER) : "bench"}]
+if {$drive ni {bench phase}} {
+    fail "SNOCYCLE_TRANSFER is '$drive', not bench or phase"
+}
 
 # clock, reference, and ch and the auto-zero hold capacitors as drawn
 set tclk 41.6667e-9
@@ -64,7 +70,7 @@ foreach {name x decisions} $transfer_runs {
     }
     set path [file join $work model_transfer_$name.sp]
     deck::write $path [model_decks::transfer $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        $x $decisions $states $edges $first_p4 $vdd]
+        $x $decisions $states $edges $first_p4 $vdd $drive $env(SIGNOFF_DVDD) $tclk]
     lappend decks $path
 }
 # the decks write their data files where they run
@@ -157,7 +163,7 @@ set residue_bound [model_fit::residue_bound [dict get $sampling residual] [lrepe
 set parameters [list VREF $vref TH_HI $th_hi TH_LO $th_lo \
     SAMPLE_ERROR [dict get $sampling error] SAMPLE_OFFSET [dict get $sampling offset] \
     GAIN_ERROR [dict get $transfer gain] REF_ERROR [dict get $transfer reference] \
-    CUBIC [dict get $transfer cubic] OFFSET [dict get $transfer offset] \
+    CUBIC [dict get $transfer cubic] INPUT_CUBIC [dict get $transfer input_cubic] OFFSET [dict get $transfer offset] \
     FIRST_OFFSET [dict get $transfer first_offset] FIRST_GAIN [dict get $transfer first_gain] \
     SWING_HI $swing_hi SWING_LO $swing_lo \
     SLEW [expr {$slew * 1e-9}] TAU [expr {$tau * 1e9}] SETTLE_TIME [expr {$settle_time * 1e9}] \
@@ -276,6 +282,7 @@ puts [format "sample_residual_uv = %.2f" [expr {[dict get $sampling residual] * 
 puts [format "gain_error_ppm = %.2f" [expr {[dict get $transfer gain] * 1e6}]]
 puts [format "ref_error_ppm = %.2f" [expr {[dict get $transfer reference] * 1e6}]]
 puts [format "cubic_at_1v_uv = %.2f" [expr {[dict get $transfer cubic] * 1e6}]]
+puts [format "input_cubic_at_1v_uv = %.2f" [expr {[dict get $transfer input_cubic] * 1e6}]]
 puts [format "offset_uv = %.2f" [expr {[dict get $transfer offset] * 1e6}]]
 puts [format "first_offset_uv = %.2f" [expr {[dict get $transfer first_offset] * 1e6}]]
 puts [format "first_gain_ppm = %.2f" [expr {[dict get $transfer first_gain] * 1e6}]]

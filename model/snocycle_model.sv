@@ -7,11 +7,13 @@ module snocycle_model #(
     // sampling, V0 = (1 - SAMPLE_ERROR) Vin + SAMPLE_OFFSET
     parameter real SAMPLE_ERROR = 0.0,
     parameter real SAMPLE_OFFSET = 0.0,
-    // bit cycle, Vn = (1 - GAIN_ERROR) (2 V(n-1) - d VREF) + REF_ERROR d VREF + CUBIC Vn^3 + OFFSET,
-    // and FIRST_OFFSET + FIRST_GAIN V0 more in c1, where c1 took V0 with its b plate at vcm
+    // bit cycle, Vn = (1 - GAIN_ERROR) (2 V(n-1) - d VREF) + REF_ERROR d VREF + CUBIC Vn^3
+    // + INPUT_CUBIC V(n-1)^3 + OFFSET, and FIRST_OFFSET + FIRST_GAIN V0 more in c1, where c1 took
+    // V0 with its b plate at vcm
     parameter real GAIN_ERROR = 0.0,
     parameter real REF_ERROR = 0.0,
     parameter real CUBIC = 0.0,
+    parameter real INPUT_CUBIC = 0.0,
     parameter real OFFSET = 0.0,
     parameter real FIRST_OFFSET = 0.0,
     parameter real FIRST_GAIN = 0.0,
@@ -94,8 +96,9 @@ module snocycle_model #(
 
     // the cubic term is in the output, so a few substitutions solve for it
     function automatic real transfer(input real doubled, input real d, input logic first);
-        real linear, result;
-        linear = (1.0 - GAIN_ERROR) * doubled + REF_ERROR * d * VREF + OFFSET;
+        real linear, result, previous;
+        previous = 0.5 * (doubled + d * VREF);
+        linear = (1.0 - GAIN_ERROR) * doubled + REF_ERROR * d * VREF + OFFSET + INPUT_CUBIC * previous * previous * previous;
         if (first)
             linear += FIRST_OFFSET + FIRST_GAIN * 0.5 * (doubled + d * VREF);
         result = linear;
@@ -202,6 +205,7 @@ module snocycle_model_run;
     parameter real GAIN_ERROR = 0.0;
     parameter real REF_ERROR = 0.0;
     parameter real CUBIC = 0.0;
+    parameter real INPUT_CUBIC = 0.0;
     parameter real OFFSET = 0.0;
     parameter real FIRST_OFFSET = 0.0;
     parameter real FIRST_GAIN = 0.0;
@@ -232,7 +236,7 @@ module snocycle_model_run;
     snocycle_model #(
         .VREF(VREF), .TH_HI(TH_HI), .TH_LO(TH_LO),
         .SAMPLE_ERROR(SAMPLE_ERROR), .SAMPLE_OFFSET(SAMPLE_OFFSET),
-        .GAIN_ERROR(GAIN_ERROR), .REF_ERROR(REF_ERROR), .CUBIC(CUBIC), .OFFSET(OFFSET),
+        .GAIN_ERROR(GAIN_ERROR), .REF_ERROR(REF_ERROR), .CUBIC(CUBIC), .INPUT_CUBIC(INPUT_CUBIC), .OFFSET(OFFSET),
         .FIRST_OFFSET(FIRST_OFFSET), .FIRST_GAIN(FIRST_GAIN), .SWING_HI(SWING_HI), .SWING_LO(SWING_LO),
         .SLEW(SLEW), .TAU(TAU), .SETTLE_TIME(SETTLE_TIME),
         .NOISE_RMS(NOISE_RMS), .AZ_NOISE_RMS(AZ_NOISE_RMS), .SEED(SEED)

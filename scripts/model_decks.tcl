@@ -127,6 +127,39 @@ proc ::model_decks::group_sources {states edges vdd} {
     return $lines
 }
 
+# the clock and the inputs of the request drivers (benches/drivers.inc) for the requests after each
+# edge; the clock rises in 1 ns at every edge time and falls half a clock of operation later, and
+# every request leaves its bridge, inverted for its driver, request_delay after the clock's half
+# swing, with a 100 ps edge
+proc ::model_decks::request_sources {states edges dvdd tclk request_delay} {
+    variable groups
+    if {[llength $states] != [llength $edges]} {
+        error "[llength $states] request states against [llength $edges] edge times"
+    }
+    set clock [list 0 0]
+    foreach t $edges {
+        lappend clock $t 0 [expr {$t + 1e-9}] $dvdd [expr {$t + $tclk / 2}] $dvdd [expr {$t + $tclk / 2 + 1e-9}] 0
+    }
+    set lines [list "vclk_src clk_s 0 pwl([join $clock { }])"]
+    set index 0
+    foreach group $groups {
+        set level [string index [lindex $states 0] $index]
+        set points [list 0 [expr {(1 - $level) * $dvdd}]]
+        foreach bits [lrange $states 1 end] t [lrange $edges 1 end] {
+            set next [string index $bits $index]
+            if {$next == $level} {
+                continue
+            }
+            set start [expr {$t + 0.5e-9 + $request_delay}]
+            lappend points $start [expr {(1 - $level) * $dvdd}] [expr {$start + 0.1e-9}] [expr {(1 - $next) * $dvdd}]
+            set level $next
+        }
+        lappend lines "vr_$group ctl_${group}_a 0 pwl([join $points { }])"
+        incr index
+    }
+    return $lines
+}
+
 # edge times: reset, the synchronisers, c11 and c0 p1 to p3 at the clock of operation, then every
 # phase from c0 p4 on held for hold seconds, so that each transfer is settled
 proc ::model_decks::edge_times {last_edge tclk first_held hold} {
@@ -144,13 +177,33 @@ proc ::model_decks::edge_times {last_edge tclk first_held hold} {
 # one conversion of the loop with bench-set decisions, up to the p4 of the last decision: the residue
 # held at the end of c0 p4 and of each cn p4, the output common mode after c0 p4, and the steepest
 # rise and fall of the output in c9 p4 once its switches have settled
-proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd} {
+# with drive bench the switch gates follow pwl sources; with drive phase the phase generator makes
+# them from the requests, through the conversion benches' request drivers, and the comparators strobe
+proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd {drive bench} {dvdd 1.2} {tclk 41.6667e-9}} {
     set cycles [string length $decisions]
     if {[llength $edges] != $first_p4 + 4 * $cycles - 2} {
         error "[llength $edges] edges do not end the p4 of decision [expr {$cycles - 1}]"
     }
-    set control [list ".control" "save outp outn vcm" "tran 5n [lindex $edges end]" \
-        "let out_diff = v(outp) - v(outn)" "let out_cm = (v(outp) + v(outn))/2 - v(vcm)" \
+    if {$drive eq "bench"} {
+        set outp outp
+        set outn outn
+        set circuit [list [deck::expand [file join $root benches transfer.inc] $root] \
+            {*}[group_sources $states $edges $vdd]]
+    } elseif {$drive eq "phase"} {
+        # the requests reach their pins about 1.5 ns after the clock's half swing, as in convert
+        set outp xconverter.outp
+        set outn xconverter.outn
+        set circuit [list \
+            ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+            [deck::expand [file join $root cells loop.sp] $root] \
+            [deck::expand [file join $root cells snocycle.sp] $root] \
+            [deck::expand [file join $root benches transfer_phase.inc] $root] \
+            {*}[request_sources $states $edges $dvdd $tclk 1.39e-9]]
+    } else {
+        error "switch drive '$drive' is neither bench nor phase"
+    }
+    set control [list ".control" "save $outp $outn vcm" "tran 5n [lindex $edges end]" \
+        "let out_diff = v($outp) - v($outn)" "let out_cm = (v($outp) + v($outn))/2 - v(vcm)" \
         "let slope = deriv(out_diff)"]
     set printed {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
@@ -175,8 +228,7 @@ proc ::model_decks::transfer {root header netlist x decisions states edges first
         "* without the shunt the operating point meets a singular matrix and needs gmin stepping" \
         ".option rshunt=1e12" \
         ".param vin_diff=$x" \
-        [deck::expand [file join $root benches transfer.inc] $root] \
-        {*}[group_sources $states $edges $vdd] \
+        {*}$circuit \
         {*}$control] "\n"]
 }
 

@@ -116,7 +116,7 @@ proc ::model_fit::sampling {pairs} {
 
 # bit cycles from points {V(n-1) d Vn first}, in V with d = -1, 0 or 1 and first set in c1:
 # Vn = (1 - gain) (2 V(n-1) - d vref) + reference d vref + cubic Vn^3 + offset
-#      + first (first_offset + first_gain V(n-1))
+#      + first (first_offset + first_gain V(n-1)) + input_cubic V(n-1)^3
 proc ::model_fit::transfer {points vref} {
     set rows {}
     set values {}
@@ -129,7 +129,7 @@ proc ::model_fit::transfer {points vref} {
         }
         set ideal [expr {2.0 * $v - $d * $vref}]
         lappend rows [list [expr {-$ideal}] [expr {$d * $vref}] [expr {$vn * $vn * $vn}] 1.0 \
-            [expr {double($first)}] [expr {$first * $v}]]
+            [expr {double($first)}] [expr {$first * $v}] [expr {$v * $v * $v}]]
         lappend values [expr {$vn - $ideal}]
         incr firsts $first
     }
@@ -137,9 +137,10 @@ proc ::model_fit::transfer {points vref} {
         error "no transfer point is from c1"
     }
     set fit [least_squares $rows $values]
-    lassign $fit gain reference cubic offset first_offset first_gain
+    lassign $fit gain reference cubic offset first_offset first_gain input_cubic
     return [dict create gain $gain reference $reference cubic $cubic offset $offset \
-        first_offset $first_offset first_gain $first_gain residual [worst_residual $rows $values $fit]]
+        first_offset $first_offset first_gain $first_gain input_cubic $input_cubic \
+        residual [worst_residual $rows $values $fit]]
 }
 
 # transfer points {V(n-1) d Vn first} of one run, from the residues held in c0 to cn and the

@@ -93,3 +93,36 @@ check transfer_deck_stop {expr {"tran 5n [lindex $edges end]" in $deck}} 1
 check transfer_deck_input {expr {".param vin_diff=0.5" in $deck}} 1
 check transfer_deck_no_slope {lsearch -glob $deck "*slope_max*"} -1
 fails transfer_deck_edges {model_decks::transfer $root h n 0.5 pz $states $edges 14 3.3} "*do not end the p4 of decision 1*"
+
+# request sources: the clock rises in 1 ns at each edge and falls half a clock later; track rises
+# at the second edge, so its driver's input falls from dvdd 0.5 ns plus the delay after that edge
+set rise [string replace [string repeat 0 18] 0 0 1]
+set sources [model_decks::request_sources [list [string repeat 0 18] $rise] {20e-9 60e-9} 1.2 40e-9 1.4e-9]
+proc source_points {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} {
+            regexp {pwl\((.*)\)} $line -> points
+            return $points
+        }
+    }
+    error "no source $name"
+}
+check request_clock_rise {lindex [source_points $sources vclk_src] 4} 21e-9 1e-18
+check request_clock_high {lindex [source_points $sources vclk_src] 5} 1.2 1e-12
+check request_clock_fall {lindex [source_points $sources vclk_src] 8} 41e-9 1e-18
+check request_track_idle {lrange [source_points $sources vr_track] 0 1} {0 1.2}
+check request_track_start {lindex [source_points $sources vr_track] 2} 61.9e-9 1e-18
+check request_track_edge {lindex [source_points $sources vr_track] 4} 62e-9 1e-18
+check request_track_low {lindex [source_points $sources vr_track] 5} 0.0 1e-12
+check request_held {llength [source_points $sources vr_ch_cm]} 2
+check request_all {llength [lsearch -all -glob $sources "vr_*"]} 18
+check request_node {lindex [lsearch -inline -glob $sources "vr_strobe *"] 1} ctl_strobe_a
+fails request_unequal {model_decks::request_sources [list $rise] {20e-9 60e-9} 1.2 40e-9 1.4e-9} "*against*"
+
+# drive phase places the converter with its phase generator and reads its own outputs
+set driven [split [model_decks::transfer $root /run/header.spice /run/cells.spice 0.5 pzn $states $edges 14 3.3 phase 1.2 40e-9] "\n"]
+check transfer_phase_converter {expr {[lsearch -glob $driven "xconverter *"] >= 0}} 1
+check transfer_phase_outputs {expr {"save xconverter.outp xconverter.outn vcm" in $driven}} 1
+check transfer_phase_requests {llength [lsearch -all -glob $driven "vr_*"]} 18
+check transfer_phase_no_gates {lsearch -glob $driven "vg_*"} -1
+fails transfer_drive_unknown {model_decks::transfer $root h n 0.5 pzn $states $edges 14 3.3 ideal} "*neither bench nor phase*"

@@ -32,12 +32,12 @@ fails sampling_one_point {model_fit::sampling {{0.5 0.5}}} "*cannot fix*"
 fails sampling_garbled {model_fit::sampling {{0.5 0.5V} {0.1 0.1}}} "*no number*"
 
 # bit cycles from points made with known terms, each solved for Vn as the model does
-proc transfer_points {gain reference cubic offset first_offset first_gain vref} {
+proc transfer_points {gain reference cubic offset first_offset first_gain vref {input_cubic 0}} {
     set points {}
     foreach {v d first} {0.98 1 1 0.96 1 0 0.92 1 0 0.84 1 0 0.36 1 0 -0.28 -1 0 0.44 0 0
                          -0.98 -1 1 -0.96 -1 0 -0.68 -1 0 0.28 1 0 -0.44 0 0 0.1 0 1 0.2 0 0 0.4 0 0} {
         set linear [expr {(1 - $gain) * (2 * $v - $d * $vref) + $reference * $d * $vref + $offset
-                          + $first * ($first_offset + $first_gain * $v)}]
+                          + $first * ($first_offset + $first_gain * $v) + $input_cubic * $v ** 3}]
         set vn $linear
         for {set i 0} {$i < 20} {incr i} {
             set vn [expr {$linear + $cubic * $vn ** 3}]
@@ -54,6 +54,13 @@ check transfer_offset {dict get $known offset} -1.6e-4 1e-10
 check transfer_first {dict get $known first_offset} 1.5e-4 1e-10
 check transfer_first_gain {dict get $known first_gain} 1.8e-4 1e-10
 check transfer_exact {expr {[dict get $known residual] < 1e-12}} 1
+check transfer_no_input_cubic {dict get $known input_cubic} 0 1e-10
+# a cubic in the cycle's input residue apart from the one in its output, either sign
+set both [model_fit::transfer [transfer_points 1.5e-4 4.5e-4 2e-4 -1.6e-4 1.5e-4 1.8e-4 1.0 -1.3e-4] 1.0]
+check transfer_input_cubic {dict get $both input_cubic} -1.3e-4 1e-10
+check transfer_input_cubic_output {dict get $both cubic} 2e-4 1e-10
+check transfer_input_cubic_gain {dict get $both gain} 1.5e-4 1e-10
+check transfer_input_cubic_sign {dict get [model_fit::transfer [transfer_points 0 0 0 0 0 0 1.0 3e-4] 1.0] input_cubic} 3e-4 1e-10
 set swapped [model_fit::transfer [transfer_points 1.5e-4 -4.5e-4 2e-4 1.6e-4 -1.5e-4 -1.8e-4 1.0] 1.0]
 check transfer_reference_sign {dict get $swapped reference} -4.5e-4 1e-10
 check transfer_offset_sign {dict get $swapped offset} 1.6e-4 1e-10

@@ -1,0 +1,39 @@
+* the whole converter without its logic, for the model's transfer runs with drive phase: the
+* including deck sets vin_diff, drives clk and the inputs of the request drivers (ctl_*_a), and the
+* comparators decide unheard
+
+* supplies, references and common mode, 50 ohm each
+vavdd avdd_s 0 pwl(0 0 40n {vdd})
+ravdd avdd_s avdd 0.2
+vdvdd dvdd_s 0 pwl(0 0 40n {dvdd})
+rdvdd dvdd_s dvdd 0.2
+vrefp_src vrefp_s 0 2.15
+rrefp vrefp_s vrefp 50
+vrefn_src vrefn_s 0 1.15
+rrefn vrefn_s vrefn 50
+vcm_src vcm_s 0 1.65
+rvcm vcm_s vcm 50
+
+* differential input around 1.65 V, 50 ohm a side
+vinp_src vinp_s 0 {1.65 + vin_diff/2}
+rinp vinp_s vinp 50
+vinn_src vinn_s 0 {1.65 - vin_diff/2}
+rinn vinn_s vinn 50
+
+* bias current into the pin, fast speed
+ibias_src avdd ibias 10u
+ribias avdd ibias 10meg
+cibias avdd ibias 1p
+vslow_src slow_s 0 0
+rslow slow_s slow_req 50
+rclk clk_s clk 50
+
+* the request drivers of the conversion benches
+.include $ROOT/benches/drivers.inc
+
+xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
++ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
++ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
++ cmp_hi cmp_lo snocycle
+ccmphi cmp_hi 0 5f
+ccmplo cmp_lo 0 5f

@@ -145,7 +145,7 @@ The logic registers each decision at the edge that ends P4 and adds it one clock
 
 After reset, or after ``en`` rises, the first conversion starts once ``rst_n`` and ``en`` have passed their two-stage synchronisers and a whole C11 has run with ``en`` high, about ten clocks after ``rst_n`` rises with ``en`` high.
 While ``en`` is low the logic repeats C11, so the CMFB preset and the auto-zero run every four clocks, and the conversion after a pause of any length starts from both.
-The requests of the logic must reach the phase generator within 1.5 ns of the ``clk`` pin, and within 0.2 ns of each other.
+The requests of the logic must reach the phase generator within 1.5 ns of the ``clk`` pin, and within 0.2 ns of each other, each from a driver at least as strong as sg13g2_buf_2: a request pin loads its driver like 13 to 28 fF to half of DVDD, and when low it takes the charge of its level shifter's output node.
 
 Electrical characteristics
 --------------------------
@@ -181,5 +181,5 @@ Typical performance
 
    Layout of the OTA, the CMFB, the bias and the switched capacitors, from left to right.
 
-The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on the circuits of commit abefa88, and the layout picture by ``make layout-png`` (``layout/png.py``).
+The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on the circuits of commit 22c3e15, and the layout picture by ``make layout-png`` (``layout/png.py``).
 The table of characteristics is a generated file too, written by ``make characteristics`` (``scripts/characteristics.tcl``) from the figures of the whole run named in it.

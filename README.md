@@ -69,13 +69,13 @@ The requests reached the phase generator 1.48 to 1.60 ns after the clk pin in co
 | design aid | tt | ss_cold | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
 | auto-zero loop margin, C11 P4, both speeds | 81.6°, 85.1° | 79.5°, 84.5° | 78.9°, 84.9° | 82.1°, 84.7° | none stated |
-| non-overlap, ns | 1.50 | 1.52 | 1.79 | 1.29 | ≥ 1.2 at ff_cold |
+| non-overlap, ns | 1.52 | 1.54 | 1.81 | 1.29 | ≥ 1.2 at ff_cold |
 | early lead, ns | 0.76 | 0.76 | 0.73 | 0.74 | ≥ 0.7 at ff_cold |
-| clk pin to switch gate, half and 90 % swing, ns | 4.56, 4.83 | 4.98, 5.16 | 5.32, 5.64 | 4.06, 4.28 | ≤ 6 at ss_cold |
-| phase generator power, µW | 420 | 266 | 257 | 699 | 600 at tt |
+| clk pin to switch gate, half and 90 % swing, ns | 4.44, 4.71 | 4.82, 5.00 | 5.19, 5.52 | 3.96, 4.18 | ≤ 6 at ss_cold |
+| phase generator power, µW | 380 | 250 | 242 | 607 | 600 at tt |
 
-The phase figures come from `signoff sim signoff/snocycle.toml phase` at each corner on the circuits of this page, with the requests 1.5 ns after the clk pin and every gate loaded by its real switch devices; the whole run does not run the phase and comparator benches, which have no row. The auto-zero margins come from the loop bench of the whole run.
-The comparator and thresholds have not changed since the first landing, whose comparator bench gave a threshold error of 0.1 mV, a decision delay of 0.41 to 0.84 ns and kickback of 0.72 to 0.79 mV differential and 2.2 to 2.9 mV common mode at the four corners.
+The phase figures come from `signoff sim signoff/snocycle.toml phase` at each corner on the circuits of this page, with the requests driven by the output stage of the flow's port buffer about 1.5 ns after the clk pin and every gate loaded by its real switch devices; the whole run does not run the phase and comparator benches, which have no row. The auto-zero margins come from the loop bench of the whole run.
+The comparator and thresholds have not changed since the first landing; their bench, now with a 1 ns step limit, gave a threshold error of 0.1 mV, a decision delay of 0.41 to 0.84 ns and kickback of 0.72 to 0.79 mV differential and 2.2 to 2.8 mV common mode at the four corners (`signoff sim` of comparator).
 
 ### Cost
 
@@ -87,7 +87,7 @@ The fingers of the extracted loop are merged for simulation and the whole-conver
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (signoff/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
-Its commands were run on the circuits of this page, with the conversions' model step left out (`SNOCYCLE_MODEL=0`) because the model was still being changed.
+It was run on the circuits of this page.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
@@ -96,14 +96,16 @@ Its commands were run on the circuits of this page, with the conversions' model 
 | auto-zero loop margin, both speeds | 82.9°, 85.3° | 79.8°, 84.7° | 82.2°, 85.4° | 81.0°, 84.8° |
 | comparator threshold error, mV, and delay, ns | 0.10, 0.50 | 0.10, 0.69 | 0.10, 0.51 | 0.10, 0.66 |
 | comparator kickback, differential and common mode, mV | 0.78, 2.4 | 0.74, 2.6 | 0.76, 2.7 | 0.75, 2.3 |
-| phase generator non-overlap, lead, delay from the clk pin, ns | 1.60, 0.69, 5.02 | 1.26, 0.75, 4.32 | 1.63, 0.88, 4.70 | 1.41, 0.64, 4.47 |
-| one conversion, input 0.930664 | code 988 (ideal 988) | | | |
+| phase generator non-overlap, lead, delay from the clk pin, ns | 1.62, 0.69, 4.97 | 1.27, 0.75, 4.32 | 1.64, 0.88, 4.70 | 1.42, 0.64, 4.46 |
+| one conversion, input 0.930664 | code 988 (ideal 988), model 988 | | | |
 
-At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.1 and -1.10), and the model gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
+At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model, which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
 `make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.7 mV before the C0 P4 strobe), in 3307 s of CPU.
 
-`make solver-check` (SOLVER="xtrtol=7 klu") gave the same codes and supply power within 0.013 % as plain Magic extraction at the configuration's settings, and fractional codes within 0.017 LSB, but it misses its bound on the residue before the strobes (doc/failures.md).
+`make solver-check` (SOLVER="xtrtol=7 klu") gave the same codes and supply power within 0.016 % as plain Magic extraction at the configuration's settings, and fractional codes within 0.017 LSB, but it misses its bound on the residue before the strobes, by 8.0 mV at ss_hot and 32.8 mV at ff_cold; plain extraction with KLU alone misses it too at ff_cold, by 0.53 mV before the C10 strobe, since the loop doubles any difference every cycle (doc/failures.md).
+
+`make residue-check` runs convert at tt with the model's transfer runs driven through the phase generator and the request drivers (`SNOCYCLE_TRANSFER=phase`); the fractional codes of model and transistors then agree within 0.0139 LSB, against 0.02, at 325 s of CPU for the model run.
 
 ## Blocks
 
@@ -142,6 +144,7 @@ The other targets run outside CI.
 | `make flow` | the logic through the stock OpenROAD flow (flow/run.tcl), as the flow bench runs it |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges (signoff/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
 | `make pause` | one conversion after en has been low for 100 µs, at ss_hot |
+| `make residue-check` | convert at tt with the model's transfer runs driven through the phase generator (`SNOCYCLE_TRANSFER=phase`) |
 | `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (signoff/plain.toml) at the configuration's settings alone |
 | `make plots` | the datasheet's plots in doc/ (generated files, drawn by gnuplot from the benches that scripts/plots.tcl runs) |
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |

@@ -197,8 +197,8 @@ The model takes the thresholds alone, so its run of the comparator deck now ends
 convert holds the worst difference between the fractional codes of the model and the transistors on its eight DC inputs (`residue_diff_lsb`) to 0.02 LSB, the bound that the model's own error analysis gave at the second landing. Three attempts, each at tt on the same circuits:
 1. The model's transfer runs drove the switch gates from pwl sources through 50 Ω, timed after the phase bench at tt (early groups open first, the others 0.76 ns later, gates open in 0.1 ns and close in 0.5 ns). The whole runs of abefa88 and e6e5c6f gave 0.031 to 0.099 LSB over the corners, and convert at tt on the circuits with the new request drivers 0.060 LSB; the transistors' fractional codes had a gain about 100 ppm smaller than the model's at tt and 190 ppm at ff_cold.
 2. The transfer runs drove the switches through the phase generator and the request drivers of the conversion benches, with every request 1.5 ns after the clock and the comparators strobing. At tt the difference fell to 0.025 LSB (at the input -0.620), but the bit-cycle fit now left 52 µV against 14 µV, worst at the largest |V(n-1)|, and odd in V(n-1).
-3. The same with a cubic term in V(n-1) in the bit-cycle transfer (`INPUT_CUBIC`, -132 µV at 1 V with the phase generator's drive, 8 µV with the pwl drive): the fit left 8 µV and `make residue-check` gave 0.0139 LSB at tt, with `residue_bound_lsb` 0.0066.
-The third attempt meets the row at tt, but the phase generator's 172 transistors and the drivers double the transfer runs' time points and triple their cost a point, so a model run took 325 s of CPU instead of about 140 s. The model runs twenty times in a whole run (twelve in the model bench, four in convert, four in the bias fault), so the whole run would grow by about 60 CPU-minutes, past its budget of 200. CI keeps the pwl drive, now with the cubic term, and the row stays open with its best figure from `make residue-check`.
+3. The same with a cubic term in V(n-1) in the bit-cycle transfer (`INPUT_CUBIC`, -132 µV at 1 V with the phase generator's drive, 8 µV with the pwl drive): the fit left 8 µV and `make residue-check` gave 0.0139 LSB at tt, with `residue_bound_lsb` 0.0066; its command at ff_cold, the corner of the worst figure in attempt 1, gave 0.0175 LSB.
+The third attempt meets the row at both corners, but the phase generator's 172 transistors and the drivers double the transfer runs' time points and triple their cost a point, so a model run took 325 s of CPU instead of about 140 s. The model runs twenty times in a whole run (twelve in the model bench, four in convert, four in the bias fault), so the whole run would grow by about 60 CPU-minutes, past its budget of 200. CI keeps the pwl drive, now with the cubic term, and the row stays open with its best figure from `make residue-check`.
 
 ## Solver check on the circuits with the new request drivers
 `make solver-check` (default `xtrtol=7 klu`) gave the same codes at ss_hot and ff_cold, supply power within 0.016 %, fractional codes within 0.0043 LSB at ss_hot and 0.0164 LSB at ff_cold, and residues before the strobes within 8.0 mV at ss_hot and 32.8 mV at ff_cold against 0.2 mV (0.30 and 0.036 mV once divided by 2^n). Two conversions took 487 s of CPU plain and 171 s with the setting at ss_hot, and 533 and 204 s at ff_cold.

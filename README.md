@@ -61,7 +61,7 @@ That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/s
 
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
 The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the analysis covers the model's fits and its settling but not the difference between the switch drive of the model's block runs and that of the phase generator, so the row stands in signoff/pending.
-The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer, the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
+The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
 The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch and the stored auto-zero sample, because ngspice has no periodic noise analysis.
 Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.4 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
 The requests reached the phase generator 1.48 to 1.60 ns after the clk pin in convert (`request_delay_ns`), against the 1.5 ns budget of the routed logic, whose latest request arrives 0.93 ns after the clk pin at the slow corner (`request_latest_ns`).
@@ -117,11 +117,12 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 | comparator | cells/comparator.sp | StrongARM latch with a signal and a threshold pair, SR latch at DVDD |
 | thresholds | cells/thresholds.sp | rhigh ladder with taps at vcm ± Vref/8, 2 pF on each tap |
 | bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, 8:1 cut when slow |
-| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk |
+| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk; each request pin wants a driver at least as strong as sg13g2_buf_2 |
 | loop, snocycle | cells/loop.sp, cells/snocycle.sp | wiring only |
 | layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
 | logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 |
-| flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, and its routed netlist in the self-checking bench and the reset test |
+| flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, every port buffered with sg13g2_buf_2, and its routed netlist in the self-checking bench and the reset test |
+| benches | benches/*.sp, benches/*.tcl, benches/*.inc | plain decks and command benches; the whole-converter benches run the logic through d_cosim and drive each request with the output stage of the flow's port buffer (benches/drivers.inc) |
 | model | model/snocycle_model.sv, benches/model.tcl | real-number model of the loop and comparators around the same logic, with its static transfer, slew rate, swing, settling, thresholds and noise taken from block runs at the same corner (scripts/model_decks.tcl, scripts/model_fit.tcl) |
 
 The drawn cells are judged in signoff/loop.toml (DRC, LVS, extraction and the gain of the drawn OTA), and the same extractions replace their schematics in signoff/snocycle.toml.

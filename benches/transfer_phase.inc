@@ -2,28 +2,14 @@
 * including deck sets vin_diff, drives clk and the inputs of the request drivers (ctl_*_a), and the
 * comparators decide unheard
 
-* supplies, references and common mode, 50 ohm each
+* supplies
 vavdd avdd_s 0 pwl(0 0 40n {vdd})
 ravdd avdd_s avdd 0.2
 vdvdd dvdd_s 0 pwl(0 0 40n {dvdd})
 rdvdd dvdd_s dvdd 0.2
-vrefp_src vrefp_s 0 2.15
-rrefp vrefp_s vrefp 50
-vrefn_src vrefn_s 0 1.15
-rrefn vrefn_s vrefn 50
-vcm_src vcm_s 0 1.65
-rvcm vcm_s vcm 50
+.include $ROOT/benches/sources.inc
 
-* differential input around 1.65 V, 50 ohm a side
-vinp_src vinp_s 0 {1.65 + vin_diff/2}
-rinp vinp_s vinp 50
-vinn_src vinn_s 0 {1.65 - vin_diff/2}
-rinn vinn_s vinn 50
-
-* bias current into the pin, fast speed
-ibias_src avdd ibias 10u
-ribias avdd ibias 10meg
-cibias avdd ibias 1p
+* fast speed
 vslow_src slow_s 0 0
 rslow slow_s slow_req 50
 rclk clk_s clk 50

@@ -150,7 +150,7 @@ The requests of the logic must reach the phase generator within 1.5 ns of the ``
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit abefa88, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
+The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 55005b9, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
 A figure from the model comes from the real-number model with parameters from block simulations at the same corner.
 A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
 A figure from the extracted layout is a block bench on the extracted residue loop.

@@ -33,38 +33,38 @@ The picture shows, from left to right, the drawn ota, cmfb, bias and switched_ca
 ## Results
 
 The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
-The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit abefa88 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) "on the schematic", while their netlists hold the extracted loop.
+The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit 55005b9 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) "on the schematic", while their netlists hold the extracted loop.
 That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | codes from ideal, eight DC inputs | ≤ 3 LSB | 0 | 0 | 0 | 0 | transistors, convert |
-| analog power, 500 kS/s | ≤ 4.5 mW | 2.705 | | | | transistors, convert |
+| analog power, 500 kS/s | ≤ 4.5 mW | 2.706 | | | | transistors, convert |
 | analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.384 | | | | transistors, convert |
 | OTA DC gain | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
-| settling 35 ns into each transfer phase | ≤ 1 mV | 0.019 | 0.060 | 0.539 | 0.023 | extracted, settle |
+| settling 35 ns into each transfer phase | ≤ 1 mV | 0.020 | 0.059 | 0.533 | 0.024 | extracted, settle |
 | phase margin, gain-of-two loop | ≥ 55° | 73.2 | 71.4 | 70.6 | 69.6 | extracted, loop |
 | phase margin, common-mode loop | ≥ 45° | 88.9 | 89.7 | 90.6 | 88.5 | extracted, loop |
 | output common mode after start-up | ≤ 50 mV | 33.7 | 22.9 | 42.5 | 40.0 | transistors, startup |
 | DNL | ≤ 0.8 LSB | 0.016 | 0.016 | 0.032 | 0.016 | model |
-| INL (stretch) | ≤ 1 LSB | 0.016 | 0.026 | 0.041 | 0.024 | model |
-| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.89 | 60.91 | 60.65 | 61.05 | model |
-| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.0157 to 0.0158 | | | | model |
+| INL (stretch) | ≤ 1 LSB | 0.016 | 0.026 | 0.041 | 0.038 | model |
+| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.90 | 60.91 | 60.65 | 61.05 | model |
+| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.0155 to 0.0158 | | | | model |
 | SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.89 to 61.03 | | | | model |
 | codes from ideal, eight mismatch samples at tt, input 0.930664 | ≤ 3 LSB | 0 in every sample | | | | transistors, offset |
 | model against transistors, codes | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
-| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.060 (missed) | 0.031 (missed) | 0.045 (missed) | 0.099 (missed) | model and convert |
+| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.059 (missed) | 0.032 (missed) | 0.046 (missed) | 0.099 (missed) | model and convert |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.295, 0.124 | | | | stock flow |
-| request spread (project row) | ≤ 0.2 ns | 0.15 | | | | stock flow |
+| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.297, 0.125 | | | | stock flow |
+| request spread (project row) | ≤ 0.2 ns | 0.161 | | | | stock flow |
 | drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
 
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
-The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the analysis covers the model's fits and its settling but not the difference between the switch drive of the model's block runs and that of the phase generator, so the row stands in signoff/pending.
+The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the model's block runs drive the switches from pwl sources and not through the phase generator. Driven through the phase generator, and with the cubic term in the cycle's input residue that this drive brings out, the model meets the row at tt and ff_cold (`make residue-check`, 0.0139 and 0.0175 LSB), but a model run then costs about 320 s of CPU instead of about 140 s, which the whole run cannot afford, so the row stands in signoff/pending after three attempts (doc/failures.md).
 The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
 The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch and the stored auto-zero sample, because ngspice has no periodic noise analysis.
-Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.4 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
-The requests reached the phase generator 1.48 to 1.60 ns after the clk pin in convert (`request_delay_ns`), against the 1.5 ns budget of the routed logic, whose latest request arrives 0.93 ns after the clk pin at the slow corner (`request_latest_ns`).
+Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.5 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
+The requests reached the phase generator 1.48 to 1.57 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port, against the 1.5 ns budget of the routed logic, whose latest request arrives 0.97 ns after the clk pin at the slow corner with 35 fF on each request (`request_latest_ns`).
 
 | design aid | tt | ss_cold | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -79,10 +79,9 @@ The comparator and thresholds have not changed since the first landing; their be
 
 ### Cost
 
-The benches and planted faults of that whole run printed 12,261 s of `cpu_s` in all, 204 CPU-minutes against the 200 budgeted (convert 5,896 s, model 2,495 s, startup 1,288 s, offset 1,007 s, faults 932 s, settle 497 s, flow 125 s), and `.ci/run` took 30.5 minutes on eight cores against 30.
-A second clean-clone `.ci/run`, of commit e6e5c6f (the circuits and benches of abefa88 with the docs, the plots, Makefile targets that CI does not use and three test files), was green as well, with the same verdicts, in 33.4 minutes and 223 CPU-minutes of `cpu_s`, so the two runs differ by about 9 %.
-One conversion at 500 kS/s took 129 s of CPU alone at tt against 120 s (`signoff sim` of convert on one input with the machine otherwise idle), and 141 to 155 s in the whole run (`cpu_conversion_s`).
-The fingers of the extracted loop are merged for simulation and the whole-converter decks set `xtrtol=7 klu`, which took a conversion at ss_hot from 300 s to 108 s of CPU; doc/failures.md has the figures and the solver check.
+The benches and planted faults of that whole run printed 8,627 s of `cpu_s` in all, 144 CPU-minutes against the 200 budgeted (convert 4,054 s, model 1,798 s, startup 860 s, offset 755 s, faults 569 s, settle 471 s, flow 100 s, ota and loop 20 s), and `.ci/run` took 21.1 minutes on eight cores against 30 (145 CPU-minutes of user time in all).
+One conversion at 500 kS/s took 94 s of CPU alone at tt against 120 s (`signoff sim` of convert on one input with the machine otherwise idle, circuits of commit 1b6eb99, which later commits leave as they are), and 98 to 116 s in the whole run (`cpu_conversion_s`).
+The fingers of the extracted loop are merged for simulation, the whole-converter decks set `xtrtol=7 klu`, the requests are driven by two transistors each instead of four, and the model's run of the comparator deck takes 1 ns steps and leaves out the delay rerun; doc/failures.md has the figures and the solver check.
 
 ## Crossings
 
@@ -101,7 +100,7 @@ It was run on the circuits of this page.
 
 At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model, which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
-`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.7 mV before the C0 P4 strobe), in 3307 s of CPU.
+`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.8 mV before the C0 P4 strobe), in 2704 s of CPU.
 
 `make solver-check` (SOLVER="xtrtol=7 klu") gave the same codes and supply power within 0.016 % as plain Magic extraction at the configuration's settings, and fractional codes within 0.017 LSB, but it misses its bound on the residue before the strobes, by 8.0 mV at ss_hot and 32.8 mV at ff_cold; plain extraction with KLU alone misses it too at ff_cold, by 0.53 mV before the C10 strobe, since the loop doubles any difference every cycle (doc/failures.md).
 
@@ -166,6 +165,5 @@ signoff/pending lists each open item with its reason. In short:
 
 | item | state |
 |---|---|
-| model against transistors on the fractional code | 0.031 to 0.099 LSB against 0.02 LSB |
-| CPU of a whole run, of one conversion, and CI time | 204 and 223 CPU-minutes in two runs against 200, 129 s alone at tt against 120 s, 30.5 and 33.4 minutes against 30 (doc/failures.md) |
-| residue before the strobes in `make solver-check` | up to 33 mV against 0.2 mV, with equal codes and power |
+| model against transistors on the fractional code | 0.032 to 0.099 LSB against 0.02 LSB in CI; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford (three attempts) |
+| residue before the strobes in `make solver-check` | up to 32.8 mV against 0.2 mV, with equal codes and power; KLU alone misses it as well at ff_cold (three attempts) |

@@ -173,7 +173,7 @@ At ss_hot the worst error was 0.5912 mV against 0.5933 mV from the fourteen runs
 The whole run of signoff/snocycle.toml in `.ci/run` on a clean clone with eight cores printed 12,261 s of `cpu_s` over its benches and planted faults (convert 5,896 s, model 2,495 s, startup 1,288 s, offset 1,007 s, the faults 932 s, settle 497 s, flow 125 s), 204 CPU-minutes against 200, and `.ci/run` took 30.5 minutes against 30. One conversion at tt took 129 s of CPU alone against 120 s, and 141 to 155 s in the whole run.
 Most of a conversion's CPU is device evaluation (78 % in a profile at tt), and the phase generator and the request buffers hold about 220 of its transistors. The model bench takes 180 to 250 s a run against the 3 minutes planned, 70 to 95 s of it in its run of the comparator deck, and convert runs it once more at each corner for the model's codes.
 A second clean-clone run, of commit e6e5c6f, printed 223 CPU-minutes and took 33.4 minutes, with 155 to 166 s a conversion, so the figures move by about 9 % from run to run with the load.
-Neither figure is met yet. Running the model bench's comparator deck without its delay rerun, and fewer devices in the request buffers, are the next steps.
+Neither figure was met then. With the request drivers of two transistors each, the strobe request without its current path, and the model's comparator run at 1 ns steps without its delay rerun (sections below), one conversion took 94 s alone at tt, and the whole run of commit 55005b9 in `.ci/run` on a clean clone printed 8,627 s of `cpu_s` (144 CPU-minutes: convert 4,054 s, model 1,798 s, startup 860 s, offset 755 s, faults 569 s, settle 471 s, flow 100 s) and took 21.1 minutes on eight cores, so both budgets are met.
 
 ## Strobe request held low through the strobe's pull-down
 The phase generator's strobe had a pass device from strobe_req to strobe, gate on DVDD, that pulled strobe down while the request was low.

@@ -1,8 +1,8 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-# the crossings of the ranges and the reference of make solver-check run outside CI
-OUTSIDE_CI := signoff/crossings.toml signoff/plain.toml
-CONFIGS := $(filter-out signoff/work_% $(OUTSIDE_CI) %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/; those that run outside CI (crossings, the solver check's
+# reference) live in studies/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all convert test check pending clean solver-check crossings pause plots characteristics residue-check
 
@@ -28,9 +28,9 @@ solver-check: rtl model layout
 # scale at tt; outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl model layout
-	$(SIGNOFF) sim signoff/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
-	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
-	SNOCYCLE_CASES=tests/cases/overrange_inputs.txt $(SIGNOFF) sim signoff/crossings.toml convert --corner tt --samples 0 --out build/signoff/crossing_overrange
+	$(SIGNOFF) sim studies/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim studies/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
+	SNOCYCLE_CASES=tests/cases/overrange_inputs.txt $(SIGNOFF) sim studies/crossings.toml convert --corner tt --samples 0 --out build/signoff/crossing_overrange
 
 # convert at tt with the model's transfer runs driven through the phase generator and the request
 # drivers (SNOCYCLE_TRANSFER=phase), where its fractional codes meet the transistors' closest;
@@ -41,7 +41,7 @@ residue-check: rtl model layout
 # one conversion after en has been low for 100 us, at the hot slow corner where junctions leak
 # most from the charge-held nodes; outside CI, about 90 minutes of one core
 pause: rtl model layout
-	$(SIGNOFF) sim signoff/crossings.toml pause --corner ss_hot --samples 0 --out build/signoff/pause
+	$(SIGNOFF) sim studies/crossings.toml pause --corner ss_hot --samples 0 --out build/signoff/pause
 
 # the datasheet's plots in doc/, generated files (gnuplot)
 plots: rtl model layout-png

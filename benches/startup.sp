@@ -1,7 +1,7 @@
 startup of the whole converter from a 1 us analog supply ramp, clocks running
 .include $ROOT/cells/loop.sp
 .include $ROOT/cells/snocycle.sp
-.param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n
+.param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n supply_ramp=1u ramp_from=0 pd_high=1 pd_low=2
 
 * the shunt lets the operating point solve with every switch off; xtrtol=7 keeps the analog
 * truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices, and
@@ -17,7 +17,7 @@ vclk_src clk_s 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 
 .include $ROOT/benches/converter.inc
 
-xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req
+xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req pd
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
 + c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
 + cmp_hi cmp_lo snocycle

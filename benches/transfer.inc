@@ -4,6 +4,7 @@
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
+.param supply_ramp=40n ramp_from=1
 .include $ROOT/benches/sources.inc
 
 * fast speed

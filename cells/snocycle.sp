@@ -1,4 +1,4 @@
-.subckt snocycle avdd dvdd vss vinp vinn vrefp vrefn vcm ibias clk slow_req
+.subckt snocycle avdd dvdd vss vinp vinn vrefp vrefn vcm ibias clk slow_req pd
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
 + c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
 + cmp_hi cmp_lo

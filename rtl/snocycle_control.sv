@@ -4,6 +4,7 @@ module snocycle_control (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       pd,
     input  logic       cmp_hi,
     input  logic       cmp_lo,
     output logic       track_req,
@@ -30,6 +31,10 @@ module snocycle_control (
 
     localparam int LAST_CYCLE = 11;
 
+    // clocks from the fall of pd until the bias has settled; the slow speed cuts the bias
+    // currents by eight and runs the clock eight times slower, so one count serves both
+    localparam int WAKE_CLOCKS = 24;
+
     // request bit order, also the order of the output assignment below
     localparam int TRACK = 17, CH_CM = 16, CH_OUT = 15, CH_SUM = 14, C1_OUT = 13, C1_CM = 12,
                    C1_SUM = 11, C1_REFP = 10, C1_REFN = 9, C1_REFCM = 8, C2_SUM = 7, C2_OUT = 6,
@@ -39,6 +44,10 @@ module snocycle_control (
     logic        reset_n;
     logic [1:0]  enable_sync;
     logic        enable;
+    logic [1:0]  power_down_sync;
+    logic        power_down;
+    logic [4:0]  wake;
+    logic        asleep;
     logic        armed;
     logic [3:0]  cycle, next_cycle;
     logic [1:0]  phase, next_phase;
@@ -57,7 +66,19 @@ module snocycle_control (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) enable_sync <= 2'b00;
         else          enable_sync <= {enable_sync[0], en};
-    assign enable = enable_sync[1];
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) power_down_sync <= 2'b00;
+        else          power_down_sync <= {power_down_sync[0], pd};
+    assign power_down = power_down_sync[1];
+
+    // power-down acts as en low, and for WAKE_CLOCKS after it as well
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)         wake <= '0;
+        else if (power_down)  wake <= 5'(WAKE_CLOCKS);
+        else if (wake != '0)  wake <= wake - 5'd1;
+    assign asleep = power_down || wake != '0;
+    assign enable = enable_sync[1] && !asleep;
 
     wire strobed = cycle <= 4'd10 && phase == 2'd3;
     wire compare_up = cmp_hi;
@@ -141,7 +162,9 @@ module snocycle_control (
             pending <= strobed;
             first_pending <= strobed && cycle == 4'd0;
             acc <= next_acc;
-            requests <= decode(next_cycle, next_phase, next_up, next_down);
+            // in power-down every request holds the reset pattern, so the phase generator is static
+            requests <= asleep ? decode(4'd11, 2'd0, 1'b0, 1'b0)
+                               : decode(next_cycle, next_phase, next_up, next_down);
         end
 
     // code and valid for one clock from c11 p2, once the last decision is added

@@ -45,7 +45,7 @@ proc run_convert {config corner solver name} {
 
 set different 0
 foreach corner {ss_hot ff_cold} {
-    set plain [run_convert signoff/plain.toml $corner plain ${tag}_plain_$corner]
+    set plain [run_convert studies/plain.toml $corner plain ${tag}_plain_$corner]
     set trial [run_convert signoff/snocycle.toml $corner $candidate ${tag}_$corner]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $plain $index] code power residues

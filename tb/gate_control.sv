@@ -7,6 +7,7 @@ module snocycle_control (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       pd,
     input  logic       cmp_hi,
     input  logic       cmp_lo,
     output logic       track_req,

@@ -6,6 +6,7 @@ module reset_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'b1;
+    logic pd = 1'b0;
     real vin = 0.270508;
     logic model_hi, model_lo;
     logic cmp_hi, cmp_lo;

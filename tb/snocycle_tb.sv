@@ -35,6 +35,7 @@ module snocycle_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b1;
+    logic pd = 1'b0;
     real vin = 0.0;
     logic [9:0] code [CONFIGS];
     logic valid [CONFIGS];

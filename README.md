@@ -85,7 +85,7 @@ The fingers of the extracted loop are merged for simulation, the whole-converter
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (signoff/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
 It was run on the circuits of this page.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
@@ -142,10 +142,10 @@ The other targets run outside CI.
 |---|---|
 | `make layout` | draws the cells into build/layout, extracts them with `signoff extract` and merges their fingers into build/merged |
 | `make flow` | the logic through the stock OpenROAD flow (flow/run.tcl), as the flow bench runs it |
-| `make crossings` | the shortest bench of each block at the crossings of the ranges (signoff/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges (studies/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
 | `make pause` | one conversion after en has been low for 100 µs, at ss_hot |
 | `make residue-check` | convert at tt with the model's transfer runs driven through the phase generator (`SNOCYCLE_TRANSFER=phase`) |
-| `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (signoff/plain.toml) at the configuration's settings alone |
+| `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (studies/plain.toml) at the configuration's settings alone |
 | `make plots` | the datasheet's plots in doc/ (generated files, drawn by gnuplot from the benches that scripts/plots.tcl runs) |
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
 | `make layout-png` | doc/loop_layout.png (a generated file) |

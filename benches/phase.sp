@@ -19,6 +19,8 @@ vlo lo_src 0 pulse({dvdd} 0 {period/2} 1n 1n {6*period-1n} {12*period})
 rlo lo_src cmp_lo 50
 vslow slow_src 0 0
 rslow slow_src slow_req 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 
 xdut clk
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
@@ -55,7 +57,13 @@ xl_c1_cm vcm c1_cm vcm 0 sg13_hv_nmos w=20u l=0.45u
 xl_c1_sum vcm c1_sum vcm 0 sg13_hv_nmos w=20u l=0.45u
 xl_c2_sum vcm c2_sum vcm 0 sg13_hv_nmos w=20u l=0.45u
 xl_idle vcm idle vcm 0 sg13_hv_nmos w=20u l=0.45u
-xl_az vcm az vcm 0 sg13_hv_nmos w=8u l=0.45u
+* az drives the four 8u nmos of the two t-switches and the gates of the two 1u pmos ties
+xl_az1 vcm az vcm 0 sg13_hv_nmos w=8u l=0.45u
+xl_az2 vcm az vcm 0 sg13_hv_nmos w=8u l=0.45u
+xl_az3 vcm az vcm 0 sg13_hv_nmos w=8u l=0.45u
+xl_az4 vcm az vcm 0 sg13_hv_nmos w=8u l=0.45u
+xl_aztie1 vcm az vcm avdd sg13_hv_pmos w=1u l=0.4u
+xl_aztie2 vcm az vcm avdd sg13_hv_pmos w=1u l=0.4u
 
 * transmission gates, both sides in one pair at vcm
 xl_track vcm track vcm 0 sg13_hv_nmos w=20u l=0.45u

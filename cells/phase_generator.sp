@@ -7,6 +7,7 @@ xpb on_b hv avdd avdd sg13_hv_pmos w=6u l=0.4u ; three times xnb puts the thresh
 xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; as xpb
 xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; two 10u nmos gates and wire
 xnd on on_b vss vss sg13_hv_nmos w=4u l=0.45u ; turn-off edge, where the early lead starts
+cw_on_b on_b vss 5f ; wire, estimated
 .ends
 
 .subckt normal_channel req on on_b avdd dvdd vss
@@ -17,6 +18,7 @@ xpb on_b hv avdd avdd sg13_hv_pmos w=8u l=0.4u ; two 30u pmos gates, turn-off ed
 xnb on_b hv vss vss sg13_hv_nmos w=3u l=0.45u ; turn-on edge, threshold near half avdd with xpb
 xpd on on_b avdd avdd sg13_hv_pmos w=6u l=0.4u ; two 10u nmos gates and wire, turn-on edge
 xnd on on_b vss vss sg13_hv_nmos w=4u l=0.45u ; turn-off edge, the last gate to open
+cw_on_b on_b vss 5f ; wire, estimated
 .ends
 
 .subckt cmfb_channel req on on_b avdd dvdd vss
@@ -27,6 +29,7 @@ xpb on_b hv avdd avdd sg13_hv_pmos w=5u l=0.4u ; two 3u pmos gates and wire, tur
 xnb on_b hv vss vss sg13_hv_nmos w=2u l=0.45u ; turn-on edge, threshold near half avdd with xpb
 xpd on on_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; four 1u nmos gates and wire, turn-on edge
 xnd on on_b vss vss sg13_hv_nmos w=3u l=0.45u ; turn-off edge
+cw_on_b on_b vss 5f ; wire, estimated
 .ends
 
 .subckt phase_generator clk
@@ -69,6 +72,8 @@ xsbreq strobe_b strobe_req strobe_mid vss sg13_hv_nmos w=4u l=0.45u ; series pai
 xsbclk strobe_mid dvdd clk vss sg13_hv_nmos w=4u l=0.45u ; gate on dvdd, conducts only while clk is low
 xsup strobe strobe_b avdd avdd sg13_hv_pmos w=0.5u l=0.4u ; two comparators, rise in about 0.5 ns
 xsbkeep strobe_b strobe avdd avdd sg13_hv_pmos w=0.35u l=1u ; as xpkeep in the level shifter
+cw_strobe_b strobe_b vss 5f ; wire, estimated
+cw_strobe_mid strobe_mid vss 2f ; wire, estimated
 
 * slow is static
 xls_slow slow_req slow slow_b slow slow avdd dvdd vss level_shifter

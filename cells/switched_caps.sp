@@ -13,7 +13,7 @@ xc2p c2bp c2ap cap_cmim w=25.8u l=25.8u ; 1.0 pF, only its charge transfer count
 
 * p side switches
 xtrackp chap vinp track track_b avdd vss transmission_gate
-xchcmp chbp ch_cm vcm vss sg13_hv_nmos w=10u l=0.45u ; b plates and sum stay near vcm, nmos alone: 950 ohm at ss_hot, a quarter of the gate junction
+xchcmp chbp ch_cm vcm vss sg13_hv_nmos w=10u l=0.45u ; b plates and sum stay near vcm, nmos alone: 1.02 kohm at ss_hot, a quarter of the gate junction
 xchoutp chap outp ch_out ch_out_b avdd vss transmission_gate
 xchsump chbp ch_sum sump vss sg13_hv_nmos w=10u l=0.45u ; as xchcmp
 xc1outp c1ap outp c1_out c1_out_b avdd vss transmission_gate

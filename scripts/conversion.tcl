@@ -38,7 +38,8 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     set t_from [edge $start $tclk]
     set t_to [edge [expr {$start + $window_clocks}] $tclk]
     set t_after [expr {(40 + $pause) * $tclk}]
-    set nodes [list v(valid) v(xconverter.outp) v(xconverter.outn) v(vcm) v(cmp_hi) v(cmp_lo) v(clk) v(c2_out_req)]
+    set nodes [list v(valid) v(xconverter.outp) v(xconverter.outn) v(vcm) v(cmp_hi) v(cmp_lo) v(clk) v(c2_out_req) \
+        v(xconverter.taph) v(xconverter.tapl) v(vrefp) v(vrefn)]
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend nodes "v(code$bit)"
     }
@@ -49,7 +50,8 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
         "tran 1n $t_stop" \
         "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
         "let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)" \
-        "let out_diff = v(xconverter.outp) - v(xconverter.outn)"]
+        "let out_diff = v(xconverter.outp) - v(xconverter.outn)" \
+        "let threshold_error = v(xconverter.taph) - v(xconverter.tapl) - (v(vrefp) - v(vrefn))/4"]
 
     # the common mode and the residue just before each strobe, which kicks both; the decisions
     # just before the edge that ends each p4, where the logic takes them
@@ -61,11 +63,10 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
             "meas tran hi_$cycle find v(cmp_hi) at=$end" \
             "meas tran lo_$cycle find v(cmp_lo) at=$end"
         if {$cycle == 0} {
-            lappend control "meas tran cm_c0 find out_cm at=$strobe"
+            lappend control "meas tran cm_c0 find out_cm at=$strobe" \
+                "meas tran threshold_c0 find threshold_error at=$strobe"
         }
-        if {$cycle == 10} {
-            lappend control "meas tran held_c10 find out_diff at=$end"
-        }
+        lappend control "meas tran settled_$cycle find out_diff at=$end"
     }
 
     # requests against the clk pin: c2_out rises at the edge that starts c1 p2
@@ -80,9 +81,9 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend control [format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit]
     }
-    set printed [list cm_c0_mv avdd_current t_valid request_delay_ns held_c10]
+    set printed [list cm_c0_mv threshold_c0 avdd_current t_valid request_delay_ns]
     for {set cycle 0} {$cycle <= 10} {incr cycle} {
-        lappend printed residue_$cycle hi_$cycle lo_$cycle
+        lappend printed residue_$cycle settled_$cycle hi_$cycle lo_$cycle
     }
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend printed bit$bit
@@ -98,26 +99,31 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
         {*}$control] "\n"]
 }
 
-# figures of one conversion log as a dict: code, power, cpu, cm_c0, request, decisions, residues, held
+# figures of one conversion log as a dict: code, power, cpu, cm_c0, request, decisions, residues
+# before each strobe, settled residues at the end of each p4, and held, the residue held in c10 p4
 proc ::conversion::read_run {log vdd dvdd} {
     set figures [measure::read_figures $log]
     set levels [lmap bit {0 1 2 3 4 5 6 7 8 9} {measure::figure $figures "bit$bit"}]
     set decisions {}
     set residues {}
+    set settled {}
     for {set cycle 0} {$cycle <= 10} {incr cycle} {
         lappend decisions [measure::decision [measure::figure $figures hi_$cycle] \
             [measure::figure $figures lo_$cycle] $dvdd]
         lappend residues [measure::figure $figures residue_$cycle]
+        lappend settled [measure::figure $figures settled_$cycle]
     }
     return [dict create \
         code [measure::bits_to_code $levels $dvdd] \
         power [measure::power_mw [measure::figure $figures avdd_current] $vdd] \
         cpu [measure::figure $figures cpu_s] \
         cm_c0 [measure::figure $figures cm_c0_mv] \
+        threshold [measure::figure $figures threshold_c0] \
         request [measure::figure $figures request_delay_ns] \
         decisions $decisions \
         residues $residues \
-        held [measure::figure $figures held_c10]]
+        settled $settled \
+        held [lindex $settled end]]
 }
 
 # runs the whole converter on every input of case_file and prints its figures; with_model also
@@ -162,6 +168,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     set cpu_total 0.0
     set cpu_fast 0.0
     set cm_c0_worst 0.0
+    set threshold_worst 0.0
     set broken 0
     set index 0
     foreach case $cases deck $decks {
@@ -188,11 +195,14 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
         puts "code_$index = $code"
         puts [format "fraction_$index = %.4f" $fraction]
         puts [format "cm_c0_mv_$index = %.2f" [dict get $run cm_c0]]
+        puts [format "threshold_c0_mv_$index = %.2f" [expr {1000.0 * [dict get $run threshold]}]]
         puts [format "power_mw_$index = %.4f" [dict get $run power]]
-        foreach residue [dict get $run residues] cycle {0 1 2 3 4 5 6 7 8 9 10} {
+        foreach residue [dict get $run residues] settled [dict get $run settled] cycle {0 1 2 3 4 5 6 7 8 9 10} {
             puts [format "residue_%d_%d_mv = %.3f" $index $cycle [expr {1000.0 * $residue}]]
+            puts [format "settled_%d_%d_mv = %.4f" $index $cycle [expr {1000.0 * $settled}]]
         }
         set cm_c0_worst [expr {max($cm_c0_worst, abs([dict get $run cm_c0]))}]
+        set threshold_worst [expr {max($threshold_worst, abs(1000.0 * [dict get $run threshold]))}]
         lappend codes $code
         lappend ideals $ideal
         lappend fractions $fraction
@@ -211,6 +221,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
 
     puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
     puts [format "cm_c0_worst_mv = %.2f" $cm_c0_worst]
+    puts [format "threshold_error_mv = %.2f" $threshold_worst]
     puts [format "request_delay_ns = %.3f" [tcl::mathfunc::max {*}$requests]]
     puts [format "cpu_conversion_s = %.1f" $cpu_fast]
     if {[llength $power_fast] > 0} {

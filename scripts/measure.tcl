@@ -198,3 +198,16 @@ proc ::measure::relative_difference {a b} {
     }
     return [expr {abs($a - $b) / abs($b)}]
 }
+
+# largest |a_n - b_n| / 2^n over two lists of residues from cycle 0 on, as the difference at the
+# input, since the loop doubles a residue every cycle
+proc ::measure::referred_difference {measured expected} {
+    worst_difference $measured $expected
+    set worst 0.0
+    set cycle 0
+    foreach a $measured b $expected {
+        set worst [expr {max($worst, abs($a - $b) / 2.0 ** $cycle)}]
+        incr cycle
+    }
+    return $worst
+}

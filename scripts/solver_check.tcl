@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # convert on the full-scale inputs at ss_hot and ff_cold, once from the merged netlists with the
 # setting named and once from Magic's own extraction at the configuration's settings alone; the
-# setting passes only with equal codes, supply power within 0.5 % and the differential output
-# before every strobe within 0.2 mV
+# setting passes only with equal codes, supply power within 0.5 %, the settled residue at the end
+# of every p4 within 0.2 mV referred to the input, and fractional codes within 0.02 LSB
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
@@ -18,6 +18,7 @@ set cases [file join $root tests cases solver_inputs.txt]
 set count [llength [measure::read_cases $cases]]
 set power_share 0.005
 set residue_mv 0.2
+set fraction_lsb 0.02
 
 proc run_convert {config corner solver name} {
     global env cases count root
@@ -36,8 +37,9 @@ proc run_convert {config corner solver name} {
     }
     set result {}
     for {set index 0} {$index < $count} {incr index} {
-        set residues [lmap cycle {0 1 2 3 4 5 6 7 8 9 10} {measure::figure $figures residue_${index}_${cycle}_mv}]
-        lappend result [list [measure::figure $figures code_$index] [measure::figure $figures power_mw_$index] $residues]
+        set settled [lmap cycle {0 1 2 3 4 5 6 7 8 9 10} {measure::figure $figures settled_${index}_${cycle}_mv}]
+        lappend result [list [measure::figure $figures code_$index] [measure::figure $figures power_mw_$index] \
+            [measure::figure $figures fraction_$index] $settled]
     }
     lappend result [measure::figure $figures cpu_s]
     return $result
@@ -48,20 +50,15 @@ foreach corner {ss_hot ff_cold} {
     set plain [run_convert studies/plain.toml $corner plain ${tag}_plain_$corner]
     set trial [run_convert signoff/snocycle.toml $corner $candidate ${tag}_$corner]
     for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $plain $index] code power residues
-        lassign [lindex $trial $index] trial_code trial_power trial_residues
+        lassign [lindex $plain $index] code power fraction settled
+        lassign [lindex $trial $index] trial_code trial_power trial_fraction trial_settled
         set share [measure::relative_difference $trial_power $power]
-        set worst [measure::worst_difference $trial_residues $residues]
-        set same [expr {$code == $trial_code && $share <= $power_share && $worst <= $residue_mv}]
-
-        # the loop doubles each residue, so a difference before the strobe of cn is also shown
-        # divided by 2^n, as at the input
-        set referred 0.0
-        foreach a $trial_residues b $residues cycle {0 1 2 3 4 5 6 7 8 9 10} {
-            set referred [expr {max($referred, abs($a - $b) / 2.0 ** $cycle)}]
-        }
-        puts [format "%s input %d: code %d against %d, power %.4f against %.4f mW (%.3f %%), residue before the strobes within %.3f mV (%.4f mV at the input), %s" \
-            $corner $index $trial_code $code $trial_power $power [expr {100 * $share}] $worst $referred \
+        set referred [measure::referred_difference $trial_settled $settled]
+        set fraction_diff [expr {abs($trial_fraction - $fraction)}]
+        set same [expr {$code == $trial_code && $share <= $power_share && $referred <= $residue_mv
+            && $fraction_diff <= $fraction_lsb}]
+        puts [format "%s input %d: code %d against %d, power %.4f against %.4f mW (%.3f %%), settled residues within %.4f mV at the input, fractional code within %.4f LSB, %s" \
+            $corner $index $trial_code $code $trial_power $power [expr {100 * $share}] $referred $fraction_diff \
             [expr {$same ? "same" : "different"}]]
         if {!$same} {
             set different 1

@@ -79,3 +79,14 @@ check code_of_decisions {measure::decisions_code {1 1 1 1 0 0 -1 0 0 0 1}} 988
 check code_of_decisions_clip {measure::decisions_code {1 1 1 1 1 1 1 1 1 1 1}} 1023
 check code_of_decisions_low {measure::decisions_code {-1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1}} 0
 fails code_of_decisions_short {measure::decisions_code {1 1}} "*11 decisions*"
+
+# residues referred to the input
+check referred_first {measure::referred_difference {1.0 2.0 4.0} {0.5 2.0 4.0}} 0.5 1e-12
+check referred_last {measure::referred_difference {1.0 2.0 4.0} {1.0 2.0 2.0}} 0.5 1e-12
+check referred_halved {measure::referred_difference {0.0 0.8 0.0} {0.0 0.0 0.0}} 0.4 1e-12
+check referred_sign {measure::referred_difference {0.0 -0.8 0.0} {0.0 0.0 0.4}} 0.4 1e-12
+check referred_order_a {measure::referred_difference {0.3 1.0} {0.0 0.0}} 0.5 1e-12
+check referred_order_b {measure::referred_difference {0.0 0.0} {0.3 1.0}} 0.5 1e-12
+fails referred_empty {measure::referred_difference {} {}} "*no values*"
+fails referred_unequal {measure::referred_difference {1 2} {1}} "*against*"
+fails referred_garbled {measure::referred_difference {1 x} {1 2}} "*no number*"

@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 # reference) live in studies/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics residue-check
+.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics corners residue-check
 
 all: rtl model
 
@@ -52,6 +52,11 @@ RUN_VALUES ?= build/signoff/snocycle/spec/values.csv
 RUN_NAME ?= the whole run of signoff/snocycle.toml
 characteristics:
 	$(TCLSH) scripts/characteristics.tcl $(RUN_VALUES) "$(RUN_NAME)"
+
+# the datasheet's figures at each corner from the bench logs of the same run
+RUN_DIR ?= build/signoff/snocycle
+corners:
+	$(TCLSH) scripts/corner_table.tcl $(RUN_DIR) "$(RUN_NAME)"
 
 test:
 	$(TCLSH) tests/run.tcl

@@ -1,18 +1,15 @@
 Design review
 =============
 
-The plan of snocycle was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through the plan and reported only faults that they could show.
-A second review of the plan added cases S1 to S6.
-The runs of the first landing at ss_hot added cases L1 to L5, and a review of the offset cancellation (``doc/architecture.rst``), made with only the specification and that text, added cases A1 to A7.
-Runs on the second landing added M1 and M2, and a review of the plan's third part, made with only the specification and the plan, added T1 to T4.
-Runs of the third part with the routed logic's own port buffer added N1 and N2.
-The table keeps each finding, its severity, the fix, and the run that covers it.
-"Open" means the case stands in ``signoff/pending`` with its reason.
+The plan was reviewed before design work, and again before each part that changed it, by reviewers who had no part in it and who got only the requirements and the plan.
+They worked concrete cases through it and reported only faults that they could show.
+Runs on each landing added cases of their own.
+Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+A row whose fix is not built names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 14 30 20
+   :widths: 5 36 12 29 18
 
    * - id
      - failing case
@@ -20,177 +17,282 @@ The table keeps each finding, its severity, the fix, and the run that covers it.
      - fix
      - covered by
    * - R1
-     - The strobe had no clock. It fired one phase-generator delay into C0 P4 while ch was being flipped, so d0 was 0 for every input and 0.93 of full scale converted to 767 instead of 988.
+     - The strobe had no clock, so it fired while ch was flipped in C0 P4 and 0.93 of full scale converted to 767.
      - breaks the function
-     - clk enters the phase generator, which gates the strobe request with the low half of the level-shifted clock.
-     - phase bench (``strobe_start_ns``), convert bench at the 0.930664 input (code 988 ± 3)
+     - The phase generator gates the strobe request with the low half of the level-shifted clk.
+     - convert (input 0.930664), phase (``strobe_*_ns``)
    * - R2
-     - A 20 mV differential kick at the strobe, 21 to 27 ns into P4, is still 1.4 mV at 35 ns with a 3 ns time constant.
-     - breaks the settling row at ss_cold
-     - Differential kickback at the OTA output is budgeted at 3 mV (common mode 20 mV), and the settle bench keeps both comparators strobing.
-     - comparator bench (``kick_diff_mv``, ``kick_cm_mv``, against a 1 kΩ and 2 pF stand-in for the OTA), settle bench with the real loop
+     - A 20 mV kick at the strobe is still 1.4 mV at 35 ns with τ = 3 ns.
+     - breaks settling at ss_cold
+     - Kickback budget 3 mV differential, 20 mV common mode; settle keeps both comparators strobing.
+     - comparator (``kick_diff_mv``), settle
    * - R3
-     - The input -0.26 lay 0.005 LSB from a code edge, so any error of either sign moved the code.
+     - A test input 0.005 LSB from a code edge.
      - degrades margin
-     - The eight test inputs lie at code centres, 3/8 LSB from the nearest edge of the logic's transfer.
-     - ``tests/cases/convert_inputs.txt``, convert bench
+     - All eight inputs at code centres.
+     - ``tests/cases/convert_inputs.txt``
    * - R4
-     - Ladder taps of about 234 kΩ moved about 60 mV per strobe through the comparator's gate capacitance, a third of the threshold budget.
+     - Ladder taps moved about 60 mV per strobe through the comparators' gates.
      - degrades margin
-     - 2 pF of MIM on each tap and a ladder of at least 1.6 MΩ.
-     - comparator bench (``th_hi_mv``, ``th_lo_mv``, ``tap_step_mv``, ``ladder_ua``)
+     - 2 pF on each tap, ladder of at least 1.6 MΩ at tt.
+     - comparator (``tap_step_mv``, ``ladder_ua``)
    * - R5
-     - With 16 ramp points a code, noise alone gave 0.34 LSB of DNL and the DNL budget summed to 0.89 LSB.
+     - Noise in a 16-point histogram gave 0.34 LSB of DNL.
      - breaks the DNL rows
-     - DNL and INL come from the transition levels of a noise-free ramp of 64 points a code, and noise is applied in the SNDR run alone.
-     - model bench (open: the model is not built)
+     - DNL and INL from the transition levels of a noise-free ramp of 64 points a code.
+     - model (``dnl_lsb``), ``tests/linearity.test.tcl``
    * - R6
-     - Convert, startup, settle and the model over corners and seeds came to about 305 core-minutes against 240.
-     - breaks the CI requirement
-     - A 1 µs supply ramp, convert at most 15 minutes a corner, a model run of at most 3 minutes, and planted faults on short benches.
-     - every bench prints ``cpu_s``, convert prints ``cpu_conversion_s``
+     - The first plan's benches came to about 305 core-minutes against 240.
+     - breaks the CI time
+     - 1 µs supply ramp, short model runs, faults on short benches.
+     - summed ``cpu_s`` of the whole run (README)
    * - R7
-     - The settling budget booked 3 ns of switch turn-on against a 6 ns phase generator at ss_cold, and a slew rate that 0.6 mA could not reach.
-     - breaks the settling row
-     - Turn-on 6 ns with non-overlap, slewing 4 ns, then 6.4 time constants of 3 ns from 0.57 V, 29 ns in all. Slew is budgeted at 150 V/µs differential.
-     - settle bench at every corner
+     - The settling budget booked 3 ns of switch turn-on against 6 ns, and an unreachable slew rate.
+     - breaks settling
+     - 6 ns turn-on, 4 ns slewing, 6.4τ of 3 ns.
+     - settle at every corner
    * - R8
-     - Holding the switched-capacitor nodes through 1e15 Ω left the OTA output common mode at a rail in the ac benches.
-     - breaks ota_gain, phase_margin, cm_phase_margin
-     - The ac benches set DC through 1 GH bench inductors, drive ac through 1 F, and probe loop gain with a Tian probe.
-     - ota and loop benches (``out_cm_v``)
+     - 1e15 Ω holding resistors left the ac benches' output at a rail.
+     - breaks the ac rows
+     - DC through 1 GH bench inductors, Tian probe for loop gain.
+     - ota, loop
    * - R9
-     - With the input near full scale, P4 stepped only 10 to 20 mV, so the bench understated P4 settling.
-     - false pass of the settling row
-     - The bench sets the decisions and adds an input that steps P4 by most of full scale.
-     - settle bench (``step_*_mv`` for each measured phase)
+     - The settle bench never stepped P4 by more than 20 mV.
+     - false pass of settling
+     - The bench sets the decisions so that C1 P4 steps most of full scale.
+     - settle (``step_*_mv``)
    * - S1
-     - An OTA input offset s reaches the code as about 4.3 s (2.3 s at the C0 P4 flip, 2 s more from the doubling), with no cancellation, budget or row. A 3 mV offset moves every code by 6.6 LSB.
+     - An OTA offset reaches the code about 4.3 times; 3 mV moves every code by 6.6 LSB.
      - breaks the codes row in silicon
-     - An auxiliary input pair of a tenth of the main gm, auto-zeroed in C11 P3 to C0 P2 onto 0.5 pF, divides the offset by about 1000 (``doc/architecture.rst``).
-     - ``codes_mismatch`` (offset bench, eight fixed-seed samples of the whole converter at tt)
+     - Auto-zero through an auxiliary pair at a tenth of the main gm.
+     - ``codes_mismatch`` (offset, eight samples)
    * - S2
-     - The level shifters were budgeted only at ss_cold, where AVDD and DVDD are both low. At slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V the pull-ups are stronger while the pull-downs keep 1.08 V of gate drive.
+     - The level shifters were budgeted only at ss_cold, not at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V.
      - can break the switch order
-     - The phase generator's delay, non-overlap and early lead are budgeted at that crossing as well, and the phase bench is run there.
-     - phase bench at ss_cold with AVDD 3.6 V (outside CI); one conversion there is open
+     - The phase bench and one conversion run at that crossing.
+     - ``make crossings``
    * - S3
-     - A fixed wire capacitance from out to sum on one side is never switched, so the ratio-independent scheme does not cancel it. 4 fF gives 0.51 LSB of DNL at the d0 transition, and no extracted row sees it.
-     - breaks the DNL row after layout
-     - The drawn switched_caps keeps every a plate at least 8 µm from another capacitor's b plate and runs no a-plate wire beside a b-plate or summing wire. Extracted, out couples 0.12 fF to sum and the b plates together on each side, and the largest coupling from one capacitor's a plate to another's b plate is 0.1 fF.
-     - convert on the extracted loop (codes at every corner); the model's static loop error is open (``model_loop``)
+     - A fixed wire capacitance from out to sum is not cancelled by the ratio-independent scheme (4 fF gives 0.51 LSB of DNL).
+     - breaks DNL after layout
+     - The drawn switched_caps keeps a plates 8 µm from other b plates; extracted coupling is at most 0.12 fF.
+     - convert and model on the extracted loop (``transfer_residual_uv``, ``first_offset_uv``)
    * - S4
-     - With the 0.27 input and d0 = +1, P4 steps 0.73 V, while a threshold at the edge of its budget allows 0.87 V from 0.13.
-     - false pass of the settling row
-     - The settle bench uses 0.13 of full scale with d0 = +1 in place of 0.27.
-     - settle bench (``step_1_c1_p4_mv``)
+     - The 0.27 input steps P4 0.73 V where a threshold at its budget edge allows 0.87 V.
+     - false pass of settling
+     - settle uses 0.13 of full scale with d0 = +1.
+     - settle (``step_1_c1_p4_mv``)
    * - S5
-     - The enable input had no defined behaviour. Halting the phases would also stop the CMFB, and the first conversion after a long pause could be wrong while valid is asserted.
+     - en had no defined behaviour, so a conversion after a long pause could be wrong with valid high.
      - wrong code after a pause
-     - While en is low the converter stays in the idle configuration with refresh and sense alternating, and a conversion starts with a whole C11 once en rises.
-     - logic (``rtl/snocycle_control.sv``); a conversion after a long pause is open
+     - en low keeps C11 with refresh and sense alternating; a conversion starts with a whole C11.
+     - logic bench, ``make pause`` (code 988 after 100 µs at ss_hot)
    * - S6
-     - Skew between requests from routed logic can cancel the 0.5 ns early lead and lose bottom-plate sampling.
+     - Skew between routed requests can cancel the early lead.
      - breaks the switch order after routing
-     - Every request comes directly from its own flip-flop. The flow's request-to-request skew limit is open with the flow.
-     - logic; open (``flow`` in ``signoff/pending``)
+     - Every request from its own flip-flop, spread at most 0.2 ns.
+     - flow (``request_spread_ns``)
    * - L1
-     - The full-scale inputs converted 12 LSB short at ss_hot, and the codes moved with the solver setting, because the CMFB capacitors started from the charge of a failed operating point and the output common mode was 0.2 to 0.5 V high at the first sample.
-     - breaks the codes row at the slow corners
-     - The logic presets the CMFB in C11 P1 and P2 and during reset (refresh and sense on together), and convert, startup and settle run at the configuration's tolerance.
-     - convert at every corner (``code_error_lsb``, ``cm_c0_worst_mv``), startup (``cm_first_c0_mv``); ``make solver-check`` guards any faster solver setting and has not been run, since convert uses none
+     - The full-scale inputs converted 12 LSB short at ss_hot, because the CMFB started from a failed operating point.
+     - breaks the codes row
+     - CMFB preset in C11 P1 and P2 and during reset.
+     - convert (``cm_c0_worst_mv``), startup
    * - L2
-     - One conversion took 421 to 487 s of CPU at ``reltol=1e-4`` at ss_hot, so convert at four corners no longer fitted a 30-minute CI.
-     - breaks the CI requirement
-     - The phase generator went from 184 to 146 transistors, and the b-plate and summing-node switches lost their PMOS. Extraction then split every finger of the OTA into a device of its own, so a conversion still costs about three times the budget (doc/failures.md).
-     - ``cpu_conversion_s`` of convert at every corner (open)
+     - One conversion took 421 to 487 s of CPU.
+     - breaks the CI time
+     - Smaller phase generator, single NMOS b-plate switches, then merged fingers and ``xtrtol=7 klu`` (M1).
+     - ``cpu_conversion_s``
    * - L3
-     - Settling missed at ss_hot (1.98 mV), with about 0.9 pF on the summing node.
-     - breaks the settling row
-     - Every b-plate and summing-node switch is a single NMOS, and the idle output short is gone.
-     - settle at every corner, model bench (``sum_parasitic_pf``, ``tau_ns``)
+     - Settling missed at ss_hot with 0.9 pF on the summing node.
+     - breaks settling
+     - Single NMOS switches on the b plates and summing nodes.
+     - settle at every corner
    * - L4
-     - The early lead fell to 0.22 ns at ss_hot, because the rhigh delay shrinks when hot.
+     - The early lead fell to 0.22 ns at ss_hot, as rhigh delays shrink when hot.
      - can break bottom-plate sampling
-     - The normal groups take their early lead from a 31 kΩ rppd in the level-shifter pull-down, which moves far less with temperature than rhigh.
-     - phase bench at every corner and at the level-shifter crossing (``lead_ns``)
+     - rppd delays in the level shifters.
+     - phase, row ``early_lead``
    * - L5
-     - The model's static loop error is a fixed zero and it has no offset, slewing or swing limit.
-     - the agreement row cannot catch a large-signal fault
-     - The model's block runs now use the extracted loop. Its static loop error is still a fixed zero, and the offset left after the auto-zero is not modelled.
-     - agreement at every corner; open (``model_loop`` in ``signoff/pending``)
+     - The model's static loop error was zero, with no offset, slewing or swing limit.
+     - hides large-signal faults
+     - Static transfer from transients of the real P4 transfer, slew, swing and offsets from block runs.
+     - model (printed terms), ``agreement``, ``residue_agreement``
    * - A1
-     - A coupling of 0.1 fF from an output onto a held auxiliary gate closes a local auxiliary loop and costs about 4 dB of OTA gain at 0.2 pF of hold capacitance.
-     - breaks the OTA gain row after layout
-     - The az switch is a T-switch whose middle node a PMOS ties to vcm while az is low, the hold capacitors are 0.5 pF, and the gain is read at 100 Hz, where a held gate is tied only by its capacitor.
-     - ota bench (``gain_db``), extracted in ``signoff/loop.toml``
+     - 0.1 fF from an output onto a held auxiliary gate costs about 4 dB of gain.
+     - breaks OTA gain after layout
+     - T-switches with a PMOS tie to vcm, 0.5 pF hold capacitors.
+     - ota on the extracted loop
    * - A2
-     - In an ac bench the auxiliary gates have no DC path, so a few mV on them puts the output at a rail.
+     - The auxiliary gates have no DC path in an ac bench.
      - breaks the ac benches
-     - The ac benches hold the auxiliary gates at vcm through 1 GH bench inductors and read the gain above their corner.
-     - ota, loop and model benches (``out_cm_v``)
+     - 1 GH bench inductors to vcm.
+     - ota, loop
    * - A3
-     - The charge of the az switch follows the held level, which is about ten times the offset, so the offset is over-cancelled by about 1.8 % (0.2 LSB at 5 mV).
+     - The az switch charge follows the held level and over-cancels the offset by about 1.8 %.
      - degrades margin
-     - Accepted. The mismatch run of the whole converter measures what remains.
+     - Accepted; the mismatch run measures what remains.
      - ``codes_mismatch``
    * - A4
-     - The auto-zero stores a sample of the OTA's own noise and of the idle switches' noise for the whole conversion (47 to 86 µV rms at the input), which the noise estimate did not count.
-     - degrades the SNDR margin by 0.5 to 1.6 dB
-     - The hold capacitors are 0.5 pF. The model's noise estimate does not include the stored sample yet.
-     - open; the model's SNDR margin is about 3.4 dB
+     - The auto-zero stores a sample of the OTA's and switches' noise for the whole conversion.
+     - degrades SNDR by 0.5 to 1.6 dB
+     - The stored sample is taken from a .noise of the auto-zero loop (V6).
+     - model (``az_noise_uv``, ``sndr_db``)
    * - A5
-     - A single NMOS on a summing-node switch is over 5 kΩ at vcm + 0.2 V at ss and 3.0 V, and the summing node steps about 0.38 V when ch flips.
-     - can degrade settling at ss
-     - Kept as single NMOS devices, because a transmission gate puts back the summing-node capacitance. The OTA tail went from 280 to 336 µA for settling margin at ss_hot.
-     - settle at every corner on the extracted loop
+     - A single NMOS summing switch is over 5 kΩ at vcm + 0.2 V at ss and 3.0 V.
+     - can degrade settling
+     - Kept, since a transmission gate adds summing-node capacitance; tail current raised.
+     - settle at every corner
    * - A6
-     - A comparator kick shortly before az opens would be stored on the hold capacitors.
-     - would break the codes row
-     - No strobe occurs between C10 P4 and C0 P4, so none falls inside the auto-zero.
-     - logic (``rtl/snocycle_control.sv``), self-checking bench (az only while idle)
+     - A strobe shortly before az opens would be stored on the hold capacitors.
+     - would break codes
+     - No strobe between C10 P4 and C0 P4.
+     - logic bench
    * - A7
-     - The text gave the auxiliary current as 17 µA a device against a 28 µA tail.
+     - The auxiliary current was stated as 17 µA a device.
      - cosmetic
-     - Corrected to 14 µA a device.
+     - Corrected to 14 µA.
      - ``doc/architecture.rst``
    * - M1
-     - One conversion cost 261 s of CPU at ss_hot on the extracted loop, and the benches of a whole run 422 CPU-minutes, so CI on two cores would run for about 3.5 hours.
-     - breaks the CI requirement
-     - ``make layout`` merges the fingers of signoff's extraction into one device each (``layout/merge_fingers.tcl``), the whole-converter decks set ``xtrtol=7 klu``, and the settle bench holds all its measured phases in one run per input.
-     - ``cpu_conversion_s`` and the summed ``cpu_s`` of the whole run in the README, ``make solver-check`` (doc/failures.md)
+     - One conversion cost 261 s of CPU and the whole run 422 CPU-minutes.
+     - breaks the CI time
+     - Merged fingers, ``xtrtol=7 klu``, one settle run per input.
+     - ``cpu_conversion_s``, summed ``cpu_s``, ``make solver-check``
    * - M2
-     - The phase generator's non-overlap was 0.47 ns at fast process, 95 C and AVDD 3.0 V, against 1.0 ns.
-     - can break the codes row at that crossing
-     - An rppd turn-on delay in place of rhigh.
-     - phase bench at the four corners and in ``make crossings``
+     - Non-overlap 0.47 ns at fast process, 95 C and AVDD 3.0 V.
+     - can break codes at that crossing
+     - rppd turn-on delays.
+     - ``make crossings``
    * - T1
-     - A DC sweep of the gain-of-two step under the ac benches' 1 GH inductors runs the OTA as a follower and shows 1/2.3 of the gain error, and code agreement alone cannot see it, since a code-centre input allows 1.375 LSB before a code moves.
+     - A DC sweep under the bench inductors shows 1/2.3 of the gain error, and code agreement cannot see it.
      - hides a model error
-     - The model takes the static transfer from a transient of the real P4 transfer, and convert compares the fractional codes of model and transistors (``residue_diff_lsb``).
-     - model bench (printed parameters), convert (``residue_diff_lsb``, a row of ``signoff/snocycle.toml``)
+     - Static transfer from the real P4 transfer, fractional-code comparison.
+     - ``residue_agreement``
    * - T2
-     - An input delay of 22.5 ns for cmp_hi and cmp_lo is 14.5 ns earlier than the budgets allow, and an adder between those pins and the edge that ends P4 would fail at the slow corner unseen.
-     - would break the slack row in silicon
-     - Input delay 37 ns maximum and 21 ns minimum, and the raw decisions are registered before the accumulator adds them one clock later.
-     - flow bench (``slow_slack_ns``), logic bench
+     - cmp_hi and cmp_lo were constrained 14.5 ns early, with an adder behind them.
+     - breaks slack in silicon
+     - Input delay 37 ns maximum and 21 ns minimum, decisions registered before the adder.
+     - flow (``slack_slow``)
    * - T3
-     - The phase generator's lead and non-overlap assumed that every request changes at once, and the benches' request delay was copied from a flow report.
+     - Lead and non-overlap assumed simultaneous requests, and the request delay was copied from a report.
      - degrades margin
-     - A request budget of 1.5 ns from the clk pin, as the flow's output delay on every request and as the request delay of the benches (``request_delay_ns`` in convert), the request spread bounded at 0.2 ns, and phase budgets at ff_cold of 0.7 ns lead and 1.2 ns non-overlap.
-     - flow bench (``slow_slack_ns``, ``request_spread_ns``), convert, phase bench
+     - 1.5 ns request budget as output delay and bench delay, spread at most 0.2 ns, phase budgets with that spread.
+     - flow, convert (``request_delay_ns``), phase
    * - T4
-     - A conversion under a whole run's load costs 1.3 to 1.8 times its CPU alone, so 97 s alone would have been over the 120 s budget in CI.
-     - breaks the CI requirement
-     - One budget of 120 s alone at tt for a conversion and 200 CPU-minutes for the benches of a whole run.
-     - ``cpu_conversion_s`` and the summed ``cpu_s`` in the README
+     - A conversion under a whole run's load costs 1.3 to 1.8 times its CPU alone.
+     - breaks the CI time
+     - 120 s alone at tt for a conversion and 200 CPU-minutes for a whole run.
+     - README cost figures
    * - N1
-     - The strobe's pass device from strobe_req to strobe conducted while clk held strobe low, so the request pin fed xsclk; the output stage of the flow's sg13g2_buf_1 could not hold the request high, and no strobe fired.
+     - The strobe's pass device loaded strobe_req, so sg13g2_buf_1 could not hold it and no strobe fired.
      - breaks the function
-     - The pass device is removed: requests change only while clk is high, when strobe is already low.
-     - phase bench (``strobes``) at the four corners and in ``make crossings``
+     - Pass device removed.
+     - phase (``strobes``)
    * - N2
-     - The benches drove the requests with an sg13g2_buf_2 where the flow placed sg13g2_buf_1 into a 10 fF load, while a request pin loads its driver like 13 to 28 fF and joins the level shifter's node to the pin when low; with sg13g2_buf_1 the early lead fell to 0.69 ns at ff_cold.
+     - The benches drove requests harder than the flow's port buffer.
      - degrades margin
-     - The flow buffers every port with sg13g2_buf_2 into 35 fF, and the benches drive each request with that cell's output stage (``benches/drivers.inc``).
-     - flow bench (``request_spread_ns``, ``slow_slack_ns``), phase bench (``early_lead_ns``), convert (``request_delay_ns``)
+     - Ports buffered with sg13g2_buf_2 into 35 fF, the benches drive with its output stage.
+     - flow, phase, convert
+   * - V1
+     - A one-clock dip of en at a P4 edge gave a valid code from a partial conversion (44 of 2168 codes wrong).
+     - wrong code with valid high
+     - STATE_V1
+     - ``logic_bench`` (random en and pd windows)
+   * - V2
+     - The gate-level runs printed figures that no row held.
+     - false pass of the routed logic
+     - Rows ``gate_failures`` and ``gate_reset_unknowns`` at 0.
+     - flow
+   * - V3
+     - Synthesis merged two request pairs into one flip-flop each and put an inverter behind the reset-high requests; spread 0.161 ns.
+     - degrades margin
+     - STATE_V3
+     - flow (``request_spread_ns``)
+   * - V4
+     - The asynchronous reset arcs were untimed and the reset test used the fast corner's delays only.
+     - unknown outputs after reset at slow
+     - STATE_V4
+     - flow (``gate_reset_unknowns``)
+   * - V5
+     - The OTA gain fell to 72.3 dB at ±1 V output at ss_hot, with 0.36 V across the PMOS cascode.
+     - degrades linearity at the slow corner
+     - STATE_V5
+     - ota, row ``ota_gain_swing``
+   * - V6
+     - The model's stored auto-zero sample was 11.5 µV against 47 to 86 µV, and it counted two noise samples a cycle of three.
+     - SNDR estimate 0.7 to 1.6 dB too kind
+     - STATE_V6
+     - model (``sndr_db`` and its noise terms)
+   * - V7
+     - The 62.5 kS/s inputs were compared with a model at 500 kS/s parameters.
+     - agreement of unlike conditions
+     - STATE_V7
+     - ``agreement``, ``residue_agreement``
+   * - V8
+     - The transfer runs used tt switch timing at every corner, and the comparators drew their own mismatch.
+     - agreement of unlike conditions
+     - STATE_V8
+     - ``residue_agreement``, model
+   * - V9
+     - The fractional-code bound rested on fit residuals of the fitted points.
+     - hides a model error
+     - The bound stays at 0.02 LSB. STATE_V9
+     - ``residue_agreement``
+   * - V10
+     - A solver check on the residue before every strobe cannot hold, since the loop doubles any difference.
+     - false failure of the solver check
+     - Settled residue at the end of every P4 divided by 2^n within 0.2 mV, fractional codes within 0.02 LSB.
+     - ``make solver-check``
+   * - V11
+     - The whole-converter decks had no wire load on the switch gates or inside the phase generator, the phase bench loaded az with a sixth of its gates, and no row held lead or non-overlap.
+     - hides timing loss
+     - Estimated wire loads between the leaves and inside the phase generator, the real az load, rows ``nonoverlap`` and ``early_lead`` at every corner.
+     - phase
+   * - V12
+     - The references were at full value while avdd rose in 40 ns, so at the first strobe the threshold was near 0.125 V.
+     - hidden use of the redundancy
+     - References and inputs ramp with avdd; convert prints the first conversion's threshold error; the datasheet gives a power-up time.
+     - convert (``threshold_error_mv``), startup
+   * - V13
+     - Sizing comments stated figures the circuit does not give.
+     - misleads a reader
+     - Each figure restated at its worst corner.
+     - ``cells/``
+   * - V14
+     - Documents called done items open, named keys that did not exist, and the datasheet gave power at tt alone.
+     - misleads a user
+     - This table, the datasheet and ``doc/architecture.rst`` rewritten against the runs that give each figure.
+     - ``doc/``
+   * - V15
+     - Two configurations in signoff/ were left out of CI.
+     - hides a check
+     - Configurations that run outside CI are in ``studies/``.
+     - ``.ci/run`` runs every configuration in ``signoff/``
+   * - W1
+     - The rail divider's current and settling budgets leave a 1.28:1 window, which rhigh's spread does not fit.
+     - breaks the rail reading
+     - rppd, sized for 40 ns at ss_hot.
+     - not built (``rail_range``)
+   * - W2
+     - rail reaching only the selector lets a change in C0 P3 give a wrong code with valid high.
+     - wrong code with valid high
+     - rail synchronised, applied at the start of C11, a change drops the conversion.
+     - not built (``rail_range``)
+   * - W3
+     - The bias pin cannot both draw no current and stay within the supply in power-down.
+     - false failure of the pd current row
+     - The pin is pulled to vss and the 1 µA row is measured at the converter's own avdd pin.
+     - startup (``pd_avdd_ua``)
+   * - W4
+     - The new parts as first planned came to about 277 CPU-minutes.
+     - breaks the CI time
+     - Rail readings over mismatch from the model, the wake conversion inside the startup run, pwl transfer drive first.
+     - summed ``cpu_s`` of the whole run (README)
+   * - W5
+     - A divider switched at its bottom lets the tap follow vrail above avdd and forward-bias the selector.
+     - leakage, wrong reading
+     - The divider is switched at its top from a well and driver on vrail.
+     - not built (``rail_range``)
+   * - W6
+     - The divider stayed on in power-down when rail was high.
+     - power in pd
+     - pd turns the divider off whatever rail says.
+     - not built (``rail_range``)

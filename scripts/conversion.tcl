@@ -46,9 +46,10 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
 
     set control [list \
         ".control" \
-        "save i(vavdd) [join $nodes { }]" \
+        "save i(vavdd) i(vdvdd) [join $nodes { }]" \
         "tran 1n $t_stop" \
         "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
+        "meas tran dvdd_current avg i(vdvdd) from=$t_from to=$t_to" \
         "let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)" \
         "let out_diff = v(xconverter.outp) - v(xconverter.outn)" \
         "let threshold_error = v(xconverter.taph) - v(xconverter.tapl) - (v(vrefp) - v(vrefn))/4"]
@@ -81,7 +82,7 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend control [format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit]
     }
-    set printed [list cm_c0_mv threshold_c0 avdd_current t_valid request_delay_ns]
+    set printed [list cm_c0_mv threshold_c0 avdd_current dvdd_current t_valid request_delay_ns]
     for {set cycle 0} {$cycle <= 10} {incr cycle} {
         lappend printed residue_$cycle settled_$cycle hi_$cycle lo_$cycle
     }
@@ -116,6 +117,7 @@ proc ::conversion::read_run {log vdd dvdd} {
     return [dict create \
         code [measure::bits_to_code $levels $dvdd] \
         power [measure::power_mw [measure::figure $figures avdd_current] $vdd] \
+        dvdd_power [measure::power_mw [measure::figure $figures dvdd_current] $dvdd] \
         cpu [measure::figure $figures cpu_s] \
         cm_c0 [measure::figure $figures cm_c0_mv] \
         threshold [measure::figure $figures threshold_c0] \
@@ -164,6 +166,8 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     set fractions {}
     set power_fast {}
     set power_slow {}
+    set dvdd_fast {}
+    set dvdd_slow {}
     set requests {}
     set cpu_total 0.0
     set cpu_fast 0.0
@@ -207,6 +211,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
         lappend ideals $ideal
         lappend fractions $fraction
         lappend power_[set speed] [dict get $run power]
+        lappend dvdd_[set speed] [dict get $run dvdd_power]
         lappend requests [dict get $run request]
         set cpu [dict get $run cpu]
         set cpu_total [expr {$cpu_total + $cpu}]
@@ -229,6 +234,12 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     }
     if {[llength $power_slow] > 0} {
         puts [format "power_slow_mw = %.3f" [tcl::mathfunc::max {*}$power_slow]]
+    }
+    # dvdd feeds the level shifters, the comparators' outputs and the bench's request drivers
+    foreach speed {fast slow} {
+        if {[llength [set dvdd_$speed]] > 0} {
+            puts [format "dvdd_${speed}_mw = %.4f" [tcl::mathfunc::max {*}[set dvdd_$speed]]]
+        }
     }
     if {!$with_model} {
         puts [format "cpu_s = %.1f" $cpu_total]

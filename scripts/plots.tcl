@@ -113,13 +113,26 @@ unset multiplot
 "
 puts "plots: doc/plot_settling.png from settle at ss_hot (step [format %.1f $begin_edge_mv] mV)"
 
-# loop gain of the gain-of-two loop in p4 at 500 kS/s, tt
+# loop gain of the gain-of-two loop at tt, in the phase and speed whose margin sets the row there
 set run [bench loop tt]
-set rows [table [file join $run loop_p4_fast_1.dat] 4]
-write_rows [file join $out loop.dat] [lmap row $rows {list [lindex $row 0] [expr {20.0 * log10([lindex $row 1])}] [lindex $row 3]}]
 set figures [measure::read_figures [deck::slurp [file join $run run.log]]]
-set margin [measure::figure $figures pm_p4_fast_deg]
-set crossing [measure::figure $figures fu_p4_fast_hz]
+set margin [measure::figure $figures phase_margin_deg]
+set worst ""
+foreach phase {p2 p3 p4} {
+    foreach speed {fast slow} {
+        if {abs([measure::figure $figures pm_${phase}_${speed}_deg] - $margin) < 0.005} {
+            set worst [list $phase $speed]
+        }
+    }
+}
+if {$worst eq ""} {
+    fail "no case of the loop bench gives its phase_margin_deg of $margin"
+}
+lassign $worst phase speed
+set rows [table [file join $run loop_${phase}_${speed}_1.dat] 4]
+write_rows [file join $out loop.dat] [lmap row $rows {list [lindex $row 0] [expr {20.0 * log10([lindex $row 1])}] [lindex $row 3]}]
+set crossing [measure::figure $figures fu_${phase}_${speed}_hz]
+set label "[string toupper $phase] at [expr {$speed eq {fast} ? {500} : {62.5}}] kS/s, tt"
 gnuplot "$style
 set output '[file join $root doc plot_loop_gain.png]'
 set multiplot layout 2,1
@@ -128,13 +141,13 @@ set xrange \[1e3:1e10\]
 set format x '10^{%L}'
 set arrow 1 from $crossing, graph 0 to $crossing, graph 1 nohead dt 2
 set ylabel 'loop gain (dB)'
-plot '[file join $out loop.dat]' using 1:2 with lines lw 2 title 'P4 at 500 kS/s, tt'
+plot '[file join $out loop.dat]' using 1:2 with lines lw 2 title '$label'
 set xlabel 'frequency (Hz)'
 set ylabel 'phase (deg)'
 plot '[file join $out loop.dat]' using 1:3 with lines lw 2 title sprintf('phase margin %.1f deg', $margin)
 unset multiplot
 "
-puts "plots: doc/plot_loop_gain.png from loop at tt (margin $margin deg)"
+puts "plots: doc/plot_loop_gain.png from loop at tt, $label (margin $margin deg)"
 
 # dnl and inl against code, and the spectrum of the sine record, from the model at tt
 set run [bench model tt]

@@ -31,6 +31,18 @@ set rows {
     startup        "output common mode after start-up"                 mV   transistors
 }
 
+# the model's ramp has 64 points a code, so DNL and INL at or below one step are given as that bound
+set ramp_step [expr {1.0 / 64}]
+set ramp_rows {dnl dnl_mismatch inl}
+
+proc shown {row value} {
+    global ramp_step ramp_rows
+    if {$row in $ramp_rows && $value <= 1.01 * $ramp_step} {
+        return "≤ 1/64"
+    }
+    return [format %.4g $value]
+}
+
 if {$argc ni {2 3}} {
     fail "usage: tclsh scripts/characteristics.tcl VALUES_CSV RUN_NAME ?OUTPUT?"
 }
@@ -84,9 +96,9 @@ foreach {row name unit source} $rows {
     }
     set least [tcl::mathfunc::min {*}$numbers]
     set most [tcl::mathfunc::max {*}$numbers]
-    lappend out "   * - $name" "     - [format %.4g $least]" \
-        "     - [expr {$typical eq {-} ? {-} : [format %.4g $typical]}]" \
-        "     - [format %.4g $most]" "     - $unit" \
+    lappend out "   * - $name" "     - [shown $row $least]" \
+        "     - [expr {$typical eq {-} ? {-} : [shown $row $typical]}]" \
+        "     - [shown $row $most]" "     - $unit" \
         "     - $source ([llength $places] runs: [join [lsort -unique $places] {, }])"
 }
 

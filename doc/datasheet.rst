@@ -2,7 +2,7 @@ snocycle datasheet
 ==================
 
 snocycle is a 10-bit algorithmic analog-to-digital converter for IHP SG13G2, the housekeeping converter of an optical-transceiver chip.
-It digitises laser bias, monitor-photodiode current and die temperature at 500 kS/s, or at 62.5 kS/s with ``slow`` high, from a 3.3 V analog supply and 1.2 V logic.
+It digitises laser bias, monitor-photodiode current and die temperature at 500 kS/s, or at 62.5 kS/s with ``slow`` high, from a 3.3 V analog supply and 1.2 V logic, and draws only leakage in power-down.
 One recirculating loop samples the differential input once and then, in every bit cycle, doubles the held residue and subtracts plus, minus or zero reference.
 The sample-and-hold flips its hold capacitor around the OTA, and the doubling hands one capacitor's charge back onto itself, so neither step depends on a capacitor ratio.
 Two comparators at plus and minus Vref/4 give 1.5 bits a cycle, and a shift-and-add in the logic corrects the redundant digits.
@@ -27,7 +27,7 @@ Block diagram
              vcm +/- Vref/8   [comparator -Vref/4] ----+            |
                                     ^ strobe           v            v
                    phase generator <--- switch requests --- control logic ---> code[9:0], valid
-                   (level shifters, non-overlap)            (clk, rst_n, en)
+                   (level shifters, non-overlap)            (clk, rst_n, en, pd)
 
 Pins
 ----
@@ -72,6 +72,9 @@ Pins
    * - ``slow``
      - digital in
      - high selects 62.5 kS/s, which cuts every bias current to an eighth
+   * - ``pd``
+     - digital in
+     - power-down while high; static, synchronised by two flip-flops in the logic
    * - ``code[9:0]``
      - digital out
      - result, offset binary, held from ``valid`` until the next ``valid``
@@ -146,6 +149,66 @@ The logic registers each decision at the edge that ends P4 and adds it one clock
 After reset, or after ``en`` rises, the first conversion starts once ``rst_n`` and ``en`` have passed their two-stage synchronisers and a whole C11 has run with ``en`` high, about ten clocks after ``rst_n`` rises with ``en`` high.
 While ``en`` is low the logic repeats C11, so the CMFB preset and the auto-zero run every four clocks, and the conversion after a pause of any length starts from both.
 The requests of the logic must reach the phase generator within 1.5 ns of the ``clk`` pin, and within 0.2 ns of each other, each from a driver at least as strong as sg13g2_buf_2: a request pin loads its driver like 13 to 28 fF to half of DVDD, and when low it takes the charge of its level shifter's output node.
+
+Logic and analog macro
+----------------------
+
+The converter is two macros, the conversion logic on sg13g2_stdcell at DVDD and the analog macro at AVDD, joined by the nets below.
+Every request is a DVDD level from a flip-flop of its own, buffered by sg13g2_buf_2, that changes only at rising clock edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - net
+     - direction
+     - function
+   * - ``clk``
+     - to both
+     - the clock pin, to the logic and to the phase generator, which makes the strobe from its low half
+   * - ``slow_req``
+     - to analog
+     - the ``slow`` pin, level-shifted in the phase generator to select the bias
+   * - ``pd``
+     - to both
+     - the ``pd`` pin, level-shifted in the phase generator to switch the bias off
+   * - ``track_req`` to ``c2_cm_req`` (13 nets), ``idle_req``, ``az_req``
+     - to analog
+     - one request a switch group of the residue loop (``doc/architecture.rst``)
+   * - ``refresh_req``, ``sense_req``
+     - to analog
+     - the CMFB capacitor swap, both high for the preset
+   * - ``strobe_req``
+     - to analog
+     - high through P4 of C0 to C10; the comparators evaluate while it and ``clk`` low coincide
+   * - ``cmp_hi``, ``cmp_lo``
+     - to logic
+     - comparator outputs at DVDD, valid from about 1 ns after the strobe to the end of P4
+
+Power-down and power-up
+-----------------------
+
+While ``pd`` is high the bias cell disconnects its diode from ``ibias``, pulls that pin to ``vss`` and clamps every bias level to its off rail, so the OTA, its auxiliary pair and the CMFB carry no current, and the logic holds every request static, so the phase generator does not switch even if ``clk`` keeps running.
+The current of the bias source then flows into ``ibias`` and to ``vss``, so the source should be powered down with the converter.
+The threshold ladder stays across the reference pins.
+``code`` keeps its last value and ``valid`` stays low.
+When ``pd`` falls, the logic waits WAKE_CLOCKS clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
+The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is WAKE_US µs at 500 kS/s and eight times that at 62.5 kS/s.
+
+After ``avdd`` and the references rise, the threshold ladder's taps settle through their 2 pF decoupling capacitors.
+POWERUP_TEXT
+
+Reset
+-----
+
+``rst_n`` clears the logic asynchronously and is released through two flip-flops.
+RESET_TEXT
+During reset the requests of C11 P1 apply, so the CMFB preset holds for the whole reset.
+
+Area
+----
+
+AREA_TEXT
 
 Electrical characteristics
 --------------------------

@@ -203,3 +203,10 @@ The third attempt meets the row at both corners, but the phase generator's 172 t
 ## Solver check on the circuits with the new request drivers
 `make solver-check` (default `xtrtol=7 klu`) gave the same codes at ss_hot and ff_cold, supply power within 0.016 %, fractional codes within 0.0043 LSB at ss_hot and 0.0164 LSB at ff_cold, and residues before the strobes within 8.0 mV at ss_hot and 32.8 mV at ff_cold against 0.2 mV (0.30 and 0.036 mV once divided by 2^n). Two conversions took 487 s of CPU plain and 171 s with the setting at ss_hot, and 533 and 204 s at ff_cold.
 Plain extraction with `klu` alone, against the same plain reference, kept every residue before a strobe within 0.152 mV at ss_hot but gave 0.421 and 0.534 mV before the C10 strobe at ff_cold, with equal codes, power within 0.001 % and fractional codes within 0.0003 LSB. There a change in nothing but the linear solver's rounding is below 1 µV before the first strobes and doubles every cycle, so no setting that changes the arithmetic at all can be expected to hold 0.2 mV before the late strobes; the merged fingers, which are needed for the CPU budget and alone differed by 3.2 mV before the C10 strobe at ss_hot in the earlier run above, and `xtrtol=7` add to it. The setting stays, and the bound stays open in signoff/pending after three attempts: `xtrtol=7`, `xtrtol=7 klu` and the merged netlist alone.
+
+## Wire loads between the leaves and inside the phase generator
+The whole-converter decks had no wire load on the 29 switch-gate nets, the bias levels, the outputs or inside the phase generator, while the phase bench loaded every gate with 20 fF. snocycle.sp now carries 20 fF on each switch gate, 10 fF on each bias level and on the slow select, and 15 fF on each output towards the comparators; loop.sp 5 fF on each summing node and az line and 10 fF on each output; the level shifter 5 fF on each of its nodes and each channel 5 fF on its driver's input. The phase bench loads az with its real gates, four 8u NMOS and two 1u PMOS, in place of one 8u NMOS.
+With these loads the phase bench gave at tt, ss_cold, ss_hot and ff_cold a non-overlap of 1.71, 1.77, 2.09 and 1.44 ns (was 1.52, 1.54, 1.81 and 1.29), an early lead of 0.87, 0.86, 0.82 and 0.83 ns (was 0.76, 0.76, 0.73 and 0.74), a delay from the clk pin to half swing of 4.97, 5.42, 5.85 and 4.39 ns (was 4.44, 4.82, 5.19 and 3.96), and avdd power of 424, 278, 270 and 679 µW (was 380, 250, 242 and 607), since the loaded nodes slow the rppd delays of turn-on more than the turn-off edges. The settle bench at ss_hot gave 0.667 mV (was 0.533 mV), and one conversion at tt code 988 with 2.775 mW (was 2.706 mW) in 102 s of CPU.
+
+## Thresholds at the first conversion
+With the references and inputs ramped with avdd in 40 ns, the threshold taps lag their ladder through 2 pF each, and at the first C0 P4 strobe of convert at tt the threshold (taph − tapl) was 49.3 mV short of Vref/4; the code was still 988, since the redundancy allows 125 mV. convert prints this figure for the first conversion of each input (`threshold_error_mv`), and the startup bench gives the time after which the thresholds are within 5 mV.

@@ -34,6 +34,7 @@ module snocycle_control (
     // clocks from the fall of pd until the bias has settled; the slow speed cuts the bias
     // currents by eight and runs the clock eight times slower, so one count serves both
     localparam int WAKE_CLOCKS = 24;
+    localparam int WAKE_BITS = $clog2(WAKE_CLOCKS + 1);
 
     // request bit order, also the order of the output assignment below
     localparam int TRACK = 17, CH_CM = 16, CH_OUT = 15, CH_SUM = 14, C1_OUT = 13, C1_CM = 12,
@@ -46,14 +47,14 @@ module snocycle_control (
     logic        enable;
     logic [1:0]  power_down_sync;
     logic        power_down;
-    logic [4:0]  wake;
+    logic [WAKE_BITS-1:0] wake;
     logic        asleep;
     logic        armed;
     logic [3:0]  cycle, next_cycle;
     logic [1:0]  phase, next_phase;
     logic        decision_up, decision_down;
     logic        next_up, next_down;
-    logic        pending, first_pending;
+    logic        pending, first_pending, last_pending;
     logic signed [12:0] acc, next_acc;
     logic [17:0] requests;
 
@@ -75,8 +76,8 @@ module snocycle_control (
     // power-down acts as en low, and for WAKE_CLOCKS after it as well
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)         wake <= '0;
-        else if (power_down)  wake <= 5'(WAKE_CLOCKS);
-        else if (wake != '0)  wake <= wake - 5'd1;
+        else if (power_down)  wake <= WAKE_BITS'(WAKE_CLOCKS);
+        else if (wake != '0)  wake <= wake - 1'b1;
     assign asleep = power_down || wake != '0;
     assign enable = enable_sync[1] && !asleep;
 
@@ -152,6 +153,7 @@ module snocycle_control (
             decision_down <= 1'b0;
             pending <= 1'b0;
             first_pending <= 1'b0;
+            last_pending <= 1'b0;
             acc <= '0;
             requests <= decode(4'd11, 2'd0, 1'b0, 1'b0);
         end else begin
@@ -161,20 +163,22 @@ module snocycle_control (
             decision_down <= next_down;
             pending <= strobed;
             first_pending <= strobed && cycle == 4'd0;
+            last_pending <= strobed && cycle == 4'd10;
             acc <= next_acc;
             // in power-down every request holds the reset pattern, so the phase generator is static
             requests <= asleep ? decode(4'd11, 2'd0, 1'b0, 1'b0)
                                : decode(next_cycle, next_phase, next_up, next_down);
         end
 
-    // code and valid for one clock from c11 p2, once the last decision is added
+    // code and valid for one clock from c11 p2, once the decision of c10 is added; a dip of en
+    // also reaches c11 with a decision pending, but with only part of the conversion behind it
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             code <= '0;
             valid <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (enable && cycle == LAST_CYCLE && phase == 2'd0 && pending) begin
+            if (enable && last_pending) begin
                 code <= clip(next_acc);
                 valid <= 1'b1;
             end

@@ -5,6 +5,19 @@ module snocycle_tb;
     localparam int CONFIGS = 5;
     localparam int INPUTS = 16;
 
+    // random en windows and pd pulses, from fixed seeds
+    localparam int WINDOWS = 2000;
+    localparam int WINDOW_SEED = 7;
+    localparam int WINDOW_CODES = 1000;
+    localparam int PULSES = 200;
+    localparam int PULSE_SEED = 11;
+    localparam int PULSE_CODES = 100;
+
+    // clocks from the edge that ends tracking to the edge that raises valid
+    localparam int LATENCY = 42;
+    // the wake budget, 4 us at 24 MHz
+    localparam int WAKE_CLOCKS = 96;
+
     // threshold shifts by Vref/8, as bits: ideal, both up, both down, apart, together
     localparam logic [CONFIGS-1:0] MOVED = 5'b11110;
     localparam logic [CONFIGS-1:0] HI_UP = 5'b01010;
@@ -40,9 +53,37 @@ module snocycle_tb;
     logic [9:0] code [CONFIGS];
     logic valid [CONFIGS];
 
+    // 0: the fixed inputs, 1: en windows, 2: pd pulses
+    int stage = 0;
     int failures = 0;
+    int stage_failures [3] = '{0, 0, 0};
+    int checked [3] = '{0, 0, 0};
+
+    // clocks since the last edge that saw en low or pd high, and since pd rose or fell
+    int enabled_clocks = 0;
+    int pd_high_clocks = 0;
+    int pd_low_clocks = 0;
+    logic woken = 1'b1;
 
     always #(TCLK / 2.0) clk = !clk;
+
+    function automatic int ideal_code(input real x);
+        int code;
+        code = int'($floor(512.0 * (1.0 + x)));
+        return code < 0 ? 0 : code > 1023 ? 1023 : code;
+    endfunction
+
+    task automatic fail(input string message);
+        $display("FAIL %0t: %s", $time, message);
+        failures++;
+        stage_failures[stage]++;
+    endtask
+
+    always @(posedge clk) begin
+        enabled_clocks = (en && !pd) ? enabled_clocks + 1 : 0;
+        pd_high_clocks = pd ? pd_high_clocks + 1 : 0;
+        pd_low_clocks = pd ? 0 : pd_low_clocks + 1;
+    end
 
     for (genvar i = 0; i < CONFIGS; i++) begin : converter
         logic cmp_hi, cmp_lo;
@@ -83,13 +124,75 @@ module snocycle_tb;
                 high_clocks = 0;
             end
         end
+
+        // every valid in the en windows and pd pulses against the input that the model sampled
+        // and the clocks since then; pd reaches the logic through two flip-flops, so a valid may
+        // still rise at the first two edges that see it high
+        real sampled;
+        int since_sample = -1;
+        logic was_tracking = 1'b0, was_valid = 1'b0;
+        logic [17:0] requests, held;
+        int expected, error;
+
+        assign requests = {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req,
+                           c1_sum_req, c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req,
+                           c2_cm_req, idle_req, az_req, refresh_req, sense_req, strobe_req};
+
+        always @(posedge clk) begin
+            #1;
+            if (was_tracking && !track_req) begin
+                sampled = vin;
+                since_sample = 0;
+            end else if (since_sample >= 0) begin
+                since_sample++;
+            end
+
+            if (stage != 0) begin
+                if (valid[i] && !was_valid) begin
+                    expected = ideal_code(sampled);
+                    error = int'(code[i]) - expected;
+                    if (since_sample != LATENCY)
+                        fail($sformatf("config %0d: valid %0d clocks after the sample, not %0d", i, since_sample, LATENCY));
+                    else if (error > 1 || error < -1 || $isunknown(code[i]))
+                        fail($sformatf("config %0d input %f: code %0d, ideal %0d", i, sampled, code[i], expected));
+                    if (pd_high_clocks > 2)
+                        fail($sformatf("config %0d: valid with pd high for %0d clocks", i, pd_high_clocks));
+                    if (i == 0)
+                        checked[stage]++;
+                    if (i == 0 && !pd)
+                        woken = 1'b1;
+                end else if (since_sample == LATENCY && enabled_clocks >= LATENCY + 4) begin
+                    fail($sformatf("config %0d: no valid %0d clocks after the sample with en high", i, LATENCY));
+                end
+
+                // the phase generator stays static from the third edge with pd high
+                if (pd_high_clocks > 3 && requests !== held)
+                    fail($sformatf("config %0d: requests change with pd high for %0d clocks", i, pd_high_clocks));
+
+                if (i == 0 && stage == 2 && !woken && !pd && pd_low_clocks > WAKE_CLOCKS) begin
+                    fail($sformatf("no valid within %0d clocks of pd falling", WAKE_CLOCKS));
+                    woken = 1'b1;
+                end
+            end
+            was_tracking = track_req;
+            was_valid = valid[i];
+            held = requests;
+        end
     end
 
-    function automatic int ideal_code(input real x);
-        int code;
-        code = int'($floor(512.0 * (1.0 + x)));
-        return code < 0 ? 0 : code > 1023 ? 1023 : code;
+    // en and pd change half a period away from the rising edges, the input after every edge
+    int seed;
+
+    function automatic int below(input int n);
+        return ($random(seed) & 32'h7fffffff) % n;
     endfunction
+
+    task automatic clocks(input int count);
+        repeat (count) begin
+            @(negedge clk);
+            vin = 2.0 * below(1 << 20) / real'(1 << 20) - 1.0;
+        end
+    endtask
 
     // code of each converter at its valid, against the input it sampled
     initial begin
@@ -101,28 +204,55 @@ module snocycle_tb;
                 @(posedge valid[0]);
                 begin
                     #(60 * TCLK);
-                    $display("FAIL input %0d: no valid within 60 clocks", n);
-                    failures++;
+                    fail($sformatf("input %0d: no valid within 60 clocks", n));
                 end
             join_any
             disable wait_valid;
             #1;
+            checked[0]++;
             expected = ideal_code(input_at(n));
             for (int i = 0; i < CONFIGS; i++) begin
-                if (!valid[i]) begin
-                    $display("FAIL config %0d input %f: valid missing", i, input_at(n));
-                    failures++;
-                end
+                if (!valid[i])
+                    fail($sformatf("config %0d input %f: valid missing", i, input_at(n)));
                 error = int'(code[i]) - expected;
-                if (error > 1 || error < -1 || $isunknown(code[i])) begin
-                    $display("FAIL config %0d input %f: code %0d, ideal %0d", i, input_at(n), code[i], expected);
-                    failures++;
-                end
+                if (error > 1 || error < -1 || $isunknown(code[i]))
+                    fail($sformatf("config %0d input %f: code %0d, ideal %0d", i, input_at(n), code[i], expected));
             end
             if (n + 1 < INPUTS)
                 vin = input_at(n + 1);
         end
-        repeat (4) @(posedge clk);
+
+        // en low for one to four clocks, mostly one, and high for up to 240 clocks
+        stage = 1;
+        seed = WINDOW_SEED;
+        for (int w = 0; w < WINDOWS; w++) begin
+            en = 1'b0;
+            clocks(below(2) == 0 ? 1 : 1 + below(4));
+            en = 1'b1;
+            clocks(below(2) == 0 ? 1 + below(48) : 48 + below(193));
+        end
+        clocks(LATENCY + 10);
+
+        // pd high for up to 100 clocks, then low for up to 200 with en high throughout
+        stage = 2;
+        seed = PULSE_SEED;
+        for (int p = 0; p < PULSES; p++) begin
+            pd = 1'b1;
+            woken = 1'b0;
+            clocks(1 + below(100));
+            pd = 1'b0;
+            clocks(1 + below(200));
+        end
+        clocks(WAKE_CLOCKS + 10);
+
+        stage = 0;
+        if (checked[1] < WINDOW_CODES)
+            fail($sformatf("%0d codes checked in the en windows, not %0d", checked[1], WINDOW_CODES));
+        if (checked[2] < PULSE_CODES)
+            fail($sformatf("%0d codes checked after pd pulses, not %0d", checked[2], PULSE_CODES));
+        $display("fixed inputs: %0d codes, %0d failures", checked[0], stage_failures[0]);
+        $display("en windows: %0d codes, %0d failures", checked[1], stage_failures[1]);
+        $display("pd pulses: %0d codes, %0d failures", checked[2], stage_failures[2]);
         $display("failures = %0d", failures);
         $finish;
     end

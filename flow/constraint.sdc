@@ -40,10 +40,10 @@ set_output_delay -clock clk -min 0.0 $requests
 set_output_delay -clock clk -max [expr {$clk_period / 2.0}] $results
 set_output_delay -clock clk -min 0.0 $results
 
-# rst_n and en have no timing relation to clk: the RTL asserts reset at once and releases it
-# through two flip-flops, and passes en through two flip-flops. Only the wire inside the block
-# to the first stage is bounded (a quarter of the period, clock tree left out); hold and removal
-# against an unrelated edge mean nothing, so they are cut.
-set_input_delay -clock clk 0.0 [get_ports {rst_n en}]
-set_max_delay -ignore_clock_latency [expr {$clk_period / 4.0}] -from [get_ports {rst_n en}]
-set_false_path -hold -from [get_ports {rst_n en}]
+# rst_n, en and pd have no timing relation to clk: the RTL asserts reset at once and releases it
+# through two flip-flops, and passes en and pd through two flip-flops each. Only the wire inside
+# the block to the first stage is bounded (a quarter of the period, clock tree left out); hold
+# and removal against an unrelated edge mean nothing, so they are cut.
+set_input_delay -clock clk 0.0 [get_ports {rst_n en pd}]
+set_max_delay -ignore_clock_latency [expr {$clk_period / 4.0}] -from [get_ports {rst_n en pd}]
+set_false_path -hold -from [get_ports {rst_n en pd}]

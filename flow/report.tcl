@@ -29,4 +29,12 @@ foreach port [get_ports *_req] {
 }
 close $report
 
-write_sdf -scene fast -divider . -include_typ [file join $::env(RESULTS_DIR) 6_final_fast.sdf]
+# The SDF carries the asynchronous clear arcs, which the timing above leaves out, so that the
+# gate-level reset test sees rst_n reach the outputs as late as on chip. With the arcs in the
+# timing, the clear paths from rst_n would take the requests' output delay on top of their
+# max_delay, and those launched by the clock cannot happen (a synchroniser flip-flop only falls
+# by its own clear).
+set ::sta_preset_clear_arcs_enabled 1
+foreach corner {fast slow} {
+    write_sdf -scene $corner -divider . -include_typ [file join $::env(RESULTS_DIR) 6_final_$corner.sdf]
+}

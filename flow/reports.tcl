@@ -71,6 +71,39 @@ proc ::reports::request_arrivals {timing requests} {
     return [list $latest $earliest]
 }
 
+# the single 'name = value' line of a testbench's log
+proc ::reports::figure {text name} {
+    set lines [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
+    if {[llength $lines] != 2} {
+        error "[expr {[llength $lines] / 2}] lines '$name = N', not one"
+    }
+    return [number [lindex $lines 1] $name]
+}
+
+# a count of failures, a whole number from zero
+proc ::reports::count {text name} {
+    set value [figure $text $name]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "$name is not a count: '$value'"
+    }
+    return $value
+}
+
+# reset-to-output delays of the fast and the slow corner; a delay of zero means that no delay
+# was annotated
+proc ::reports::reset_delays {fast slow} {
+    set name reset_to_output_ns
+    set fast [figure $fast $name]
+    set slow [figure $slow $name]
+    if {$fast <= 0.0 || $slow <= 0.0} {
+        error "$name is $fast at the fast corner and $slow at the slow one, not above zero"
+    }
+    if {$slow <= $fast} {
+        error "$name is $slow at the slow corner, not above the fast corner's $fast"
+    }
+    return [list $fast $slow]
+}
+
 # children's user and system seconds from the two lines of bash's times
 proc ::reports::cpu_seconds {output} {
     set lines [split [string trim $output] \n]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# the conversion logic through the stock OpenROAD flow, then the routed netlist with the fast corner's
-# delays in tb/snocycle_tb.sv and in tb/reset_tb.sv, which checks from 2 ns after rst_n falls
+# the conversion logic through the stock OpenROAD flow, then the routed netlist with the slow and
+# the fast corner's delays in tb/snocycle_tb.sv and in tb/reset_tb.sv
 
 set root [pwd]
 source [file join $root flow reports.tcl]
@@ -98,53 +98,68 @@ set fast_slack [reading 6_snocycle.rpt {reports::worst_slack $timing fast}]
 lassign [reading 6_snocycle.rpt {reports::request_arrivals $timing $requests}] latest earliest
 
 # the routed netlist under the name that the benches instantiate, through tb/gate_control.sv,
-# with the fast corner's delays; Icarus reads no COND of an SDF, and annotates by module name
+# with the delays of each corner; Icarus reads no COND of an SDF, and annotates by module name
 set gate [file join $build gate]
 file mkdir $gate
 set netlist [slurp [file join $results 6_final.v]]
 if {[regsub -line {^module snocycle_control } $netlist {module snocycle_control_routed } netlist] != 1} {
     fail "6_final.v has no module snocycle_control"
 }
+# Icarus takes a dot in an SDF instance name for a level of hierarchy, even when escaped, so the
+# request flip-flops of the generate loop (request[n].high.flop) lose their dots in both files
+while {[regsub -all {(\\[^ .]*)\.} $netlist {\1_} netlist]} {}
 set channel [open [file join $gate routed.v] w]
 puts -nonewline $channel $netlist
 close $channel
-set sdf [slurp [file join $results 6_final_fast.sdf]]
-regsub -all {\n *\(COND [^\n]*\n *\(IOPATH [^\n]*\)\)\)} $sdf {} sdf
-# the header's conditions have no typical value, which Icarus takes as an error
-regsub -all -line {^ *\((VOLTAGE|PROCESS|TEMPERATURE) .*\)\n} $sdf {} sdf
-if {[regsub -all {\(CELLTYPE "snocycle_control"\)} $sdf {(CELLTYPE "snocycle_control_routed")} sdf] != 1} {
-    fail "6_final_fast.sdf has no cell snocycle_control"
+foreach corner {fast slow} {
+    set sdf [slurp [file join $results 6_final_$corner.sdf]]
+    regsub -all {\n *\(COND [^\n]*\n *\(IOPATH [^\n]*\)\)\)} $sdf {} sdf
+    # the header's conditions have no typical value, which Icarus takes as an error
+    regsub -all -line {^ *\((VOLTAGE|PROCESS|TEMPERATURE) .*\)\n} $sdf {} sdf
+    regsub -all {\\\.} $sdf {_} sdf
+    if {[regsub -all {\(CELLTYPE "snocycle_control"\)} $sdf {(CELLTYPE "snocycle_control_routed")} sdf] != 1} {
+        fail "6_final_$corner.sdf has no cell snocycle_control"
+    }
+    set channel [open [file join $gate $corner.sdf] w]
+    puts -nonewline $channel $sdf
+    close $channel
 }
-set channel [open [file join $gate fast.sdf] w]
-puts -nonewline $channel $sdf
-close $channel
 
+# the self-checking bench with a tenth of its random en windows and pd pulses, since a
+# gate-level run takes about ten times as long as the RTL
+set benches {snocycle_tb failures {+windows=200 +pulses=20} reset_tb reset_unknowns {}}
 set gate_figures {}
-foreach {top figure} {snocycle_tb failures reset_tb reset_unknowns} {
+foreach {top figure arguments} $benches {
     set image [file join $gate $top.vvp]
-    set log [file join $gate $top.log]
-    run [file join $gate $top.build.log] 300 iverilog -g2012 -gspecify -ginterconnect \
-        -DGATE_SDF="[file join $gate fast.sdf]" -s $top -o $image [file join $root tb $top.sv] \
-        [file join $root model snocycle_model.sv] [file join $root tb gate_control.sv] \
+    run [file join $gate $top.build.log] 300 iverilog -g2012 -gspecify -ginterconnect -s $top -o $image \
+        [file join $root tb $top.sv] [file join $root model snocycle_model.sv] [file join $root tb gate_control.sv] \
         [file join $gate routed.v] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]
-    run $log 600 vvp -n $image
-    set text [slurp $log]
-    if {[regexp -line {^SDF ERROR.*$} $text message]} {
-        fail "$top: the delays were not annotated: $message"
+    foreach corner {fast slow} {
+        set log [file join $gate $top.$corner.log]
+        run $log 900 vvp -n $image +sdf=[file join $gate $corner.sdf] {*}$arguments
+        set text [slurp $log]
+        if {[regexp -line {^SDF ERROR.*$} $text message]} {
+            fail "$top: the $corner delays were not annotated: $message"
+        }
+        lappend gate_figures gate_${figure}_$corner [reading $log {reports::count $text $figure}]
+        dict set logs_of $top $corner $text
     }
-    set lines [regexp -all -inline -line "^$figure = (\\d+)\$" $text]
-    if {[llength $lines] != 2} {
-        fail "$top printed no single '$figure = N' line, see $log"
-    }
-    lappend gate_figures gate_$figure [lindex $lines 1]
 }
+lassign [reading reset_tb {reports::reset_delays [dict get $logs_of reset_tb fast] [dict get $logs_of reset_tb slow]}] \
+    fast_reset slow_reset
+set gate_failures [expr {[dict get $gate_figures gate_failures_fast] + [dict get $gate_figures gate_failures_slow]}]
+set gate_unknowns [expr {[dict get $gate_figures gate_reset_unknowns_fast] + [dict get $gate_figures gate_reset_unknowns_slow]}]
 
 puts "route_violations = $violations"
 puts [format "slow_slack_ns = %.3f" $slow_slack]
 puts [format "fast_slack_ns = %.3f" $fast_slack]
 puts [format "request_latest_ns = %.3f" $latest]
 puts [format "request_spread_ns = %.3f" [expr {$latest - $earliest}]]
+puts "gate_failures = $gate_failures"
+puts "gate_reset_unknowns = $gate_unknowns"
 foreach {figure value} $gate_figures {
     puts "$figure = $value"
 }
+puts [format "reset_to_output_fast_ns = %.3f" $fast_reset]
+puts [format "reset_to_output_ns = %.3f" $slow_reset]
 puts [format "cpu_s = %.1f" $cpu]

@@ -56,7 +56,7 @@ module snocycle_control (
     logic        next_up, next_down;
     logic        pending, first_pending, last_pending;
     logic signed [12:0] acc, next_acc;
-    logic [17:0] requests;
+    logic [17:0] requests, next_requests;
 
     // reset asserts at once and releases on a clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -144,7 +144,6 @@ module snocycle_control (
         return r;
     endfunction
 
-    // every request comes straight from its own flip-flop
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             cycle <= 4'd11;
@@ -155,7 +154,6 @@ module snocycle_control (
             first_pending <= 1'b0;
             last_pending <= 1'b0;
             acc <= '0;
-            requests <= decode(4'd11, 2'd0, 1'b0, 1'b0);
         end else begin
             cycle <= next_cycle;
             phase <= next_phase;
@@ -165,10 +163,32 @@ module snocycle_control (
             first_pending <= strobed && cycle == 4'd0;
             last_pending <= strobed && cycle == 4'd10;
             acc <= next_acc;
-            // in power-down every request holds the reset pattern, so the phase generator is static
-            requests <= asleep ? decode(4'd11, 2'd0, 1'b0, 1'b0)
-                               : decode(next_cycle, next_phase, next_up, next_down);
         end
+
+    // in power-down every request holds the reset pattern, so the phase generator is static
+    localparam logic [17:0] AT_RESET = decode(4'd11, 2'd0, 1'b0, 1'b0);
+    assign next_requests = asleep ? AT_RESET : decode(next_cycle, next_phase, next_up, next_down);
+
+    // every request comes from its own flip-flop, which synthesis would otherwise share between
+    // equal requests (track and idle, ch_out and c1_out). A request that is high at reset stores
+    // its complement in an sg13g2_dfrbp_1 and leaves from Q_N, because a mapped set flip-flop
+    // adds an inverter after Q and arrives last; the Q_N stage is the same inverter as the Q
+    // stage of sg13g2_dfrbpq_1 that drives the other requests.
+`ifdef SYNTHESIS
+    for (genvar n = 0; n < 18; n++) begin : request
+        if (AT_RESET[n]) begin : high
+            (* keep *) sg13g2_dfrbp_1 flop (.CLK(clk), .RESET_B(reset_n), .D(!next_requests[n]),
+                                            .Q(), .Q_N(requests[n]));
+        end else begin : low
+            (* keep *) sg13g2_dfrbpq_1 flop (.CLK(clk), .RESET_B(reset_n), .D(next_requests[n]),
+                                             .Q(requests[n]));
+        end
+    end
+`else
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) requests <= AT_RESET;
+        else          requests <= next_requests;
+`endif
 
     // code and valid for one clock from c11 p2, once the decision of c10 is added; a dip of en
     // also reaches c11 with a decision pending, but with only part of the conversion behind it

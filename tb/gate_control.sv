@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // The routed netlist under the name that the benches instantiate. flow/run.tcl renames the
-// routed module to snocycle_control_routed and defines GATE_SDF, the fast corner's delays
-// from the flow, so that each register's clock-to-output delay orders the events as on chip.
+// routed module to snocycle_control_routed and gives one corner's delays from the flow in
+// +sdf=FILE, so that each register's clock-to-output delay orders the events as on chip.
 module snocycle_control (
     input  logic       clk,
     input  logic       rst_n,
@@ -34,6 +34,14 @@ module snocycle_control (
 
     snocycle_control_routed routed (.*);
 
-    initial $sdf_annotate(`GATE_SDF, routed);
+    string sdf;
+
+    initial begin
+        if (!$value$plusargs("sdf=%s", sdf)) begin
+            $display("error: +sdf=FILE is needed");
+            $finish;
+        end
+        $sdf_annotate(sdf, routed);
+    end
 
 endmodule

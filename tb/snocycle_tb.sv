@@ -5,13 +5,12 @@ module snocycle_tb;
     localparam int CONFIGS = 5;
     localparam int INPUTS = 16;
 
-    // random en windows and pd pulses, from fixed seeds
-    localparam int WINDOWS = 2000;
+    // random en windows and pd pulses from fixed seeds; +windows=N and +pulses=N shorten the
+    // gate-level run, and at least one valid code is checked for every two of either
     localparam int WINDOW_SEED = 7;
-    localparam int WINDOW_CODES = 1000;
-    localparam int PULSES = 200;
     localparam int PULSE_SEED = 11;
-    localparam int PULSE_CODES = 100;
+    int windows = 2000;
+    int pulses = 200;
 
     // clocks from the edge that ends tracking to the edge that raises valid
     localparam int LATENCY = 42;
@@ -197,6 +196,8 @@ module snocycle_tb;
     // code of each converter at its valid, against the input it sampled
     initial begin
         int expected, error;
+        void'($value$plusargs("windows=%d", windows));
+        void'($value$plusargs("pulses=%d", pulses));
         vin = input_at(0);
         #(1.9 * TCLK) rst_n = 1'b1;
         for (int n = 0; n < INPUTS; n++) begin
@@ -225,7 +226,7 @@ module snocycle_tb;
         // en low for one to four clocks, mostly one, and high for up to 240 clocks
         stage = 1;
         seed = WINDOW_SEED;
-        for (int w = 0; w < WINDOWS; w++) begin
+        for (int w = 0; w < windows; w++) begin
             en = 1'b0;
             clocks(below(2) == 0 ? 1 : 1 + below(4));
             en = 1'b1;
@@ -236,7 +237,7 @@ module snocycle_tb;
         // pd high for up to 100 clocks, then low for up to 200 with en high throughout
         stage = 2;
         seed = PULSE_SEED;
-        for (int p = 0; p < PULSES; p++) begin
+        for (int p = 0; p < pulses; p++) begin
             pd = 1'b1;
             woken = 1'b0;
             clocks(1 + below(100));
@@ -246,10 +247,10 @@ module snocycle_tb;
         clocks(WAKE_CLOCKS + 10);
 
         stage = 0;
-        if (checked[1] < WINDOW_CODES)
-            fail($sformatf("%0d codes checked in the en windows, not %0d", checked[1], WINDOW_CODES));
-        if (checked[2] < PULSE_CODES)
-            fail($sformatf("%0d codes checked after pd pulses, not %0d", checked[2], PULSE_CODES));
+        if (checked[1] < windows / 2)
+            fail($sformatf("%0d codes checked in %0d en windows", checked[1], windows));
+        if (checked[2] < pulses / 2)
+            fail($sformatf("%0d codes checked after %0d pd pulses", checked[2], pulses));
         $display("fixed inputs: %0d codes, %0d failures", checked[0], stage_failures[0]);
         $display("en windows: %0d codes, %0d failures", checked[1], stage_failures[1]);
         $display("pd pulses: %0d codes, %0d failures", checked[2], stage_failures[2]);

@@ -100,3 +100,24 @@ fails cpu_three_lines {reports::cpu_seconds "0m0.000s 0m0.000s\n0m1.000s 0m0.000
 fails cpu_comma {reports::cpu_seconds "0m0,000s 0m0,000s\n0m1,500s 0m0,200s"} "*unparsed CPU times*"
 fails cpu_garbled {reports::cpu_seconds "0m0.000s 0m0.000s\n0m1.5.0s 0m0.200s"} "*unparsed CPU times*"
 fails cpu_empty {reports::cpu_seconds ""} "*unparsed CPU times*"
+
+# figures of a testbench's log
+set flow_log "fixed inputs: 16 codes, 0 failures\ngate_failures = 7\nfailures = 3\nreset_to_output_ns = 2.125"
+check figure_known {reports::count $flow_log failures} 3
+check figure_zero {reports::count "failures = 0" failures} 0
+check figure_real {reports::figure $flow_log reset_to_output_ns} 2.125 1e-9
+fails figure_missing {reports::count "fixed inputs: 16 codes, 0 failures" failures} "*0 lines 'failures = N'*"
+fails figure_twice {reports::count "failures = 0\nfailures = 2" failures} "*2 lines 'failures = N'*"
+fails figure_garbled {reports::count "failures = x" failures} "*failures is not a number*"
+fails figure_fraction {reports::count "failures = 1.5" failures} "*failures is not a count*"
+fails figure_negative {reports::count "failures = -1" failures} "*failures is not a count*"
+fails figure_empty {reports::count "" reset_unknowns} "*0 lines*"
+
+# reset-to-output delays, slow above fast, none zero
+check reset_slow {lindex [reports::reset_delays "reset_to_output_ns = 0.912" "reset_to_output_ns = 2.031"] 1} 2.031 1e-9
+check reset_fast {lindex [reports::reset_delays "reset_to_output_ns = 0.912" "reset_to_output_ns = 2.031"] 0} 0.912 1e-9
+fails reset_swapped {reports::reset_delays "reset_to_output_ns = 2.031" "reset_to_output_ns = 0.912"} \
+    "*0.912 at the slow corner, not above the fast corner's 2.031*"
+fails reset_unannotated {reports::reset_delays "reset_to_output_ns = 0.000" "reset_to_output_ns = 2.031"} "*not above zero*"
+fails reset_missing {reports::reset_delays "reset_unknowns = 0" "reset_to_output_ns = 2.031"} "*0 lines 'reset_to_output_ns = N'*"
+fails reset_garbled {reports::reset_delays "reset_to_output_ns = 0.9 ns" "reset_to_output_ns = 2.031"} "*0 lines*"

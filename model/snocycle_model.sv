@@ -28,6 +28,7 @@ module snocycle_model #(
     parameter int  SEED = 1
 ) (
     input  logic clk,
+    input  logic pd = 1'b0,
     input  real  vin,
     input  logic track_req,
     input  logic ch_cm_req,
@@ -128,6 +129,17 @@ module snocycle_model #(
         cmp_hi = 1'b0;
         cmp_lo = 1'b0;
     end
+
+    // power-down loses every held charge and the stored auto-zero sample, so the first
+    // conversion after it relies on the auto-zero of c11
+    always @(posedge clk or posedge pd)
+        if (pd) begin
+            ch = 0.0;
+            c1 = 0.0;
+            c2 = 0.0;
+            c2_loaded = 1'b0;
+            az_sample = 0.0;
+        end
 
     // the auto-zero leaves one noise sample on its hold capacitors for the whole conversion
     always @(negedge az_req)

@@ -203,3 +203,16 @@ The third attempt meets the row at both corners, but the phase generator's 172 t
 ## Solver check on the circuits with the new request drivers
 `make solver-check` (default `xtrtol=7 klu`) gave the same codes at ss_hot and ff_cold, supply power within 0.016 %, fractional codes within 0.0043 LSB at ss_hot and 0.0164 LSB at ff_cold, and residues before the strobes within 8.0 mV at ss_hot and 32.8 mV at ff_cold against 0.2 mV (0.30 and 0.036 mV once divided by 2^n). Two conversions took 487 s of CPU plain and 171 s with the setting at ss_hot, and 533 and 204 s at ff_cold.
 Plain extraction with `klu` alone, against the same plain reference, kept every residue before a strobe within 0.152 mV at ss_hot but gave 0.421 and 0.534 mV before the C10 strobe at ff_cold, with equal codes, power within 0.001 % and fractional codes within 0.0003 LSB. There a change in nothing but the linear solver's rounding is below 1 µV before the first strobes and doubles every cycle, so no setting that changes the arithmetic at all can be expected to hold 0.2 mV before the late strobes; the merged fingers, which are needed for the CPU budget and alone differed by 3.2 mV before the C10 strobe at ss_hot in the earlier run above, and `xtrtol=7` add to it. The setting stays, and the bound stays open in signoff/pending after three attempts: `xtrtol=7`, `xtrtol=7 klu` and the merged netlist alone.
+
+## False valid after a dip of en
+A dip of en for one clock at a P4 edge sent the sequence to C11 with `pending` set. If en was high again at C11 P1, the logic raised valid with only the decisions made so far, 2 to 38 clocks after the sample.
+valid now follows only the add of the decision of C10 (`last_pending`). The self-checking bench drives 2000 random en windows from a fixed seed, one to four clocks low and up to 240 high, and checks every valid against the input that the model sampled and against its latency of 42 clocks. On the logic of commit e03ba48 it counted 1295 failures (259 false valids in each of the five threshold configurations among 2713 valids), and none after the repair (2454 valid codes checked).
+
+## Shared and inverted request flip-flops
+Synthesis merged the track and idle requests into one flip-flop and the ch_out and c1_out requests into another, and mapped each request that is high at reset to a clear flip-flop with an inverter after it. Those requests arrived last, and the spread was 0.168 ns at the slow corner on commit e03ba48 (latest 1.057 ns).
+Every request now has its own flip-flop, kept through synthesis. A request that is low at reset comes from Q of an sg13g2_dfrbpq_1, and one that is high at reset stores its complement in an sg13g2_dfrbp_1 and comes from Q_N, so no gate lies between any request flip-flop and its port buffer. The flow then gave a spread of 0.127 ns and 1.004 ns for the latest request.
+
+## Reset arcs missing from the gate-level delays
+OpenSTA leaves the asynchronous clear and preset arcs out of its timing by default, and the SDF that the flow wrote for the gate-level runs gave them zero delay. The reset test therefore saw rst_n reach the requests in the delay of the synchroniser and the port buffers alone (0.93 ns at the slow corner).
+flow/report.tcl enables the arcs before it writes the SDF of each corner, and only then, since in the timing report the clear paths from rst_n would take the requests' output delay on top of their max_delay. The reset test runs with the slow and the fast corner's delays. It counts an unknown output from 3 ns after rst_n first falls, and a request away from its reset value when rst_n rises again, and it asserts reset at ten points of a conversion so that every request leaves its reset value before one of them. rst_n falling to the last request at its reset value took 1.898 ns at the slow corner and 0.773 ns at the fast one.
+Icarus takes a dot in an SDF instance name for a level of hierarchy even when it is escaped, so flow/run.tcl replaces the dots in the names of the request flip-flops (`request[7].high.flop`) in both the netlist and the SDF.

@@ -15,7 +15,7 @@ module snocycle_tb;
     // clocks from the edge that ends tracking to the edge that raises valid
     localparam int LATENCY = 42;
     // the wake budget, 4 us at 24 MHz
-    localparam int WAKE_CLOCKS = 96;
+    localparam int WAKE_BUDGET = 96;
 
     // threshold shifts by Vref/8, as bits: ideal, both up, both down, apart, together
     localparam logic [CONFIGS-1:0] MOVED = 5'b11110;
@@ -168,8 +168,8 @@ module snocycle_tb;
                 if (pd_high_clocks > 3 && requests !== held)
                     fail($sformatf("config %0d: requests change with pd high for %0d clocks", i, pd_high_clocks));
 
-                if (i == 0 && stage == 2 && !woken && !pd && pd_low_clocks > WAKE_CLOCKS) begin
-                    fail($sformatf("no valid within %0d clocks of pd falling", WAKE_CLOCKS));
+                if (i == 0 && stage == 2 && !woken && !pd && pd_low_clocks > WAKE_BUDGET) begin
+                    fail($sformatf("no valid within %0d clocks of pd falling", WAKE_BUDGET));
                     woken = 1'b1;
                 end
             end
@@ -244,7 +244,7 @@ module snocycle_tb;
             pd = 1'b0;
             clocks(1 + below(200));
         end
-        clocks(WAKE_CLOCKS + 10);
+        clocks(WAKE_BUDGET + 10);
 
         stage = 0;
         if (checked[1] < windows / 2)

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
+source [file join $root flow reports.tcl]
 set build [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : [file join $root build tb]}]
 file mkdir $build
 
@@ -15,26 +16,44 @@ foreach tool {iverilog vvp} {
     }
 }
 
+# runs a command and returns its output, with the CPU time of its children (bash's times) added
+# to ::cpu
+set cpu 0.0
+proc timed {args} {
+    set script {"$@" 2>&1; status=$?; times; exit $status}
+    set failed [catch {exec bash -c $script run {*}$args} output]
+    set lines [split $output \n]
+    set text [join [lrange $lines 0 end-2] \n]
+    if {[catch {reports::cpu_seconds [join [lrange $lines end-1 end] \n]} seconds]} {
+        return -code error $output
+    }
+    if {$failed} {
+        return -code error $text
+    }
+    set ::cpu [expr {$::cpu + $seconds}]
+    return $text
+}
+
 set sources [list [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv]]
 set figures {}
 foreach {top figure} {snocycle_tb failures reset_tb reset_unknowns} {
     set image [file join $build $top.vvp]
-    if {[catch {exec iverilog -g2012 -s $top -o $image [file join $root tb $top.sv] {*}$sources 2>@1} message]} {
+    if {[catch {timed iverilog -g2012 -s $top -o $image [file join $root tb $top.sv] {*}$sources} message]} {
         fail "$top does not build: $message"
     }
-    if {[catch {exec vvp -n $image} text]} {
+    if {[catch {timed vvp -n $image} text]} {
         fail "$top run failed: $text"
     }
     set channel [open [file join $build $top.log] w]
     puts $channel $text
     close $channel
-    set lines [regexp -all -inline -line "^$figure = (\\d+)\$" $text]
-    if {[llength $lines] != 2} {
-        fail "$top printed no single '$figure = N' line, see [file join $build $top.log]"
+    if {[catch {reports::count $text $figure} value]} {
+        fail "$top: $value, see [file join $build $top.log]"
     }
-    lappend figures $figure [lindex $lines 1]
+    lappend figures $figure $value
 }
 
 foreach {figure value} $figures {
     puts "$figure = $value"
 }
+puts [format "cpu_s = %.1f" $cpu]

@@ -34,6 +34,7 @@ module snocycle_control (
     // clocks from the fall of pd until the bias has settled; the slow speed cuts the bias
     // currents by eight and runs the clock eight times slower, so one count serves both
     localparam int WAKE_CLOCKS = 24;
+    localparam int WAKE_BITS = $clog2(WAKE_CLOCKS + 1);
 
     // request bit order, also the order of the output assignment below
     localparam int TRACK = 17, CH_CM = 16, CH_OUT = 15, CH_SUM = 14, C1_OUT = 13, C1_CM = 12,
@@ -46,16 +47,16 @@ module snocycle_control (
     logic        enable;
     logic [1:0]  power_down_sync;
     logic        power_down;
-    logic [4:0]  wake;
+    logic [WAKE_BITS-1:0] wake;
     logic        asleep;
     logic        armed;
     logic [3:0]  cycle, next_cycle;
     logic [1:0]  phase, next_phase;
     logic        decision_up, decision_down;
     logic        next_up, next_down;
-    logic        pending, first_pending;
+    logic        pending, first_pending, last_pending;
     logic signed [12:0] acc, next_acc;
-    logic [17:0] requests;
+    logic [17:0] requests, next_requests;
 
     // reset asserts at once and releases on a clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -75,8 +76,8 @@ module snocycle_control (
     // power-down acts as en low, and for WAKE_CLOCKS after it as well
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)         wake <= '0;
-        else if (power_down)  wake <= 5'(WAKE_CLOCKS);
-        else if (wake != '0)  wake <= wake - 5'd1;
+        else if (power_down)  wake <= WAKE_BITS'(WAKE_CLOCKS);
+        else if (wake != '0)  wake <= wake - 1'b1;
     assign asleep = power_down || wake != '0;
     assign enable = enable_sync[1] && !asleep;
 
@@ -143,7 +144,6 @@ module snocycle_control (
         return r;
     endfunction
 
-    // every request comes straight from its own flip-flop
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             cycle <= 4'd11;
@@ -152,8 +152,8 @@ module snocycle_control (
             decision_down <= 1'b0;
             pending <= 1'b0;
             first_pending <= 1'b0;
+            last_pending <= 1'b0;
             acc <= '0;
-            requests <= decode(4'd11, 2'd0, 1'b0, 1'b0);
         end else begin
             cycle <= next_cycle;
             phase <= next_phase;
@@ -161,20 +161,44 @@ module snocycle_control (
             decision_down <= next_down;
             pending <= strobed;
             first_pending <= strobed && cycle == 4'd0;
+            last_pending <= strobed && cycle == 4'd10;
             acc <= next_acc;
-            // in power-down every request holds the reset pattern, so the phase generator is static
-            requests <= asleep ? decode(4'd11, 2'd0, 1'b0, 1'b0)
-                               : decode(next_cycle, next_phase, next_up, next_down);
         end
 
-    // code and valid for one clock from c11 p2, once the last decision is added
+    // in power-down every request holds the reset pattern, so the phase generator is static
+    localparam logic [17:0] AT_RESET = decode(4'd11, 2'd0, 1'b0, 1'b0);
+    assign next_requests = asleep ? AT_RESET : decode(next_cycle, next_phase, next_up, next_down);
+
+    // every request comes from its own flip-flop, which synthesis would otherwise share between
+    // equal requests (track and idle, ch_out and c1_out). A request that is high at reset stores
+    // its complement in an sg13g2_dfrbp_1 and leaves from Q_N, because a mapped set flip-flop
+    // adds an inverter after Q and arrives last; the Q_N stage is the same inverter as the Q
+    // stage of sg13g2_dfrbpq_1 that drives the other requests.
+`ifdef SYNTHESIS
+    for (genvar n = 0; n < 18; n++) begin : request
+        if (AT_RESET[n]) begin : high
+            (* keep *) sg13g2_dfrbp_1 flop (.CLK(clk), .RESET_B(reset_n), .D(!next_requests[n]),
+                                            .Q(), .Q_N(requests[n]));
+        end else begin : low
+            (* keep *) sg13g2_dfrbpq_1 flop (.CLK(clk), .RESET_B(reset_n), .D(next_requests[n]),
+                                             .Q(requests[n]));
+        end
+    end
+`else
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) requests <= AT_RESET;
+        else          requests <= next_requests;
+`endif
+
+    // code and valid for one clock from c11 p2, once the decision of c10 is added; a dip of en
+    // also reaches c11 with a decision pending, but with only part of the conversion behind it
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             code <= '0;
             valid <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (enable && cycle == LAST_CYCLE && phase == 2'd0 && pending) begin
+            if (enable && last_pending) begin
                 code <= clip(next_acc);
                 valid <= 1'b1;
             end

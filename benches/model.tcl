@@ -32,15 +32,29 @@ if {$drive ni {bench phase}} {
     fail "SNOCYCLE_TRANSFER is '$drive', not bench or phase"
 }
 
-# clock, reference, and ch and the auto-zero hold capacitors as drawn
-set tclk 41.6667e-9
+# clocks, reference, and ch as drawn
+set periods {fast 41.6667e-9 slow 333.333e-9}
+set tclk [dict get $periods fast]
 set vref 1.0
 set cap 1.0e-12
-set az_cap 0.5e-12
 
-# linear settling starts after the switches have turned on (6 ns budget at ss_cold) and ends when
-# the early groups open (0.5 ns before the edge); slewing is modelled on its own
-set settle_time [expr {$tclk - 6.5e-9}]
+# the speeds to model: the model bench runs at 500 kS/s, convert's inputs at their own speed
+set speeds fast
+if {$cases_mode} {
+    if {[catch {set cases [measure::read_cases $env(SNOCYCLE_MODEL_INPUTS)]} message]} {
+        fail $message
+    }
+    set speeds {}
+    foreach case $cases {
+        lassign $case x speed
+        if {$speed ni {fast slow}} {
+            fail "input $x has speed '$speed', not fast or slow"
+        }
+        if {$speed ni $speeds} {
+            lappend speeds $speed
+        }
+    }
+}
 
 # transfer runs, each an input and a decision for the p4 of every cycle that runs
 # the full-scale runs end with a large step in c9 p4 for the slew rate and a step past the rails in
@@ -51,7 +65,59 @@ set transfer_runs {
     middle 0.1 zzpz
 }
 set first_p4 14
-set hold 100e-9
+# every phase from c0 p4 on is held long enough to settle fully at its speed
+set holds {fast 100e-9 slow 400e-9}
+
+# switch timing and the auto-zero noise first, from the requests of c0 p2 to c1 p4
+if {[catch {set states [model_decks::sequence $root $work ppppp 18]} message]} {
+    fail "switch sequence of the timing run: $message"
+}
+set az_index [lsearch $model_decks::groups az]
+if {[string index [lindex $states 12] $az_index] != 1 || [string index [lindex $states 13] $az_index] != 0} {
+    fail "the auto-zero does not open at the edge that starts c0 p3"
+}
+set timing_states [lrange $states 12 18]
+set timing_deck [file join $work model_timing.sp]
+set noise_deck [file join $work model_az_noise.sp]
+if {[catch {
+    deck::write $timing_deck [model_decks::phase_timing $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        $timing_states $tclk $vdd $env(SIGNOFF_DVDD)]
+    deck::write $noise_deck [model_decks::az_noise $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [lindex $states 12]]
+} message]} {
+    fail "timing and noise decks: $message"
+}
+
+# the decks write their data files where they run
+proc run_decks {decks} {
+    global work root jobs
+    cd $work
+    set failed [deck::run_all $decks $jobs]
+    cd $root
+    if {[llength $failed] > 0} {
+        fail "[join [lmap deck $failed {file tail $deck}] {, }] failed, see the logs in $work"
+    }
+    foreach path $decks {
+        set log [deck::slurp "[file rootname $path].log"]
+        if {[regexp -line {^Warning from checkvalid.*$|^.*no such vector.*$} $log line]} {
+            fail "[file tail $path]: $line"
+        }
+    }
+}
+run_decks [list $timing_deck $noise_deck]
+
+proc block_log {name} {
+    global work
+    return [deck::slurp [file join $work "model_$name.log"]]
+}
+
+if {[catch {
+    set timing [model_decks::read_timing [block_log timing] $timing_states]
+    set noise_figures [measure::read_figures [block_log az_noise]]
+    set az_stored [expr {1e-6 * [model_decks::finite $noise_figures az_stored_uv]}]
+    set cpu_blocks [expr {[dict get $timing cpu] + [model_decks::finite $noise_figures cpu_s]}]
+} message]} {
+    fail "timing and noise figures: $message"
+}
 
 # block runs
 set decks {}
@@ -62,35 +128,22 @@ foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $until]
     lappend decks $path
 }
-foreach {name x decisions} $transfer_runs {
-    set last_edge [expr {$first_p4 + 4 * [string length $decisions] - 3}]
-    set edges [model_decks::edge_times $last_edge $tclk $first_p4 $hold]
-    if {[catch {set states [model_decks::sequence $root $work $decisions $last_edge]} message]} {
-        fail "switch sequence of the $name run: $message"
-    }
-    set path [file join $work model_transfer_$name.sp]
-    deck::write $path [model_decks::transfer $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        $x $decisions $states $edges $first_p4 $vdd $drive $env(SIGNOFF_DVDD) $tclk]
-    lappend decks $path
-}
-# the decks write their data files where they run
-cd $work
-set failed [deck::run_all $decks $jobs]
-cd $root
-if {[llength $failed] > 0} {
-    fail "[join [lmap deck $failed {file tail $deck}] {, }] failed, see the logs in $work"
-}
-foreach path $decks {
-    set log [deck::slurp "[file rootname $path].log"]
-    if {[regexp -line {^Warning from checkvalid.*$|^.*no such vector.*$} $log line]} {
-        fail "[file tail $path]: $line"
+foreach speed $speeds {
+    set period [dict get $periods $speed]
+    foreach {name x decisions} $transfer_runs {
+        set last_edge [expr {$first_p4 + 4 * [string length $decisions] - 3}]
+        set edges [model_decks::edge_times $last_edge $period $first_p4 [dict get $holds $speed]]
+        if {[catch {set states [model_decks::sequence $root $work $decisions $last_edge]} message]} {
+            fail "switch sequence of the $name run: $message"
+        }
+        set path [file join $work model_transfer_[expr {$speed eq "fast" ? $name : "${name}_slow"}].sp]
+        deck::write $path [model_decks::transfer $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+            $x $decisions $states $edges $first_p4 $vdd $drive $env(SIGNOFF_DVDD) $period \
+            [expr {$speed eq "slow"}] $timing]
+        lappend decks $path
     }
 }
-
-proc block_log {name} {
-    global work
-    return [deck::slurp [file join $work "model_$name.log"]]
-}
+run_decks $decks
 
 if {[catch {
     set ota [measure::read_figures [block_log ota]]
@@ -99,92 +152,125 @@ if {[catch {
     set az_ratio [measure::figure $ota az_gm_ratio]
 
     set loop [measure::read_figures [block_log loop]]
-    set tau [expr {1e-9 * [measure::figure $loop tau_p4_fast_ns]}]
     set pm_p4 [measure::figure $loop pm_p4_fast_deg]
 
     set comparator [measure::read_figures [block_log comparator]]
     set th_hi [expr {1e-3 * [measure::figure $comparator th_hi_mv]}]
     set th_lo [expr {1e-3 * [measure::figure $comparator th_lo_mv]}]
 
-    set cpu_blocks [expr {[measure::figure $ota cpu_s] + [measure::figure $loop cpu_s] + [measure::figure $comparator cpu_s]}]
-    foreach {name x decisions} $transfer_runs {
-        set run [model_decks::read_transfer [block_log transfer_$name] [string length $decisions]]
-        dict set run x $x
-        dict set run decisions [string map {p {1 } z {0 } n {-1 }} $decisions]
-        dict set transfers $name $run
-        set cpu_blocks [expr {$cpu_blocks + [dict get $run cpu]}]
+    set cpu_blocks [expr {$cpu_blocks + [measure::figure $ota cpu_s] + [measure::figure $loop cpu_s] + [measure::figure $comparator cpu_s]}]
+    foreach speed $speeds {
+        dict set taus $speed [expr {1e-9 * [measure::figure $loop tau_p4_${speed}_ns]}]
+        foreach {name x decisions} $transfer_runs {
+            set run [model_decks::read_transfer [block_log transfer_[expr {$speed eq "fast" ? $name : "${name}_slow"}]] \
+                [string length $decisions]]
+            dict set run x $x
+            dict set run decisions [string map {p {1 } z {0 } n {-1 }} $decisions]
+            dict set transfers $speed $name $run
+            set cpu_blocks [expr {$cpu_blocks + [dict get $run cpu]}]
+        }
     }
 } message]} {
     fail "block run figures: $message"
 }
 
-if {$output_noise <= 0 || $tau <= 0 || $az_ratio <= 0 || $az_ratio >= 1} {
-    fail "block figures out of range: output noise $output_noise V, tau $tau s, gm ratio $az_ratio"
+dict for {speed tau} $taus {
+    if {$tau <= 0} {
+        fail "the $speed time constant is $tau s"
+    }
+}
+if {$output_noise <= 0 || $az_stored <= 0 || $az_ratio <= 0 || $az_ratio >= 1} {
+    fail "block figures out of range: output noise $output_noise V, stored auto-zero noise $az_stored V, gm ratio $az_ratio"
 }
 
-# sampling and bit-cycle transfer, from residues that are held long enough to settle
-set pairs {}
-set points {}
-set transfer_cm 0.0
-dict for {name run} $transfers {
-    set transfer_cm [expr {max($transfer_cm, abs([dict get $run cm]))}]
-    set held [dict get $run held]
-    lappend pairs [list [expr {[dict get $run x] * $vref}] [lindex $held 0]]
-    lappend points {*}[model_fit::run_points $held [dict get $run decisions] $vref]
-}
-
+# sampling and bit-cycle transfer of each speed, from residues that are held long enough to settle;
 # slewing in the large c9 p4 steps, the swing where c10 p4 drives past the rails
-set rise [dict get $transfers rise]
-set fall [dict get $transfers fall]
-set slew_rise [dict get $rise rise]
-set slew_fall [expr {-[dict get $fall fall]}]
-set swing_hi [lindex [dict get $rise held] 10]
-set swing_lo [lindex [dict get $fall held] 10]
-if {[catch {
-    set sampling [model_fit::sampling $pairs]
-    set transfer [model_fit::transfer $points $vref]
-    set slew [model_fit::slew [dict get $rise rise] [dict get $fall fall]]
-} message]} {
-    fail "transfer fit: $message"
+# linear settling starts after the switches have turned on (6 ns budget at ss_cold) and ends when
+# the early groups open (0.5 ns before the edge); slewing is modelled on its own
+foreach speed $speeds {
+    set pairs {}
+    set points {}
+    set transfer_cm 0.0
+    dict for {name run} [dict get $transfers $speed] {
+        set transfer_cm [expr {max($transfer_cm, abs([dict get $run cm]))}]
+        set held [dict get $run held]
+        lappend pairs [list [expr {[dict get $run x] * $vref}] [lindex $held 0]]
+        lappend points {*}[model_fit::run_points $held [dict get $run decisions] $vref]
+    }
+    set rise [dict get $transfers $speed rise]
+    set fall [dict get $transfers $speed fall]
+    set tau [dict get $taus $speed]
+    set settle_time [expr {[dict get $periods $speed] - 6.5e-9}]
+    if {[catch {
+        set sampling [model_fit::sampling $pairs]
+        set transfer [model_fit::transfer $points $vref]
+        set slew [model_fit::slew [dict get $rise rise] [dict get $fall fall]]
+    } message]} {
+        fail "$speed transfer fit: $message"
+    }
+
+    # bound on the fractional code against the transistors: the model meets each held V0 within the
+    # sampling fit's worst residual and each later residue within the transfer fit's, plus three times
+    # its own settling error at the largest p4 step; an error in Vn reaches the code halved n times
+    set settle_error [expr {abs(0.87 - [model_fit::settle 0.87 0.0 $tau $slew $settle_time])}]
+    set cycle_error [expr {[dict get $transfer residual] + 3.0 * $settle_error}]
+
+    dict set fits $speed [dict create sampling $sampling transfer $transfer slew $slew tau $tau \
+        settle_time $settle_time transfer_cm $transfer_cm points [llength $points] \
+        slew_rise [dict get $rise rise] slew_fall [expr {-[dict get $fall fall]}] \
+        swing_hi [lindex [dict get $rise held] 10] swing_lo [lindex [dict get $fall held] 10] \
+        residue_bound [model_fit::residue_bound [dict get $sampling residual] [lrepeat 10 $cycle_error] $vref]]
 }
 
-# noise: the sampled kT/C and p4 noise, and the auto-zero sample, both drawn once a conversion
-set noise_rms [model_fit::sampled_noise $temp $cap $output_noise]
-set az_noise_rms [model_fit::az_noise $temp $az_cap $az_ratio]
-
-# bound on the fractional code against the transistors: the model meets each held V0 within the
-# sampling fit's worst residual and each later residue within the transfer fit's, plus three times
-# its own settling error at the largest p4 step; an error in Vn reaches the code halved n times
-set settle_error [expr {abs(0.87 - [model_fit::settle 0.87 0.0 $tau $slew $settle_time])}]
-set cycle_error [expr {[dict get $transfer residual] + 3.0 * $settle_error}]
-set residue_bound [model_fit::residue_bound [dict get $sampling residual] [lrepeat 10 $cycle_error] $vref]
+# noise: the kT/C of ch and three stored output samples a cycle, and the auto-zero's stored sample,
+# an ota input offset for the whole conversion
+set noise_ktc [model_fit::sampled_noise $temp $cap 0.0]
+set noise_rms [model_fit::sampled_noise $temp $cap $output_noise 3]
+set noise_cycles [expr {sqrt(max(0.0, $noise_rms * $noise_rms - $noise_ktc * $noise_ktc))}]
+set az_noise_rms [model_fit::az_noise $az_stored $az_ratio]
+set az_input [model_fit::offset_at_input $az_noise_rms]
 
 # model runs
-set parameters [list VREF $vref TH_HI $th_hi TH_LO $th_lo \
-    SAMPLE_ERROR [dict get $sampling error] SAMPLE_OFFSET [dict get $sampling offset] \
-    GAIN_ERROR [dict get $transfer gain] REF_ERROR [dict get $transfer reference] \
-    CUBIC [dict get $transfer cubic] INPUT_CUBIC [dict get $transfer input_cubic] OFFSET [dict get $transfer offset] \
-    FIRST_OFFSET [dict get $transfer first_offset] FIRST_GAIN [dict get $transfer first_gain] \
-    SWING_HI $swing_hi SWING_LO $swing_lo \
-    SLEW [expr {$slew * 1e-9}] TAU [expr {$tau * 1e9}] SETTLE_TIME [expr {$settle_time * 1e9}] \
-    SEED $seed TCLK [expr {$tclk * 1e9}]]
+proc parameters {speed} {
+    global fits vref th_hi th_lo seed periods
+    set fit [dict get $fits $speed]
+    set sampling [dict get $fit sampling]
+    set transfer [dict get $fit transfer]
+    return [list VREF $vref TH_HI $th_hi TH_LO $th_lo \
+        SAMPLE_ERROR [dict get $sampling error] SAMPLE_OFFSET [dict get $sampling offset] \
+        GAIN_ERROR [dict get $transfer gain] REF_ERROR [dict get $transfer reference] \
+        CUBIC [dict get $transfer cubic] INPUT_CUBIC [dict get $transfer input_cubic] OFFSET [dict get $transfer offset] \
+        FIRST_OFFSET [dict get $transfer first_offset] FIRST_GAIN [dict get $transfer first_gain] \
+        SWING_HI [dict get $fit swing_hi] SWING_LO [dict get $fit swing_lo] \
+        SLEW [expr {[dict get $fit slew] * 1e-9}] TAU [expr {[dict get $fit tau] * 1e9}] \
+        SETTLE_TIME [expr {[dict get $fit settle_time] * 1e9}] \
+        SEED $seed TCLK [expr {[dict get $periods $speed] * 1e9}]]
+}
 
 if {$cases_mode} {
-    # the convert bench asks for its own dc inputs alone, noise-free and at the fast speed's parameters
-    set cases [lmap case [measure::read_cases $env(SNOCYCLE_MODEL_INPUTS)] {lindex $case 0}]
-    set plan [list cases $cases 0.0 0.0]
+    # convert's own dc inputs, noise-free, each speed with its own parameters
+    set plan {}
+    foreach speed $speeds {
+        set inputs {}
+        foreach case $cases {
+            if {[lindex $case 1] eq $speed} {
+                lappend inputs [lindex $case 0]
+            }
+        }
+        lappend plan cases_$speed $speed $inputs 0.0 0.0
+    }
 } else {
     set overrange [lmap case [measure::read_cases [file join $root tests cases overrange_inputs.txt]] {lindex $case 0}]
-    set plan [list ramp [linearity::ramp 1024 64] 0.0 0.0 \
-        sine [linearity::sine 4096 2039 -0.5] $noise_rms $az_noise_rms \
-        overrange $overrange 0.0 0.0]
+    set plan [list ramp fast [linearity::ramp 1024 64] 0.0 0.0 \
+        sine fast [linearity::sine 4096 2039 -0.5] $noise_rms $az_noise_rms \
+        overrange fast $overrange 0.0 0.0]
 }
 set runs {}
-foreach {run inputs noise az_noise} $plan {
+foreach {run speed inputs noise az_noise} $plan {
     set inputs_$run $inputs
     deck::write [file join $work model_${run}_inputs.txt] [join $inputs "\n"]
     set command [list iverilog -g2012 -s snocycle_model_run -o [file join $work model_$run.vvp]]
-    foreach {name value} [list {*}$parameters NOISE_RMS $noise AZ_NOISE_RMS $az_noise] {
+    foreach {name value} [list {*}[parameters $speed] NOISE_RMS $noise AZ_NOISE_RMS $az_noise] {
         lappend command -P snocycle_model_run.$name=$value
     }
     lappend command [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv]
@@ -193,7 +279,7 @@ foreach {run inputs noise az_noise} $plan {
     }
     lappend runs $run [open [list | vvp -n [file join $work model_$run.vvp] \
         +inputs=[file join $work model_${run}_inputs.txt] +codes=[file join $work model_${run}_codes.txt] \
-        {*}[expr {$run in {cases overrange} ? "+details=[file join $work model_${run}_details.txt]" : ""}] 2>@1] r]
+        {*}[expr {$run ni {ramp sine} ? "+details=[file join $work model_${run}_details.txt]" : ""}] 2>@1] r]
 }
 foreach {run channel} $runs {
     set text [read $channel]
@@ -227,7 +313,18 @@ proc details {run} {
 }
 
 if {$cases_mode} {
-    if {[catch {set conversions [details cases]} message]} {
+    # back in the order of the inputs
+    if {[catch {
+        foreach speed $speeds {
+            set done_$speed [details cases_$speed]
+        }
+        set conversions {}
+        foreach case $cases {
+            set speed [lindex $case 1]
+            lappend conversions [lindex [set done_$speed] 0]
+            set done_$speed [lrange [set done_$speed] 1 end]
+        }
+    } message]} {
         fail $message
     }
 } else {
@@ -268,33 +365,51 @@ if {!$cases_mode} {
 puts "noise_seed = $seed"
 puts [format "ota_gain_db = %.2f" $ota_gain_db]
 puts [format "pm_p4_deg = %.2f" $pm_p4]
-puts [format "tau_ns = %.3f" [expr {$tau * 1e9}]]
-puts [format "settle_time_ns = %.2f" [expr {$settle_time * 1e9}]]
-puts [format "slew_rise_v_per_us = %.1f" [expr {$slew_rise * 1e-6}]]
-puts [format "slew_fall_v_per_us = %.1f" [expr {$slew_fall * 1e-6}]]
-puts [format "slew_v_per_us = %.1f" [expr {$slew * 1e-6}]]
-puts [format "swing_hi_v = %.4f" $swing_hi]
-puts [format "swing_lo_v = %.4f" $swing_lo]
-puts [format "transfer_cm_mv = %.2f" [expr {$transfer_cm * 1e3}]]
-puts [format "sample_error_ppm = %.2f" [expr {[dict get $sampling error] * 1e6}]]
-puts [format "sample_offset_uv = %.2f" [expr {[dict get $sampling offset] * 1e6}]]
-puts [format "sample_residual_uv = %.2f" [expr {[dict get $sampling residual] * 1e6}]]
-puts [format "gain_error_ppm = %.2f" [expr {[dict get $transfer gain] * 1e6}]]
-puts [format "ref_error_ppm = %.2f" [expr {[dict get $transfer reference] * 1e6}]]
-puts [format "cubic_at_1v_uv = %.2f" [expr {[dict get $transfer cubic] * 1e6}]]
-puts [format "input_cubic_at_1v_uv = %.2f" [expr {[dict get $transfer input_cubic] * 1e6}]]
-puts [format "offset_uv = %.2f" [expr {[dict get $transfer offset] * 1e6}]]
-puts [format "first_offset_uv = %.2f" [expr {[dict get $transfer first_offset] * 1e6}]]
-puts [format "first_gain_ppm = %.2f" [expr {[dict get $transfer first_gain] * 1e6}]]
-puts [format "transfer_residual_uv = %.2f" [expr {[dict get $transfer residual] * 1e6}]]
-puts [format "transfer_points = %d" [llength $points]]
+puts [format "lead_ns = %.3f" [expr {[dict get $timing lead] * 1e9}]]
+puts [format "nonoverlap_ns = %.3f" [expr {[dict get $timing nonoverlap] * 1e9}]]
+puts [format "off_edge_ns = %.3f" [expr {[dict get $timing off_edge] * 1e9}]]
+puts [format "on_edge_ns = %.3f" [expr {[dict get $timing on_edge] * 1e9}]]
+foreach speed $speeds {
+    set fit [dict get $fits $speed]
+    set sampling [dict get $fit sampling]
+    set transfer [dict get $fit transfer]
+    set suffix [expr {$speed eq "fast" ? "" : "_$speed"}]
+    foreach {name value} [list \
+        tau_ns [format %.3f [expr {[dict get $fit tau] * 1e9}]] \
+        settle_time_ns [format %.2f [expr {[dict get $fit settle_time] * 1e9}]] \
+        slew_rise_v_per_us [format %.1f [expr {[dict get $fit slew_rise] * 1e-6}]] \
+        slew_fall_v_per_us [format %.1f [expr {[dict get $fit slew_fall] * 1e-6}]] \
+        slew_v_per_us [format %.1f [expr {[dict get $fit slew] * 1e-6}]] \
+        swing_hi_v [format %.4f [dict get $fit swing_hi]] \
+        swing_lo_v [format %.4f [dict get $fit swing_lo]] \
+        transfer_cm_mv [format %.2f [expr {[dict get $fit transfer_cm] * 1e3}]] \
+        sample_error_ppm [format %.2f [expr {[dict get $sampling error] * 1e6}]] \
+        sample_offset_uv [format %.2f [expr {[dict get $sampling offset] * 1e6}]] \
+        sample_residual_uv [format %.2f [expr {[dict get $sampling residual] * 1e6}]] \
+        gain_error_ppm [format %.2f [expr {[dict get $transfer gain] * 1e6}]] \
+        ref_error_ppm [format %.2f [expr {[dict get $transfer reference] * 1e6}]] \
+        cubic_at_1v_uv [format %.2f [expr {[dict get $transfer cubic] * 1e6}]] \
+        input_cubic_at_1v_uv [format %.2f [expr {[dict get $transfer input_cubic] * 1e6}]] \
+        offset_uv [format %.2f [expr {[dict get $transfer offset] * 1e6}]] \
+        first_offset_uv [format %.2f [expr {[dict get $transfer first_offset] * 1e6}]] \
+        first_gain_ppm [format %.2f [expr {[dict get $transfer first_gain] * 1e6}]] \
+        transfer_residual_uv [format %.2f [expr {[dict get $transfer residual] * 1e6}]] \
+        transfer_points [dict get $fit points] \
+        residue_bound_lsb [format %.4f [dict get $fit residue_bound]]] {
+        puts "$name$suffix = $value"
+    }
+}
 puts [format "th_hi_mv = %.2f" [expr {$th_hi * 1e3}]]
 puts [format "th_lo_mv = %.2f" [expr {$th_lo * 1e3}]]
+puts [format "noise_ktc_uv = %.2f" [expr {$noise_ktc * 1e6}]]
 puts [format "output_noise_uv = %.2f" [expr {$output_noise * 1e6}]]
+puts [format "noise_cycles_uv = %.2f" [expr {$noise_cycles * 1e6}]]
 puts [format "noise_uv = %.2f" [expr {$noise_rms * 1e6}]]
+puts [format "az_stored_uv = %.2f" [expr {$az_stored * 1e6}]]
 puts [format "az_gm_ratio = %.4f" $az_ratio]
 puts [format "az_noise_uv = %.2f" [expr {$az_noise_rms * 1e6}]]
-puts [format "residue_bound_lsb = %.4f" $residue_bound]
+puts [format "az_input_uv = %.2f" [expr {$az_input * 1e6}]]
+puts [format "noise_total_uv = %.2f" [expr {1e6 * sqrt($noise_rms * $noise_rms + $az_input * $az_input)}]]
 
 if {$cases_mode} {
     set index 0

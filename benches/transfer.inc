@@ -1,5 +1,6 @@
 * residue loop with its bias, references, input and comparator load; the including deck sets
-* vin_diff, drives every switch group and its complement, and holds strobe low
+* vin_diff and slow_on (1 for the slow speed), drives every switch group and its complement, and
+* holds strobe low
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -7,10 +8,10 @@ vdvdd dvdd 0 {dvdd}
 .param supply_ramp=40n ramp_from=1
 .include $ROOT/benches/sources.inc
 
-* fast speed
-vslow_src slow_s 0 0
+* speed
+vslow_src slow_s 0 {slow_on*vdd}
 rslow slow_s slow 50
-vslowb_src slow_b_s 0 {vdd}
+vslowb_src slow_b_s 0 {(1-slow_on)*vdd}
 rslowb slow_b_s slow_b 50
 
 .include $ROOT/cells/loop.sp

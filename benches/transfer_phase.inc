@@ -1,6 +1,6 @@
 * the whole converter without its logic, for the model's transfer runs with drive phase: the
-* including deck sets vin_diff, drives clk and the inputs of the request drivers (ctl_*_a), and the
-* comparators decide unheard
+* including deck sets vin_diff and slow_on, drives clk and the inputs of the request drivers
+* (ctl_*_a), and the comparators decide unheard
 
 * supplies
 vavdd avdd_s 0 pwl(0 0 40n {vdd})
@@ -10,8 +10,8 @@ rdvdd dvdd_s dvdd 0.2
 .param supply_ramp=40n ramp_from=0
 .include $ROOT/benches/sources.inc
 
-* fast speed
-vslow_src slow_s 0 0
+* speed
+vslow_src slow_s 0 {slow_on*dvdd}
 rslow slow_s slow_req 50
 rclk clk_s clk 50
 vpd_src pd 0 0

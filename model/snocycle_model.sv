@@ -9,7 +9,8 @@ module snocycle_model #(
     parameter real SAMPLE_OFFSET = 0.0,
     // bit cycle, Vn = (1 - GAIN_ERROR) (2 V(n-1) - d VREF) + REF_ERROR d VREF + CUBIC Vn^3
     // + INPUT_CUBIC V(n-1)^3 + OFFSET, and FIRST_OFFSET + FIRST_GAIN V0 more in c1, where c1 took
-    // V0 with its b plate at vcm
+    // V0 with its b plate at vcm; the auto-zero sample vaz at the ota input adds vaz to V0 and 2 vaz
+    // to every Vn
     parameter real GAIN_ERROR = 0.0,
     parameter real REF_ERROR = 0.0,
     parameter real CUBIC = 0.0,
@@ -98,7 +99,8 @@ module snocycle_model #(
     function automatic real transfer(input real doubled, input real d, input logic first);
         real linear, result, previous;
         previous = 0.5 * (doubled + d * VREF);
-        linear = (1.0 - GAIN_ERROR) * doubled + REF_ERROR * d * VREF + OFFSET + INPUT_CUBIC * previous * previous * previous;
+        linear = (1.0 - GAIN_ERROR) * doubled + REF_ERROR * d * VREF + OFFSET + 2.0 * az_sample
+            + INPUT_CUBIC * previous * previous * previous;
         if (first)
             linear += FIRST_OFFSET + FIRST_GAIN * 0.5 * (doubled + d * VREF);
         result = linear;
@@ -129,13 +131,14 @@ module snocycle_model #(
         cmp_lo = 1'b0;
     end
 
-    // the auto-zero leaves one noise sample on its hold capacitors for the whole conversion
+    // the auto-zero leaves one noise sample on its hold capacitors, an ota input offset for the
+    // whole conversion
     always @(negedge az_req)
         az_sample = AZ_NOISE_RMS * gaussian();
 
     // sampling, the input-referred noise with it
     always @(negedge track_req) begin
-        ch = vin + NOISE_RMS * gaussian() + az_sample;
+        ch = vin + NOISE_RMS * gaussian();
         first_flip = 1'b1;
         first_transfer = 1'b1;
         strobes = 0;
@@ -150,7 +153,7 @@ module snocycle_model #(
         end else if (ch_sum_req && ch_out_req) begin
             // ch flipped around the ota: V0 in c0 p4 and c1 p1, V(n-1) again in p3
             if (first_flip) begin
-                ch = (1.0 - SAMPLE_ERROR) * ch + SAMPLE_OFFSET;
+                ch = (1.0 - SAMPLE_ERROR) * ch + SAMPLE_OFFSET + az_sample;
                 first_flip = 1'b0;
             end
             out = settle(clip(ch), out);

@@ -7,10 +7,10 @@ namespace eval ::model_decks {
     # early groups switch a b plate or a summing node, and have no complement net
     variable early {ch_cm ch_sum c1_cm c1_sum c2_sum idle az}
 
-    # bench switch drive after the phase bench at tt, half swing to half swing: early groups open
-    # first, the others 0.76 ns later, and groups close 1.5 ns after the last has opened
-    # the gates open in 0.1 ns as the drivers turn them off and close in 0.5 ns, through 50 ohm,
-    # because slower edges move the charge that the switches inject and with it the fitted offsets
+    # bench switch drive where no timing run gives it, the phase bench at tt, half swing to half
+    # swing: early groups open first, the others 0.76 ns later, and groups close 1.5 ns after the
+    # last has opened; the pwl ramps take the full swing in off_edge and on_edge, through 50 ohm,
+    # because the gate edges move the charge that the switches inject and with it the fitted offsets
     variable lead 0.76e-9
     variable off_edge 0.1e-9
     variable on_edge 0.5e-9
@@ -18,9 +18,9 @@ namespace eval ::model_decks {
 }
 
 # a project deck as signoff runs it: its title, then the corner's models and the cells, then its
-# body; with until, the body ends at the first line that starts with it, and the deck prints its
-# cpu time and ends there
-proc ::model_decks::project {path root header netlist {until {}}} {
+# body; with until, the body ends at the first line that starts with it, the lines of control
+# follow, and the deck prints its cpu time and ends there
+proc ::model_decks::project {path root header netlist {until {}} {control {}}} {
     set lines [split [deck::expand $path $root] "\n"]
     set title [string trim [lindex $lines 0]]
     if {$title eq "" || [string index $title 0] in {. *}} {
@@ -38,7 +38,7 @@ proc ::model_decks::project {path root header netlist {until {}}} {
         if {[string first $until [lindex $body $last]] != 0} {
             error "[file tail $path] has no line '$until'"
         }
-        set body [list {*}[lrange $body 0 [expr {$last - 1}]] {*}[deck::cpu_lines] ".endc" ".end"]
+        set body [list {*}[lrange $body 0 [expr {$last - 1}]] {*}$control {*}[deck::cpu_lines] ".endc" ".end"]
     }
     return [join [list $title ".include $header" ".include $netlist" {*}$body] "\n"]
 }
@@ -75,14 +75,14 @@ proc ::model_decks::sequence {root work decisions last_edge} {
     return [read_sequence [exec vvp -n $image +decisions=$decisions +edges=$last_edge] $last_edge]
 }
 
-# pwl sources for every group and complement, edge k at the k-th time of edges; strobe stays low
-proc ::model_decks::group_sources {states edges vdd} {
+# pwl sources for every group and complement, edge k at the k-th time of edges, with the lead,
+# nonoverlap, off_edge and on_edge of timing where it has them; strobe stays low
+proc ::model_decks::group_sources {states edges vdd {timing {}}} {
     variable groups
     variable early
-    variable lead
-    variable off_edge
-    variable on_edge
-    variable nonoverlap
+    foreach name {lead off_edge on_edge nonoverlap} {
+        set $name [expr {[dict exists $timing $name] ? [dict get $timing $name] : [set [namespace current]::$name]}]
+    }
     set close_after [expr {$lead + $off_edge / 2 + $nonoverlap - $on_edge / 2}]
     if {[llength $states] != [llength $edges]} {
         error "[llength $states] request states against [llength $edges] edge times"
@@ -160,6 +160,121 @@ proc ::model_decks::request_sources {states edges dvdd tclk request_delay} {
     return $lines
 }
 
+# switch timing at the corner: the phase bench's circuit up to its control section, with its requests
+# from pwl sources through the request drivers in place of the logic, over the transitions between
+# states, which change at rising edges of the bench's own clock (edge k at k tclk, from k = 1)
+proc ::model_decks::phase_timing {root header netlist states tclk vdd dvdd} {
+    variable groups
+    variable early
+    set edges {}
+    for {set k 0} {$k < [llength $states]} {incr k} {
+        lappend edges [expr {$k * $tclk}]
+    }
+    set half [expr {$vdd / 2}]
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    set control [list ".control" "tran 10p [expr {[lindex $edges end] + 12e-9}] 0 0.5n"]
+    set printed {}
+    for {set k 1} {$k < [llength $states]} {incr k} {
+        set from [expr {[lindex $edges $k] + 0.5e-9}]
+        set to [expr {$from + 12e-9}]
+        set index 0
+        foreach group $groups {
+            set before [string index [lindex $states $k-1] $index]
+            set after [string index [lindex $states $k] $index]
+            incr index
+            if {$group eq "strobe" || $before == $after} {
+                continue
+            }
+            set rise [expr {$after ? "rise" : "fall"}]
+            set fall [expr {$after ? "fall" : "rise"}]
+            lappend control "meas tran n_${k}_$group when v($group)=$half $rise=1 from=$from to=$to"
+            lappend printed n_${k}_$group
+            if {$group ni $early} {
+                lappend control "meas tran p_${k}_$group when v(${group}_b)=$half $fall=1 from=$from to=$to"
+                lappend printed p_${k}_$group
+            }
+            lassign [expr {$after ? [list $low $high] : [list $high $low]}] start end
+            lappend control "meas tran e_${k}_$group trig v($group) val=$start $rise=1 td=$from targ v($group) val=$end $rise=1 td=$from"
+            lappend printed e_${k}_$group
+        }
+    }
+    foreach name $printed {
+        lappend control "print $name"
+    }
+    set text [project [file join $root benches phase.sp] $root $header $netlist ".control" $control]
+    set pattern {(?n)^\.include\s+control\.inc\s*$}
+    if {![regexp $pattern $text]} {
+        error "phase.sp no longer includes control.inc, where the requests are driven"
+    }
+    set requests [lrange [request_sources $states $edges $dvdd $tclk 1.39e-9] 1 end]
+    set drive [join [list \
+        ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        [deck::expand [file join $root benches drivers.inc] $root] {*}$requests] "\n"]
+    return [regsub $pattern $text [string map {\\ \\\\ & \\&} $drive]]
+}
+
+# lead, non-overlap and gate edges from the phase_timing figures, in s: the lead is the least time
+# from the last early group to open to the first normal gate to start opening, the non-overlap the
+# least time from the last switch to open to the first to close, and each edge the mean 10 to 90 %
+# time of the turning-off and of the turning-on nmos gates, stretched to the full swing of a pwl ramp
+proc ::model_decks::read_timing {text states} {
+    variable groups
+    variable early
+    set figures [measure::read_figures $text]
+    set lead {}
+    set nonoverlap {}
+    set off_edges {}
+    set on_edges {}
+    for {set k 1} {$k < [llength $states]} {incr k} {
+        set early_off {}
+        set normal_off {}
+        set last_off {}
+        set first_on {}
+        set index 0
+        foreach group $groups {
+            set before [string index [lindex $states $k-1] $index]
+            set after [string index [lindex $states $k] $index]
+            incr index
+            if {$group eq "strobe" || $before == $after} {
+                continue
+            }
+            set times [list [finite $figures n_${k}_$group]]
+            if {$group ni $early} {
+                lappend times [finite $figures p_${k}_$group]
+            }
+            set edge [expr {[finite $figures e_${k}_$group] / 0.8}]
+            if {$after} {
+                lappend first_on [tcl::mathfunc::min {*}$times]
+                lappend on_edges $edge
+            } else {
+                lappend last_off [tcl::mathfunc::max {*}$times]
+                lappend off_edges $edge
+                if {$group in $early} {
+                    lappend early_off [lindex $times 0]
+                } else {
+                    lappend normal_off [tcl::mathfunc::min {*}$times]
+                }
+            }
+        }
+        if {[llength $early_off] > 0 && [llength $normal_off] > 0} {
+            lappend lead [expr {[tcl::mathfunc::min {*}$normal_off] - [tcl::mathfunc::max {*}$early_off]}]
+        }
+        if {[llength $last_off] > 0 && [llength $first_on] > 0} {
+            lappend nonoverlap [expr {[tcl::mathfunc::min {*}$first_on] - [tcl::mathfunc::max {*}$last_off]}]
+        }
+    }
+    foreach {name values} [list lead $lead nonoverlap $nonoverlap "turn-off edge" $off_edges "turn-on edge" $on_edges] {
+        if {[llength $values] == 0} {
+            error "the timing run has no $name"
+        }
+    }
+    return [dict create lead [tcl::mathfunc::min {*}$lead] nonoverlap [tcl::mathfunc::min {*}$nonoverlap] \
+        off_edge [expr {[::tcl::mathop::+ {*}$off_edges] / [llength $off_edges]}] \
+        on_edge [expr {[::tcl::mathop::+ {*}$on_edges] / [llength $on_edges]}] \
+        cpu [finite $figures cpu_s]]
+}
+
 # edge times: reset, the synchronisers, c11 and c0 p1 to p3 at the clock of operation, then every
 # phase from c0 p4 on held for hold seconds, so that each transfer is settled
 proc ::model_decks::edge_times {last_edge tclk first_held hold} {
@@ -177,9 +292,10 @@ proc ::model_decks::edge_times {last_edge tclk first_held hold} {
 # one conversion of the loop with bench-set decisions, up to the p4 of the last decision: the residue
 # held at the end of c0 p4 and of each cn p4, the output common mode after c0 p4, and the steepest
 # rise and fall of the output in c9 p4 once its switches have settled
-# with drive bench the switch gates follow pwl sources; with drive phase the phase generator makes
-# them from the requests, through the conversion benches' request drivers, and the comparators strobe
-proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd {drive bench} {dvdd 1.2} {tclk 41.6667e-9}} {
+# with drive bench the switch gates follow pwl sources with the lead, non-overlap and edges of
+# timing; with drive phase the phase generator makes them from the requests, through the conversion
+# benches' request drivers, and the comparators strobe
+proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd {drive bench} {dvdd 1.2} {tclk 41.6667e-9} {slow 0} {timing {}}} {
     set cycles [string length $decisions]
     if {[llength $edges] != $first_p4 + 4 * $cycles - 2} {
         error "[llength $edges] edges do not end the p4 of decision [expr {$cycles - 1}]"
@@ -188,7 +304,7 @@ proc ::model_decks::transfer {root header netlist x decisions states edges first
         set outp outp
         set outn outn
         set circuit [list [deck::expand [file join $root benches transfer.inc] $root] \
-            {*}[group_sources $states $edges $vdd]]
+            {*}[group_sources $states $edges $vdd $timing]]
     } elseif {$drive eq "phase"} {
         # the requests reach their pins about 1.5 ns after the clock's half swing, as in convert
         set outp xconverter.outp
@@ -223,13 +339,31 @@ proc ::model_decks::transfer {root header netlist x decisions states edges first
         }
     }
     lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
-    return [join [list "gain-of-two transfer, input $x, decisions $decisions" \
+    return [join [list "gain-of-two transfer, input $x, decisions $decisions[expr {$slow ? ", slow" : ""}]" \
         ".include $header" ".include $netlist" \
         "* without the shunt the operating point meets a singular matrix and needs gmin stepping" \
         ".option rshunt=1e12" \
-        ".param vin_diff=$x" \
+        ".param vin_diff=$x slow_on=$slow" \
         {*}$circuit \
         {*}$control] "\n"]
+}
+
+# noise that the auto-zero leaves on its hold capacitors, from a .noise of the loop bench's circuit
+# with every group held as in bits, c0 p2 for the last phase before az opens, where the ota sits in
+# unity feedback through its aux pair; the bench's inductors set only the operating point
+# klu must stay out of this deck, because ngspice's .noise fails with it
+proc ::model_decks::az_noise {root header netlist bits} {
+    variable groups
+    set control [list ".control"]
+    foreach group $groups bit [split $bits {}] {
+        if {$group ne "strobe"} {
+            lappend control "alter vs_$group dc=$bit"
+        }
+    }
+    lappend control "noise v(azp,azn) vprp dec 20 1k 10g" \
+        "let az_stored_uv = 1e6*onoise_total" \
+        "print az_stored_uv"
+    return [project [file join $root benches loop.sp] $root $header $netlist ".control" $control]
 }
 
 # a figure that is one finite number; ngspice prints nan where a vector was empty

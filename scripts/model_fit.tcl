@@ -191,26 +191,37 @@ proc ::model_fit::settle {target start tau slew time} {
     return [expr {$target - $sign * $slew * $tau * exp(-($time - $slewing) / $tau)}]
 }
 
-# input-referred noise of one conversion: the kT/C of ch on both sides and the p4 output noise,
-# which p2 and p3 sample and each later cycle halves on its way back (1/4 + 1/16 + ... = 1/3)
-proc ::model_fit::sampled_noise {celsius cap output_noise} {
+# input-referred noise of one conversion: the kT/C of ch on both sides, and the output noise that
+# each of the samples a cycle stores (ch at the end of p1, c2 of p2, c1 of p3), which reaches the
+# next residue once each and the input halved once a cycle (1/4 + 1/16 + ... = 1/3)
+proc ::model_fit::sampled_noise {celsius cap output_noise {samples 3}} {
     variable boltzmann
-    numbers [list $celsius $cap $output_noise] "noise"
-    if {$cap <= 0 || $output_noise < 0} {
-        error "capacitance $cap F or output noise $output_noise V is out of range"
+    numbers [list $celsius $cap $output_noise $samples] "noise"
+    if {$cap <= 0 || $output_noise < 0 || $samples < 1} {
+        error "capacitance $cap F, output noise $output_noise V or $samples samples a cycle is out of range"
     }
     set kelvin [expr {$celsius + 273.15}]
-    return [expr {sqrt(2.0 * $boltzmann * $kelvin / $cap + 2.0 * $output_noise * $output_noise / 3.0)}]
+    return [expr {sqrt(2.0 * $boltzmann * $kelvin / $cap + $samples * $output_noise * $output_noise / 3.0)}]
 }
 
-# kT/C of both auto-zero hold capacitors, at the main input through the ratio of the pairs' gm
-proc ::model_fit::az_noise {celsius cap ratio} {
-    variable boltzmann
-    numbers [list $celsius $cap $ratio] "auto-zero noise"
-    if {$cap <= 0 || $ratio <= 0} {
-        error "capacitance $cap F or gm ratio $ratio is not positive"
+# the auto-zero's stored noise at the main input, through the ratio of the pairs' gm
+proc ::model_fit::az_noise {stored ratio} {
+    numbers [list $stored $ratio] "auto-zero noise"
+    if {$stored < 0 || $ratio <= 0} {
+        error "stored noise $stored V or gm ratio $ratio is out of range"
     }
-    return [expr {$ratio * sqrt(2.0 * $boltzmann * ($celsius + 273.15) / $cap)}]
+    return [expr {$ratio * $stored}]
+}
+
+# an offset vos at the ota input puts V0 at Vin + vos and adds 2 vos to every residue after it, so
+# it reaches the input as vos (1 + 2/2 + 2/4 + ... + 2/1024)
+proc ::model_fit::offset_at_input {offset} {
+    numbers [list $offset] "offset"
+    set sum 1.0
+    for {set n 1} {$n <= 10} {incr n} {
+        set sum [expr {$sum + 2.0 / (1 << $n)}]
+    }
+    return [expr {$offset * $sum}]
 }
 
 # worst difference in LSB between the model's fractional code and the transistors', from the

@@ -64,6 +64,36 @@ check drive_early_single {expr {[catch {pwl_of $lines ch_cm_b}] && ![catch {pwl_
 check drive_strobe_low {expr {"vg_strobe strobe_s 0 0" in $lines}} 1
 fails drive_unequal {model_decks::group_sources $two {0 10e-9} 3.3} "*against*"
 
+# the same drive with the timing of a run: lead 1 ns, non-overlap 2 ns, edges 0.2 and 0.4 ns
+set timed [model_decks::group_sources $two {0 10e-9 20e-9} 3.3 {lead 1e-9 nonoverlap 2e-9 off_edge 0.2e-9 on_edge 0.4e-9}]
+check timed_early_off_edge {lindex [pwl_of $timed ch_cm] 8} 20.2e-9 1e-18
+check timed_normal_off {lindex [pwl_of $timed track] 6} 21e-9 1e-18
+check timed_on {lindex [pwl_of $timed ch_out] 2} 22.9e-9 1e-18
+check timed_on_edge {lindex [pwl_of $timed ch_out] 4} 23.3e-9 1e-18
+
+# timing run: track opens 0.8 ns after ch_cm, ch_out closes 1.5 ns after track has opened, and in
+# the second transition ch_cm closes 1.1 ns after ch_out has opened, the smaller non-overlap
+set timing_states {110000000000000000 001000000000000000 110000000000000000}
+set timing [model_decks::read_timing [deck::slurp [file join $case_dir model_timing.log]] $timing_states]
+check timing_lead {dict get $timing lead} 0.8e-9 1e-15
+check timing_nonoverlap {dict get $timing nonoverlap} 1.1e-9 1e-15
+check timing_off_edge {dict get $timing off_edge} [expr {0.4e-9 / 3 / 0.8}] 1e-15
+check timing_on_edge {dict get $timing on_edge} 0.5e-9 1e-15
+check timing_cpu {dict get $timing cpu} 3
+set reversed [model_decks::read_timing [deck::slurp [file join $case_dir model_timing.log]] [lreverse $timing_states]]
+check timing_reversed_nonoverlap {dict get $reversed nonoverlap} [expr {32.1e-9 - 31.0e-9}] 1e-15
+fails timing_missing {model_decks::read_timing [deck::slurp [file join $case_dir model_timing_short.log]] $timing_states} "*p_2_track*"
+fails timing_garbled {model_decks::read_timing [deck::slurp [file join $case_dir model_timing_garbled.log]] $timing_states} "*e_1_track*"
+fails timing_no_lead {model_decks::read_timing [deck::slurp [file join $case_dir model_timing.log]] [lrange $timing_states 1 2]} "*no lead*"
+
+# the auto-zero noise deck holds every group of the given state in the loop bench and runs .noise
+set noise [split [model_decks::az_noise $root /run/header.spice /run/cells.spice 110001000110111010] "\n"]
+check az_noise_title {lindex $noise 0} [lindex [split [deck::slurp [file join $root benches loop.sp]] "\n"] 0]
+check az_noise_az_on {expr {"alter vs_az dc=1" in $noise && "alter vs_sense dc=1" in $noise && "alter vs_refresh dc=0" in $noise}} 1
+check az_noise_no_strobe {lsearch -glob $noise "alter vs_strobe*"} -1
+check az_noise_analysis {expr {[lsearch -exact $noise "noise v(azp,azn) vprp dec 20 1k 10g"] > [lsearch -exact $noise "alter vs_az dc=1"]}} 1
+check az_noise_no_klu {lsearch -glob $noise "*klu*"} -1
+
 # a transfer log: held residues, common mode, and the slopes of a run that reaches c9
 set run [model_decks::read_transfer [deck::slurp [file join $case_dir model_transfer.log]] 11]
 check transfer_held_count {llength [dict get $run held]} 11
@@ -90,7 +120,7 @@ proc meas_time {deck name} {
 check transfer_deck_v0 {meas_time $deck held_0} [expr {[lindex $edges 15] - 0.2e-9}] 1e-18
 check transfer_deck_v2 {meas_time $deck held_2} [expr {[lindex $edges 23] - 0.2e-9}] 1e-18
 check transfer_deck_stop {expr {"tran 5n [lindex $edges end]" in $deck}} 1
-check transfer_deck_input {expr {".param vin_diff=0.5" in $deck}} 1
+check transfer_deck_input {expr {".param vin_diff=0.5 slow_on=0" in $deck}} 1
 check transfer_deck_no_slope {lsearch -glob $deck "*slope_max*"} -1
 fails transfer_deck_edges {model_decks::transfer $root h n 0.5 pz $states $edges 14 3.3} "*do not end the p4 of decision 1*"
 

@@ -97,13 +97,22 @@ check settle_slower_is_worse {expr {[model_fit::settle 0.87 0 2e-9 75e6 20e-9] <
 fails settle_no_tau {model_fit::settle 0.5 0 0 150e6 20e-9} "*not positive*"
 fails settle_garbled {model_fit::settle 0.5V 0 2e-9 150e6 20e-9} "*no number*"
 
-# noise: kT/C of 1 pF at 300 K is 64.358 uV a side, of 0.5 pF 91.016 uV
+# noise: kT/C of 1 pF at 300 K is 64.358 uV a side; three stored samples a cycle give the output
+# noise itself at the input, two would give sqrt(2/3) of it
 check noise_ktc {model_fit::sampled_noise 26.85 1e-12 0.0} [expr {sqrt(2) * 64.358e-6}] 1e-9
-check noise_output_share {model_fit::sampled_noise -273.15 1e-12 300e-6} [expr {300e-6 * sqrt(2.0 / 3)}] 1e-12
-check noise_az {model_fit::az_noise 26.85 0.5e-12 0.1} [expr {0.1 * sqrt(2) * 91.016e-6}] 1e-10
-check noise_az_ratio_scales {expr {[model_fit::az_noise 27 0.5e-12 0.2] / [model_fit::az_noise 27 0.5e-12 0.1]}} 2.0 1e-12
+check noise_output_share {model_fit::sampled_noise -273.15 1e-12 300e-6} 300e-6 1e-12
+check noise_two_samples {model_fit::sampled_noise -273.15 1e-12 300e-6 2} [expr {300e-6 * sqrt(2.0 / 3)}] 1e-12
+check noise_az {model_fit::az_noise 563e-6 0.1} 56.3e-6 1e-12
+check noise_az_ratio_scales {expr {[model_fit::az_noise 500e-6 0.2] / [model_fit::az_noise 500e-6 0.1]}} 2.0 1e-12
 fails noise_no_cap {model_fit::sampled_noise 27 0 1e-4} "*out of range*"
-fails noise_az_garbled {model_fit::az_noise 27 0.5p 0.1} "*no number*"
+fails noise_no_samples {model_fit::sampled_noise 27 1e-12 1e-4 0} "*out of range*"
+fails noise_az_negative {model_fit::az_noise -1e-6 0.1} "*out of range*"
+fails noise_az_garbled {model_fit::az_noise 5u 0.1} "*no number*"
+
+# an ota offset reaches the input once through V0 and twice halved through each residue
+check offset_input {model_fit::offset_at_input 1e-6} [expr {1e-6 * (3.0 - 2.0 / 1024)}] 1e-15
+check offset_input_sign {model_fit::offset_at_input -2e-6} [expr {-2e-6 * (3.0 - 2.0 / 1024)}] 1e-15
+fails offset_input_garbled {model_fit::offset_at_input 1uV} "*no number*"
 
 # residue bound: 1 mV in V0 is 0.512 LSB, 1 mV in V1 half of it, in V10 1/1024 of it
 set zeros [lrepeat 10 0.0]

@@ -122,6 +122,8 @@ if {[catch {
 # block runs
 set decks {}
 # the comparator deck's delay rerun is left out, since the model takes the thresholds alone
+# every deck draws its own mismatch, so in a mismatch sample the thresholds come from a draw that is
+# independent of the loop's and of the transfer runs'
 foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
     set path [file join $work model_$name.sp]
     deck::write $path [model_decks::project [file join $root benches $name.sp] $root \

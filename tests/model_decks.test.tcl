@@ -122,6 +122,9 @@ check transfer_deck_v2 {meas_time $deck held_2} [expr {[lindex $edges 23] - 0.2e
 check transfer_deck_stop {expr {"tran 5n [lindex $edges end]" in $deck}} 1
 check transfer_deck_input {expr {".param vin_diff=0.5 slow_on=0" in $deck}} 1
 check transfer_deck_no_slope {lsearch -glob $deck "*slope_max*"} -1
+set slow_deck [split [model_decks::transfer $root /run/header.spice /run/cells.spice 0.5 pzn $states $edges 14 3.3 bench 1.2 333.333e-9 1] "\n"]
+check transfer_deck_slow {expr {".param vin_diff=0.5 slow_on=1" in $slow_deck}} 1
+check transfer_deck_slow_title {string match "*, slow" [lindex $slow_deck 0]} 1
 fails transfer_deck_edges {model_decks::transfer $root h n 0.5 pz $states $edges 14 3.3} "*do not end the p4 of decision 1*"
 
 # request sources: the clock rises in 1 ns at each edge and falls half a clock later; track rises

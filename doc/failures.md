@@ -203,3 +203,8 @@ The third attempt meets the row at both corners, but the phase generator's 172 t
 ## Solver check on the circuits with the new request drivers
 `make solver-check` (default `xtrtol=7 klu`) gave the same codes at ss_hot and ff_cold, supply power within 0.016 %, fractional codes within 0.0043 LSB at ss_hot and 0.0164 LSB at ff_cold, and residues before the strobes within 8.0 mV at ss_hot and 32.8 mV at ff_cold against 0.2 mV (0.30 and 0.036 mV once divided by 2^n). Two conversions took 487 s of CPU plain and 171 s with the setting at ss_hot, and 533 and 204 s at ff_cold.
 Plain extraction with `klu` alone, against the same plain reference, kept every residue before a strobe within 0.152 mV at ss_hot but gave 0.421 and 0.534 mV before the C10 strobe at ff_cold, with equal codes, power within 0.001 % and fractional codes within 0.0003 LSB. There a change in nothing but the linear solver's rounding is below 1 µV before the first strobes and doubles every cycle, so no setting that changes the arithmetic at all can be expected to hold 0.2 mV before the late strobes; the merged fingers, which are needed for the CPU budget and alone differed by 3.2 mV before the C10 strobe at ss_hot in the earlier run above, and `xtrtol=7` add to it. The setting stays, and the bound stays open in signoff/pending after three attempts: `xtrtol=7`, `xtrtol=7 klu` and the merged netlist alone.
+
+## Fractional code with the switch timing of the same corner
+The model's transfer runs now take their lead, non-overlap and gate edges from a short run of the phase bench's circuit at the same corner, with the requests from pwl sources in place of the logic (0.769 ns, 1.519 ns, 0.186 and 0.368 ns at tt, 0.742 ns, 1.294 ns, 0.159 and 0.295 ns at ff_cold, against 0.74 and 1.29 ns from the phase bench at ff_cold). The inputs at 62.5 kS/s are modelled from transfer runs at the slow speed.
+convert at ff_cold then gave 0.1166 LSB on the fractional code (input 0.930664), 0.044 to 0.117 LSB on the six fast inputs and 0.0082 and 0.0275 LSB on the two slow ones. The same model run with the phase-driven transfer gave 0.0038 to 0.0276 LSB on every input but 0.040039, where it gave 0.1092 LSB, in 751 s of CPU instead of 202 s.
+At 0.040039 the transistors decided d0 = +1 on a held V0 of 40 mV, so the first conversion's high threshold sat below 40 mV instead of near 250 mV, while the model, with settled thresholds, decided 0. Both give code 532, but through other decisions, so their fractional codes carry different residue errors. The row stays open, since neither drive meets it on convert's inputs at ff_cold, and the pwl drive is kept for its cost.

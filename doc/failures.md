@@ -222,3 +222,7 @@ Every request now has its own flip-flop, kept through synthesis. A request that 
 OpenSTA leaves the asynchronous clear and preset arcs out of its timing by default, and the SDF that the flow wrote for the gate-level runs gave them zero delay. The reset test therefore saw rst_n reach the requests in the delay of the synchroniser and the port buffers alone (0.93 ns at the slow corner).
 flow/report.tcl enables the arcs before it writes the SDF of each corner, and only then, since in the timing report the clear paths from rst_n would take the requests' output delay on top of their max_delay. The reset test runs with the slow and the fast corner's delays. It counts an unknown output from 3 ns after rst_n first falls, and a request away from its reset value when rst_n rises again, and it asserts reset at ten points of a conversion so that every request leaves its reset value before one of them. rst_n falling to the last request at its reset value took 1.898 ns at the slow corner and 0.773 ns at the fast one.
 Icarus takes a dot in an SDF instance name for a level of hierarchy even when it is escaped, so flow/run.tcl replaces the dots in the names of the request flip-flops (`request[7].high.flop`) in both the netlist and the SDF.
+## Fractional code with the switch timing of the same corner
+The model's transfer runs now take their lead, non-overlap and gate edges from a short run of the phase bench's circuit at the same corner, with the requests from pwl sources in place of the logic (0.769 ns, 1.519 ns, 0.186 and 0.368 ns at tt, 0.742 ns, 1.294 ns, 0.159 and 0.295 ns at ff_cold, against 0.74 and 1.29 ns from the phase bench at ff_cold). The inputs at 62.5 kS/s are modelled from transfer runs at the slow speed.
+convert at ff_cold then gave 0.1166 LSB on the fractional code (input 0.930664), 0.044 to 0.117 LSB on the six fast inputs and 0.0082 and 0.0275 LSB on the two slow ones. The same model run with the phase-driven transfer gave 0.0038 to 0.0276 LSB on every input but 0.040039, where it gave 0.1092 LSB, in 751 s of CPU instead of 202 s.
+At 0.040039 the transistors decided d0 = +1 on a held V0 of 40 mV, so the first conversion's high threshold sat below 40 mV instead of near 250 mV, while the model, with settled thresholds, decided 0. Both give code 532, but through other decisions, so their fractional codes carry different residue errors. The row stays open, since neither drive meets it on convert's inputs at ff_cold, and the pwl drive is kept for its cost.

@@ -59,7 +59,7 @@ xdrefresh s_refresh refresh refresh_b avdd drive
 xdsense s_sense sense sense_b avdd drive
 
 * blocks, wired as the loop cell with the probes cut in
-xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd 0 bias
+xbias ibias slow slow_b 0 avdd vbn vbnc vbpc vbp vbcm avdd 0 bias
 xota sump sumn azp azn otap otan cmc_ota vbn vbnc vbpc vbp avdd 0 ota
 xcmfb outp outn cmc vcm vbcm refresh refresh_b sense sense_b avdd 0 cmfb
 cwcmc cmc_ota 0 10f

@@ -30,7 +30,7 @@ ron avdd on 50
 roff off 0 50
 
 * blocks
-xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd_bias 0 bias
+xbias ibias slow slow_b 0 avdd vbn vbnc vbpc vbp vbcm avdd_bias 0 bias
 xota sump sumn azp azn outp outn cmc vbn vbnc vbpc vbp avdd_ota 0 ota
 xcmfb outp outn cmc vcm vbcm off on on off avdd 0 cmfb
 cwcmc cmc 0 10f

@@ -15,7 +15,7 @@ rslowb slow_b_s slow_b 50
 
 .include $ROOT/cells/loop.sp
 
-xbias ibias slow slow_b vbn vbnc vbpc vbp vbcm avdd 0 bias
+xbias ibias slow slow_b 0 avdd vbn vbnc vbpc vbp vbcm avdd 0 bias
 xloop vinp vinn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
 + track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm c1_sum c1_refp c1_refp_b
 + c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b c2_cm c2_cm_b idle az refresh refresh_b sense sense_b

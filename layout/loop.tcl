@@ -563,25 +563,30 @@ spines $center {chap 97.5 c1ap 90.5 c2ap 87.0 chan 102.5 c1an 109.5 c2an 112.5}
 finish switched_caps
 
 # bias: the reference between its two outputs, amid the seven slow units;
-# the diodes that copy into the ota and the speed switches in a second row,
-# the pmos mirror above with its diode in the middle, then the vbcm capacitor
+# the diodes that copy into the ota, the speed switches and the power-down
+# switches in a second row, the pmos mirror above with its diode in the
+# middle, then the decoupling capacitors, pmos levels to avdd on the left
 
 start bias
 set center 30.0
 set slow [fingers xrefslow]
 set units [alternate [concat [dummy dummy1 xref] [lrange $slow 0 2] xmirp xref xmirpc \
                [lrange $slow 3 end] [dummy dummy2 xref]]]
-set y [row $units [expr {$center - [row_width $units] / 2.0}] 0 {vss ibias refslow vbp vbpc} {vss ibias}]
+set y [row $units [expr {$center - [row_width $units] / 2.0}] 0 {vss ref refslow vbp vbpc} {vss ref}]
 
 set units [concat [alternate [list [dummy dummy3 xref] xdioden xdiodecm [dummy dummy4 xref]]] \
-               xslow xslowoff:h xdiodenc]
-set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {vss vbn vbcm ibias refslow vbnc}]
+               xslow xslowoff:h xdiodenc xpass xpinoff:h xrefoff xoffn:h xoffnc xoffcm:h]
+set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {vss vbn vbcm ref refslow vbnc ibias}]
 
 set units [concat [alternate [list [dummy dummy5 xmirn] xmirn xmircm xdiodep xmirnc [dummy dummy6 xmirn]]] \
-               xdiodepc]
-set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {avdd vbn vbcm vbp vbnc vbpc} {avdd vbp}]
+               xdiodepc xcaspc:h xoffp xoffpc:h]
+set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {avdd vbn vbcm vbp vbnc vbpc pcmid} {avdd vbp}]
 
-capacitor xdecm $center [expr {$y + 15.0}]
+capacitor xdecpc [expr {$center - 50.0}] [expr {$y + 19.0}]
+capacitor xdecp [expr {$center - 20.0}] [expr {$y + 19.0}]
+capacitor xdecm [expr {$center + 5.0}] [expr {$y + 15.0}]
+capacitor xden [expr {$center + 27.0}] [expr {$y + 15.0}]
+capacitor xdenc [expr {$center + 49.0}] [expr {$y + 15.0}]
 spines $center
 finish bias
 

@@ -19,7 +19,9 @@ rinp vinp_s vinp 50
 vinn_src vinn_s 0 pwl(0 {ramp_from*(vcm_dc - vin_diff/2)} {supply_ramp} {vcm_dc - vin_diff/2})
 rinn vinn_s vinn 50
 
-* bias current into the pin
-ibias_src avdd ibias 10u
-ribias avdd ibias 10meg
-cibias avdd ibias 1p
+* bias current into the pin, from a supply of its own that rises with avdd, so that the avdd pin
+* carries the converter's current alone
+vibias_vdd ibias_vdd 0 pwl(0 {ramp_from*vdd} {supply_ramp} {vdd})
+ibias_src ibias_vdd ibias 10u
+ribias ibias_vdd ibias 10meg
+cibias ibias_vdd ibias 1p

@@ -1,19 +1,24 @@
-startup of the whole converter from a 1 us analog supply ramp, clocks running
+startup of the whole converter from a 1 us analog supply ramp, then power-down and wake
 .include $ROOT/cells/loop.sp
 .include $ROOT/cells/snocycle.sp
-.param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n supply_ramp=1u ramp_from=0 pd_high=1 pd_low=2
+.param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n supply_ramp=1u ramp_from=0 pd_high=5.03u pd_low=5.8u
 
 * the shunt lets the operating point solve with every switch off; xtrtol=7 keeps the analog
 * truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices, and
 * klu gave the same codes and supply power as plain extraction (make solver-check)
 .option rshunt=1e12 xtrtol=7 klu
+.csparam logic_high={dvdd} input_span={vin_diff/(vrefp_dc - vrefn_dc)}
 
 * supplies, avdd ramped from zero
 vavdd avdd_s 0 pwl(0 0 1u {vdd})
 ravdd avdd_s avdd 0.2
 vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 0.2
-vclk_src clk_s 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+vclk_src clk_run 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+
+* clk stops in power-down from edge 131 to edge 139, switched in its low half
+vclk_gate clk_gate 0 pwl(0 1 {131*tclk + 5n} 1 {131*tclk + 6n} 0 {139*tclk + 5n} 0 {139*tclk + 6n} 1)
+bclk clk_s 0 v=v(clk_run)*v(clk_gate)
 
 .include $ROOT/benches/converter.inc
 
@@ -23,8 +28,9 @@ xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req pd
 + cmp_hi cmp_lo snocycle
 
 .control
-save v(xconverter.outp) v(xconverter.outn) v(vcm) i(vavdd)
-tran 1n 5.1u
+save v(xconverter.outp) v(xconverter.outn) v(vcm) i(vavdd) i(vdvdd) v(valid)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 1n 9.3u
 
 * common mode at the end of every phase of the conversion after the first one past the ramp
 let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)
@@ -57,6 +63,58 @@ let cm_end = 1
 meas tran cm_end find out_cm at=5.0e-6
 let cm_end_mv = 1000*cm_end
 print cm_end_mv
+* power-down currents, clk running and then stopped; pd rises at 5.03 us and clk stops at 5.46 us
+let avdd_run = 1
+meas tran avdd_run avg i(vavdd) from=5.25u to=5.45u
+let avdd_stop = 1
+meas tran avdd_stop avg i(vavdd) from=5.55u to=5.75u
+let dvdd_stop = 1
+meas tran dvdd_stop avg i(vdvdd) from=5.55u to=5.75u
+if avdd_run < 1
+  if avdd_stop < 1
+    let pd_avdd_ua = 1e6*abs(avdd_run)
+    if abs(avdd_stop) > abs(avdd_run)
+      let pd_avdd_ua = 1e6*abs(avdd_stop)
+    end
+    print pd_avdd_ua
+  end
+end
+if dvdd_stop < 1
+  let pd_dvdd_ua = 1e6*abs(dvdd_stop)
+  print pd_dvdd_ua
+end
+
+* wake: pd falls at 5.8 us, then the first valid, about 75 clocks later; the run ends 3.5 us after
+* pd falls, so a later valid leaves wake unmeasured and the row failed. The code is read half a
+* clock into valid
+let t_valid = -1
+meas tran t_valid when v(valid)=0.5*logic_high rise=1 from=5.8u
+if t_valid > 0
+  let wake_us = 1e6*(t_valid - 5.8e-6)
+  print wake_us
+  let t_read = t_valid + 20e-9
+  let code = 0
+  let readable = 1
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    let level = -1
+    meas tran level find v(code$bit) at=$&t_read
+    if level < 0
+      let readable = 0
+    end
+    let code = 2*code
+    if level > 0.5*logic_high
+      let code = code + 1
+    end
+  end
+  if readable = 1
+    let ideal = floor(512*(1 + input_span))
+    let wake_code = code
+    print wake_code
+    let wake_code_error_lsb = abs(code - ideal)
+    print wake_code_error_lsb
+  end
+end
+
 * cpu of this ngspice process, icarus included
 set pid = $$
 echo cpu_s = `ps -o times= -p $pid`

@@ -11,7 +11,8 @@ xslowoff refslow slow_b vss vss sg13_hv_nmos w=1u l=0.45u ; holds the idle units
 
 * pmos source level
 xmirp vbp ref vss vss sg13_hv_nmos w=5u l=2u ; one unit, 10 ua
-xdiodep vbp vbp avdd avdd sg13_hv_pmos w=7u l=1u ; one folding source unit
+xdiodep pmid vbp avdd avdd sg13_hv_pmos w=7u l=1u ; one folding source unit
+xcasp vbp vbpc pmid avdd sg13_hv_pmos w=14u l=1.2u ; as xcaspc, so the unit sees the sources' drain voltage
 xdecp vbp avdd cap_cmim w=26u l=26u ; 1 pf against the source gates' kick
 
 * tail level
@@ -21,7 +22,7 @@ xden vbn vss cap_cmim w=18u l=18u ; 0.5 pf
 
 * cmfb level, the sink gate at its nominal current
 xmircm vbcm vbp avdd avdd sg13_hv_pmos w=7u l=1u ; 10 ua
-xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=5.6u l=2u ; a sink unit at 126 of 140 ua, as the aux pair takes 14 ua of each fold
+xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=6u l=2u ; a sink unit at the fold current less both pairs, which the short input pair shifts with the fold voltage; 6u puts cmc within 6 mv of vbcm at every corner
 xdecm vbcm vss cap_cmim w=18u l=18u ; 0.5 pf, absorbs the cmfb refresh charge
 
 * nmos cascode level

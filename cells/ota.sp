@@ -15,7 +15,7 @@ xsrcp foldp vbp avdd avdd sg13_hv_pmos w=215.6u l=1u ng=28 ; 30.8 bias units, 30
 xsrcn foldn vbp avdd avdd sg13_hv_pmos w=215.6u l=1u ng=28 ; matches xsrcp
 
 * cascodes
-xpcasp outp vbpc foldp avdd sg13_hv_pmos w=180u l=1.2u ng=18 ; 126 ua, wide and long for 79 db at +1 v out at ss 95 c, 0.49 v across it against a vdsat of 0.23 v
+xpcasp outp vbpc foldp avdd sg13_hv_pmos w=180u l=1.2u ng=18 ; 126 ua, wide and long for 78 db at +1 v out at ss 95 c, 0.49 v across it against a vdsat of 0.23 v
 xpcasn outn vbpc foldn avdd sg13_hv_pmos w=180u l=1.2u ng=18 ; matches xpcasp
 xncasp outp vbnc sinkp vss sg13_hv_nmos w=60u l=1u ng=6 ; 126 ua, leaves 0.3 v at the lowest output
 xncasn outn vbnc sinkn vss sg13_hv_nmos w=60u l=1u ng=6 ; matches xncasp

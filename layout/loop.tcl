@@ -579,8 +579,8 @@ set units [concat [alternate [list [dummy dummy3 xref] xdioden xdiodecm [dummy d
 set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {vss vbn vbcm ref refslow vbnc ibias}]
 
 set units [concat [alternate [list [dummy dummy5 xmirn] xmirn xmircm xdiodep xmirnc [dummy dummy6 xmirn]]] \
-               xdiodepc xcaspc:h xoffp xoffpc:h]
-set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {avdd vbn vbcm vbp vbnc vbpc pcmid} {avdd vbp}]
+               xcasp xdiodepc:h xcaspc xoffp:h xoffpc]
+set y [row $units [expr {$center - [row_width $units] / 2.0}] [expr {$y + 2.0}] {avdd vbn vbcm vbp vbnc vbpc pcmid pmid} {avdd vbp}]
 
 capacitor xdecpc [expr {$center - 50.0}] [expr {$y + 19.0}]
 capacitor xdecp [expr {$center - 20.0}] [expr {$y + 19.0}]

@@ -203,3 +203,10 @@ The third attempt meets the row at both corners, but the phase generator's 172 t
 ## Solver check on the circuits with the new request drivers
 `make solver-check` (default `xtrtol=7 klu`) gave the same codes at ss_hot and ff_cold, supply power within 0.016 %, fractional codes within 0.0043 LSB at ss_hot and 0.0164 LSB at ff_cold, and residues before the strobes within 8.0 mV at ss_hot and 32.8 mV at ff_cold against 0.2 mV (0.30 and 0.036 mV once divided by 2^n). Two conversions took 487 s of CPU plain and 171 s with the setting at ss_hot, and 533 and 204 s at ff_cold.
 Plain extraction with `klu` alone, against the same plain reference, kept every residue before a strobe within 0.152 mV at ss_hot but gave 0.421 and 0.534 mV before the C10 strobe at ff_cold, with equal codes, power within 0.001 % and fractional codes within 0.0003 LSB. There a change in nothing but the linear solver's rounding is below 1 µV before the first strobes and doubles every cycle, so no setting that changes the arithmetic at all can be expected to hold 0.2 mV before the late strobes; the merged fingers, which are needed for the CPU budget and alone differed by 3.2 mV before the C10 strobe at ss_hot in the earlier run above, and `xtrtol=7` add to it. The setting stays, and the bound stays open in signoff/pending after three attempts: `xtrtol=7`, `xtrtol=7 klu` and the merged netlist alone.
+
+## PMOS cascode headroom at ±1 V output
+At +1 V differential output and 3.0 V the PMOS side of the OTA has 0.86 V for the folding source and its cascode together. The cascode level came from a weak diode, which left 0.39 V across the sources at ss_cold and 0.50 V at ss_hot, so at ss_hot the cascode kept 0.358 V against a saturation voltage of 0.251 V and the extracted gain fell to 72.3 dB there, against 81.1 dB at zero output.
+A sweep of the cascode gate with an ideal source (schematic, ss_hot, +1 V out) showed that even the best level gave only 76.3 dB with the 120u/1u cascodes, while 180u/1.2u gave 78.9 dB with the sources between 0.36 and 0.43 V.
+The cascodes are now 180u/1.2u, and the level comes from a cascode finger at the same current density over a 2u/1.2u device in triode with the same gate, whose drop grows with the saturation voltage. It holds the sources at 0.29 V at ss_cold (vdsat 0.21 V) and 0.37 V at ss_hot (vdsat 0.27 V). Every bias level now has a MIM capacitor to its rail. The source unit of the vbp diode now sits under a cascode finger on vbpc as well, so it sees the sources' drain voltage.
+
+The lower fold voltage first cost the startup bench its common-mode margin: cm_error_mv rose from 33.6 to 56.2 mV at tt and 77.8 mV at ss_hot, worst at the end of C11 P4, the first phase after the CMFB preset. The input pair is short (0.6u), so with its drains 0.12 V higher it takes about 2 µA more of each fold, the sinks need cmc 8.8 mV below vbcm instead of 4.8 mV, and the sense capacitors' attenuation of about 0.3 turns that into tens of millivolts at the output until the refresh has removed it. Runs of the same bench with the new decoupling capacitors removed, and with the old cascode size, gave 56.1 and 64.9 mV, while the old vbpc level alone gave 31.7 mV. The vbcm diode is therefore 6u instead of 5.6u, which leaves cmc within 6.1 mV of vbcm at the four corners at 500 kS/s and within 4.7 mV at 62.5 kS/s (operating point of the ota bench circuit).

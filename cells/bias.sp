@@ -22,7 +22,7 @@ xden vbn vss cap_cmim w=18u l=18u ; 0.5 pf
 
 * cmfb level, the sink gate at its nominal current
 xmircm vbcm vbp avdd avdd sg13_hv_pmos w=7u l=1u ; 10 ua
-xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=6u l=2u ; a sink unit at the fold current less both pairs, which the short input pair shifts with the fold voltage; 6u puts cmc within 6 mv of vbcm at every corner
+xdiodecm vbcm vbcm vss vss sg13_hv_nmos w=5.85u l=2u ; a sink unit at the fold current less both pairs, which the short input pair shifts with the fold voltage
 xdecm vbcm vss cap_cmim w=18u l=18u ; 0.5 pf, absorbs the cmfb refresh charge
 
 * nmos cascode level

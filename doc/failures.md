@@ -209,4 +209,5 @@ At +1 V differential output and 3.0 V the PMOS side of the OTA has 0.86 V for th
 A sweep of the cascode gate with an ideal source (schematic, ss_hot, +1 V out) showed that even the best level gave only 76.3 dB with the 120u/1u cascodes, while 180u/1.2u gave 78.9 dB with the sources between 0.36 and 0.43 V.
 The cascodes are now 180u/1.2u, and the level comes from a cascode finger at the same current density over a 2u/1.2u device in triode with the same gate, whose drop grows with the saturation voltage. It holds the sources at 0.29 V at ss_cold (vdsat 0.21 V) and 0.37 V at ss_hot (vdsat 0.27 V). Every bias level now has a MIM capacitor to its rail. The source unit of the vbp diode now sits under a cascode finger on vbpc as well, so it sees the sources' drain voltage.
 
-The lower fold voltage first cost the startup bench its common-mode margin: cm_error_mv rose from 33.6 to 56.2 mV at tt and 77.8 mV at ss_hot, worst at the end of C11 P4, the first phase after the CMFB preset. The input pair is short (0.6u), so with its drains 0.12 V higher it takes about 2 µA more of each fold, the sinks need cmc 8.8 mV below vbcm instead of 4.8 mV, and the sense capacitors' attenuation of about 0.3 turns that into tens of millivolts at the output until the refresh has removed it. Runs of the same bench with the new decoupling capacitors removed, and with the old cascode size, gave 56.1 and 64.9 mV, while the old vbpc level alone gave 31.7 mV. The vbcm diode is therefore 6u instead of 5.6u, which leaves cmc within 6.1 mV of vbcm at the four corners at 500 kS/s and within 4.7 mV at 62.5 kS/s (operating point of the ota bench circuit).
+The lower fold voltage first cost the startup bench its common-mode margin: cm_error_mv rose from 33.6 to 56.2 mV at tt and 77.8 mV at ss_hot, worst at the end of C11 P4, the first phase after the CMFB preset. The input pair is short (0.6u), so with its drains 0.12 V higher it takes about 2 µA more of each fold, the sinks need cmc 8.8 mV below vbcm instead of 4.8 mV, and the sense capacitors' attenuation of about 0.3 turns that into tens of millivolts at the output until the refresh has removed it. Runs of the same bench with the new decoupling capacitors removed, and with the old cascode size, gave 56.1 and 64.9 mV, while the old vbpc level alone gave 31.7 mV. The vbcm diode is therefore 5.85u instead of 5.6u, which leaves cmc within 2.9 mV of vbcm at the four corners at 500 kS/s and within 6.8 mV at 62.5 kS/s (operating point of the ota bench circuit on the schematic). At 6u it overshot, and the startup bench gave +41.3 mV at tt.
+With 5.85u the startup bench gives 24.7 mV at tt and 20.6 mV at ss_hot. The extracted gain at ±1 V, the lower of both speeds, is 78.1 dB at ss_hot and at least 80.3 dB at the other corners, and the gain at zero output is at least 80.8 dB (`signoff sim` of ota and startup).

@@ -84,9 +84,9 @@ if dvdd_stop < 1
   print pd_dvdd_ua
 end
 
-* wake: pd falls at 5.8 us, then the first valid, about 75 clocks later; the run ends 3.5 us after
-* pd falls, so a later valid leaves wake unmeasured and the row failed. The code is read half a
-* clock into valid
+* wake: pd falls at 5.8 us and the first valid follows about 77 clocks later. The run ends 3.5 us
+* after pd falls, so a later valid leaves wake unmeasured, which fails its row. The code is read half
+* a clock into valid
 let t_valid = -1
 meas tran t_valid when v(valid)=0.5*logic_high rise=1 from=5.8u
 if t_valid > 0

@@ -226,3 +226,10 @@ Icarus takes a dot in an SDF instance name for a level of hierarchy even when it
 The model's transfer runs now take their lead, non-overlap and gate edges from a short run of the phase bench's circuit at the same corner, with the requests from pwl sources in place of the logic (0.769 ns, 1.519 ns, 0.186 and 0.368 ns at tt, 0.742 ns, 1.294 ns, 0.159 and 0.295 ns at ff_cold, against 0.74 and 1.29 ns from the phase bench at ff_cold). The inputs at 62.5 kS/s are modelled from transfer runs at the slow speed.
 convert at ff_cold then gave 0.1166 LSB on the fractional code (input 0.930664), 0.044 to 0.117 LSB on the six fast inputs and 0.0082 and 0.0275 LSB on the two slow ones. The same model run with the phase-driven transfer gave 0.0038 to 0.0276 LSB on every input but 0.040039, where it gave 0.1092 LSB, in 751 s of CPU instead of 202 s.
 At 0.040039 the transistors decided d0 = +1 on a held V0 of 40 mV, so the first conversion's high threshold sat below 40 mV instead of near 250 mV, while the model, with settled thresholds, decided 0. Both give code 532, but through other decisions, so their fractional codes carry different residue errors. The row stays open, since neither drive meets it on convert's inputs at ff_cold, and the pwl drive is kept for its cost.
+## PMOS cascode headroom at ±1 V output
+At +1 V differential output and 3.0 V the PMOS side of the OTA has 0.86 V for the folding source and its cascode together. The cascode level came from a weak diode, which left 0.39 V across the sources at ss_cold and 0.50 V at ss_hot, so at ss_hot the cascode kept 0.358 V against a saturation voltage of 0.251 V and the extracted gain fell to 72.3 dB there, against 81.1 dB at zero output.
+A sweep of the cascode gate with an ideal source (schematic, ss_hot, +1 V out) showed that even the best level gave only 76.3 dB with the 120u/1u cascodes, while 180u/1.2u gave 78.9 dB with the sources between 0.36 and 0.43 V.
+The cascodes are now 180u/1.2u, and the level comes from a cascode finger at the same current density over a 2u/1.2u device in triode with the same gate, whose drop grows with the saturation voltage. It holds the sources at 0.29 V at ss_cold (vdsat 0.21 V) and 0.37 V at ss_hot (vdsat 0.27 V). Every bias level now has a MIM capacitor to its rail. The source unit of the vbp diode now sits under a cascode finger on vbpc as well, so it sees the sources' drain voltage.
+
+The lower fold voltage first cost the startup bench its common-mode margin: cm_error_mv rose from 33.6 to 56.2 mV at tt and 77.8 mV at ss_hot, worst at the end of C11 P4, the first phase after the CMFB preset. The input pair is short (0.6u), so with its drains 0.12 V higher it takes about 2 µA more of each fold, the sinks need cmc 8.8 mV below vbcm instead of 4.8 mV, and the sense capacitors' attenuation of about 0.3 turns that into tens of millivolts at the output until the refresh has removed it. Runs of the same bench with the new decoupling capacitors removed, and with the old cascode size, gave 56.1 and 64.9 mV, while the old vbpc level alone gave 31.7 mV. The vbcm diode is therefore 5.85u instead of 5.6u, which leaves cmc within 2.9 mV of vbcm at the four corners at 500 kS/s and within 6.8 mV at 62.5 kS/s (operating point of the ota bench circuit on the schematic). At 6u it overshot, and the startup bench gave +41.3 mV at tt.
+With 5.85u the startup bench gives 24.7 mV at tt and 20.6 mV at ss_hot. The extracted gain at ±1 V, the lower of both speeds, is 78.1 dB at ss_hot and at least 80.3 dB at the other corners, and the gain at zero output is at least 80.8 dB (`signoff sim` of ota and startup).

@@ -30,6 +30,7 @@ xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req pd
 .control
 save v(xconverter.outp) v(xconverter.outn) v(vcm) i(vavdd) i(vdvdd) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xconverter.taph) v(xconverter.tapl) v(vrefp) v(vrefn)
 tran 1n 9.3u
 
 * common mode at the end of every phase of the conversion after the first one past the ramp
@@ -113,6 +114,16 @@ if t_valid > 0
     let wake_code_error_lsb = abs(code - ideal)
     print wake_code_error_lsb
   end
+end
+
+* power-up: from avdd at 90 % (0.9 us) until the ladder's taps first hold the threshold within
+* 10 mV of Vref/4
+let threshold_error = abs(v(xconverter.taph) - v(xconverter.tapl) - (v(vrefp) - v(vrefn))/4)
+let t_thresholds = -1
+meas tran t_thresholds when threshold_error=10m fall=1
+if t_thresholds > 0.9e-6
+  let powerup_us = 1e6*(t_thresholds - 0.9e-6)
+  print powerup_us
 end
 
 * cpu of this ngspice process, icarus included

@@ -192,7 +192,7 @@ While ``pd`` is high the bias cell disconnects its diode from ``ibias``, pulls t
 The current of the bias source then flows into ``ibias`` and to ``vss``, so the source should be powered down with the converter.
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.
-When ``pd`` falls, the logic waits WAKE_CLOCKS clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
+When ``pd`` falls, the logic waits 24 clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
 The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is WAKE_US µs at 500 kS/s and eight times that at 62.5 kS/s.
 
 After ``avdd`` and the references rise, the threshold ladder's taps settle through their 2 pF decoupling capacitors.
@@ -208,7 +208,8 @@ During reset the requests of C11 P1 apply, so the CMFB preset holds for the whol
 Area
 ----
 
-AREA_TEXT
+The drawn cells of the residue loop and the bias take 0.067 mm² in their bounding boxes (``make layout``, measured in Magic): the switched capacitors 245.8 × 150.3 µm, the OTA 137.1 × 116.2 µm, the bias 122.2 × 105.1 µm and the CMFB 37.0 × 47.5 µm.
+The comparators, the threshold ladder and the phase generator are not drawn yet and are not included; the ladder's two 2 pF decoupling capacitors alone take about 2700 µm².
 
 Electrical characteristics
 --------------------------

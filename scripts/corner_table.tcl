@@ -19,7 +19,7 @@ namespace eval ::corner_table {
         startup pd_dvdd_ua "dvdd current in power-down, clk stopped" µA transistors
         startup wake_us "pd low to the first valid code" µs transistors
         startup wake_code_error_lsb "first code after wake from ideal" LSB transistors
-        startup powerup_us "avdd at 90 % to thresholds within 5 mV" µs transistors
+        startup powerup_us "avdd at 90 % to the thresholds first within 10 mV" µs transistors
         convert threshold_error_mv "threshold error at the first strobe, 40 ns supply ramp" mV transistors
         ota gain_1v_db "OTA gain at ±1 V differential output, lower speed" dB "extracted layout"
         phase nonoverlap_ns "non-overlap of the switch groups" ns schematic

@@ -5,7 +5,8 @@ It converts at 500 kS/s from a 3.3 V analog supply, or at 62.5 kS/s with the slo
 One recirculating loop samples the input once and then doubles the held residue and subtracts plus, minus or zero reference in every bit cycle.
 The hold capacitor is flipped around the OTA to sample, and the doubling hands one capacitor's charge back onto itself, so neither step depends on a capacitor ratio.
 Two comparators at plus and minus Vref/4 give 1.5 bits a cycle, and a shift-and-add in the logic corrects the redundant digits into the code.
-Before each conversion an auxiliary input pair of the OTA stores the voltage that cancels the OTA's offset, and the common-mode feedback is preset, so the first conversion after reset or after en rises is right on its own (doc/architecture.rst).
+Before each conversion an auxiliary input pair of the OTA stores the voltage that cancels the OTA's offset, and the common-mode feedback is preset, so the first conversion after reset, after en rises or after a power-down is right on its own (doc/architecture.rst).
+A static pin, pd, switches the bias off and holds the phase generator still, so that the converter draws only leakage between housekeeping readings.
 The analog blocks are hand-written SPICE on sg13_hv devices and cap_cmim, the residue loop and its bias are drawn in Magic from the kit's device generators, and the logic is SystemVerilog that runs inside the same ngspice run through d_cosim and Icarus.
 
 ```
@@ -115,11 +116,11 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 | switched_caps | cells/switched_caps.sp | ch, c1 and c2 of 1.0 pF a side, single NMOS switches on the b plates and summing nodes, transmission gates (cells/transmission_gate.sp) on the a plates, 0.5 pF auto-zero hold capacitors behind T-switches |
 | comparator | cells/comparator.sp | StrongARM latch with a signal and a threshold pair, SR latch at DVDD |
 | thresholds | cells/thresholds.sp | rhigh ladder with taps at vcm ± Vref/8, 2 pF on each tap |
-| bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, 8:1 cut when slow |
-| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk; each request pin wants a driver at least as strong as sg13g2_buf_2 |
+| bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, a PMOS cascode level that tracks the sources' saturation voltage, every level decoupled, 8:1 cut when slow, all off with the pin pulled to vss in power-down |
+| phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk, static level shifters for slow and pd; each request pin wants a driver at least as strong as sg13g2_buf_2 |
 | loop, snocycle | cells/loop.sp, cells/snocycle.sp | wiring only |
 | layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
-| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 |
+| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 and valid once the decision of C10 is added, every request from a flip-flop of its own, pd synchronised and followed by a wake count of 24 clocks |
 | flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, every port buffered with sg13g2_buf_2, and its routed netlist in the self-checking bench and the reset test |
 | benches | benches/*.sp, benches/*.tcl, benches/*.inc | plain decks and command benches; the whole-converter benches run the logic through d_cosim and drive each request with the output stage of the flow's port buffer (benches/drivers.inc) |
 | model | model/snocycle_model.sv, benches/model.tcl | real-number model of the loop and comparators around the same logic, with its static transfer, slew rate, swing, settling, thresholds and noise taken from block runs at the same corner (scripts/model_decks.tcl, scripts/model_fit.tcl) |
@@ -148,6 +149,7 @@ The other targets run outside CI.
 | `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (studies/plain.toml) at the configuration's settings alone |
 | `make plots` | the datasheet's plots in doc/ (generated files, drawn by gnuplot from the benches that scripts/plots.tcl runs) |
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
+| `make corners` | doc/corners.rst (a generated file), the datasheet's figures at each corner, from the bench logs of the same run |
 | `make layout-png` | doc/loop_layout.png (a generated file) |
 
 ## Sign-off

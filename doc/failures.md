@@ -209,7 +209,7 @@ The whole-converter decks had no wire load on the 29 switch-gate nets, the bias 
 With these loads the phase bench gave at tt, ss_cold, ss_hot and ff_cold a non-overlap of 1.71, 1.77, 2.09 and 1.44 ns (was 1.52, 1.54, 1.81 and 1.29), an early lead of 0.87, 0.86, 0.82 and 0.83 ns (was 0.76, 0.76, 0.73 and 0.74), a delay from the clk pin to half swing of 4.97, 5.42, 5.85 and 4.39 ns (was 4.44, 4.82, 5.19 and 3.96), and avdd power of 424, 278, 270 and 679 µW (was 380, 250, 242 and 607), since the loaded nodes slow the rppd delays of turn-on more than the turn-off edges. The settle bench at ss_hot gave 0.667 mV (was 0.533 mV), and one conversion at tt code 988 with 2.775 mW (was 2.706 mW) in 102 s of CPU.
 
 ## Thresholds at the first conversion
-With the references and inputs ramped with avdd in 40 ns, the threshold taps lag their ladder through 2 pF each, and at the first C0 P4 strobe of convert at tt the threshold (taph − tapl) was 49.3 mV short of Vref/4; the code was still 988, since the redundancy allows 125 mV. convert prints this figure for the first conversion of each input (`threshold_error_mv`), and the startup bench gives the time after which the thresholds are within 5 mV.
+With the references and inputs ramped with avdd in 40 ns, the threshold taps lag their ladder through 2 pF each, and at the first C0 P4 strobe of convert at tt the threshold (taph − tapl) was 49.3 mV short of Vref/4; the code was still 988, since the redundancy allows 125 mV. convert prints this figure for the first conversion of each input (`threshold_error_mv`), and the startup bench gives the time after which the thresholds first come within 10 mV (`powerup_us`).
 ## False valid after a dip of en
 A dip of en for one clock at a P4 edge sent the sequence to C11 with `pending` set. If en was high again at C11 P1, the logic raised valid with only the decisions made so far, 2 to 38 clocks after the sample.
 valid now follows only the add of the decision of C10 (`last_pending`). The self-checking bench drives 2000 random en windows from a fixed seed, one to four clocks low and up to 240 high, and checks every valid against the input that the model sampled and against its latency of 42 clocks. On the logic of commit e03ba48 it counted 1295 failures (259 false valids in each of the five threshold configurations among 2713 valids), and none after the repair (2454 valid codes checked).
@@ -233,3 +233,6 @@ The cascodes are now 180u/1.2u, and the level comes from a cascode finger at the
 
 The lower fold voltage first cost the startup bench its common-mode margin: cm_error_mv rose from 33.6 to 56.2 mV at tt and 77.8 mV at ss_hot, worst at the end of C11 P4, the first phase after the CMFB preset. The input pair is short (0.6u), so with its drains 0.12 V higher it takes about 2 µA more of each fold, the sinks need cmc 8.8 mV below vbcm instead of 4.8 mV, and the sense capacitors' attenuation of about 0.3 turns that into tens of millivolts at the output until the refresh has removed it. Runs of the same bench with the new decoupling capacitors removed, and with the old cascode size, gave 56.1 and 64.9 mV, while the old vbpc level alone gave 31.7 mV. The vbcm diode is therefore 5.85u instead of 5.6u, which leaves cmc within 2.9 mV of vbcm at the four corners at 500 kS/s and within 6.8 mV at 62.5 kS/s (operating point of the ota bench circuit on the schematic). At 6u it overshot, and the startup bench gave +41.3 mV at tt.
 With 5.85u the startup bench gives 24.7 mV at tt and 20.6 mV at ss_hot. The extracted gain at ±1 V, the lower of both speeds, is 78.1 dB at ss_hot and at least 80.3 dB at the other corners, and the gain at zero output is at least 80.8 dB (`signoff sim` of ota and startup).
+
+## Common mode at the first conversion after a 40 ns supply ramp
+With the references, inputs and bias source ramped with avdd and every bias level decoupled, one conversion at ss_hot (input 0.930664) gave its ideal code 988, but the output common mode just before the C0 P4 strobe was -79.7 mV (`cm_c0_mv_0`), against 17.5 mV or less in the last whole run, because the first conversion starts about 0.3 µs after the 40 ns ramp, before the decoupled bias levels have settled. No row holds this figure; the startup bench, whose supply ramps in 1 µs, gave 8.2 mV before its first C0 P4 strobe at ss_hot. The datasheet's power-up time covers the thresholds alone, and a power-up time for the bias is not measured yet.

@@ -194,7 +194,7 @@ A row whose fix is not built names its key in ``signoff/pending``.
    * - V1
      - A one-clock dip of en at a P4 edge gave a valid code from a partial conversion (44 of 2168 codes wrong).
      - wrong code with valid high
-     - STATE_V1
+     - valid rises only once the decision of C10 has been added.
      - ``logic_bench`` (random en and pd windows)
    * - V2
      - The gate-level runs printed figures that no row held.
@@ -204,37 +204,37 @@ A row whose fix is not built names its key in ``signoff/pending``.
    * - V3
      - Synthesis merged two request pairs into one flip-flop each and put an inverter behind the reset-high requests; spread 0.161 ns.
      - degrades margin
-     - STATE_V3
+     - Every request from an instantiated flip-flop kept through synthesis, the reset-high ones from Q_N; spread 0.127 ns.
      - flow (``request_spread_ns``)
    * - V4
      - The asynchronous reset arcs were untimed and the reset test used the fast corner's delays only.
      - unknown outputs after reset at slow
-     - STATE_V4
+     - The SDF carries the asynchronous clear arcs, and the reset test runs with the slow and the fast corner's delays and checks every output from 3 ns after rst_n falls.
      - flow (``gate_reset_unknowns``)
    * - V5
      - The OTA gain fell to 72.3 dB at ±1 V output at ss_hot, with 0.36 V across the PMOS cascode.
      - degrades linearity at the slow corner
-     - STATE_V5
+     - PMOS cascodes of 180u/1.2u, a cascode level from a cascode finger over a device in triode, and every bias level decoupled to its rail.
      - ota, row ``ota_gain_swing``
    * - V6
      - The model's stored auto-zero sample was 11.5 µV against 47 to 86 µV, and it counted two noise samples a cycle of three.
      - SNDR estimate 0.7 to 1.6 dB too kind
-     - STATE_V6
+     - The stored sample from a .noise of the auto-zero loop, applied as an input offset for the whole conversion, and three samples a cycle.
      - model (``sndr_db`` and its noise terms)
    * - V7
      - The 62.5 kS/s inputs were compared with a model at 500 kS/s parameters.
      - agreement of unlike conditions
-     - STATE_V7
+     - Slow-speed transfer runs for the slow inputs.
      - ``agreement``, ``residue_agreement``
    * - V8
      - The transfer runs used tt switch timing at every corner, and the comparators drew their own mismatch.
      - agreement of unlike conditions
-     - STATE_V8
+     - Switch timing and edges from a short phase-generator run at the same corner; the comparators keep a mismatch draw of their own, which the README states.
      - ``residue_agreement``, model
    * - V9
      - The fractional-code bound rested on fit residuals of the fitted points.
      - hides a model error
-     - The bound stays at 0.02 LSB. STATE_V9
+     - The bound stays at 0.02 LSB. The pwl drive with same-corner timing still misses (open, ``residue_agreement``).
      - ``residue_agreement``
    * - V10
      - A solver check on the residue before every strobe cannot hold, since the loop doubles any difference.

@@ -63,7 +63,9 @@ That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/s
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
 The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the model's block runs drive the switches from pwl sources and not through the phase generator. Driven through the phase generator, and with the cubic term in the cycle's input residue that this drive brings out, the model meets the row at tt and ff_cold (`make residue-check`, 0.0139 and 0.0175 LSB), but a model run then costs about 320 s of CPU instead of about 140 s, which the whole run cannot afford, so the row stands in signoff/pending after three attempts (doc/failures.md).
 The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
-The noise in the SNDR run is an estimate from .noise of the P4 loop plus the sampled kT/C of ch and the stored auto-zero sample, because ngspice has no periodic noise analysis.
+The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
+Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds come from a draw that is independent of the loop's and of the transfer runs'.
+The model's transfer runs take the switch timing and edges from a short run of the phase generator at the same corner, and the two 62.5 kS/s inputs of convert are modelled from transfer runs at the slow speed.
 Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.5 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
 The requests reached the phase generator 1.48 to 1.57 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port, against the 1.5 ns budget of the routed logic, whose latest request arrives 0.97 ns after the clk pin at the slow corner with 35 fF on each request (`request_latest_ns`).
 

@@ -193,16 +193,17 @@ The current of the bias source then flows into ``ibias`` and to ``vss``, so the 
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.
 When ``pd`` falls, the logic waits 24 clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
-The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is WAKE_US µs at 500 kS/s and eight times that at 62.5 kS/s.
+The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is 3.22 µs from ``pd`` falling to the first ``valid`` at 500 kS/s (startup bench at all four corners, the whole run of commit f6b4f18); at 62.5 kS/s the same count of clocks applies, which has not been simulated.
 
 After ``avdd`` and the references rise, the threshold ladder's taps settle through their 2 pF decoupling capacitors.
-POWERUP_TEXT
+With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit f6b4f18), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
+An earlier conversion still gives its code, since the redundancy tolerates a threshold up to Vref/4 from its place: after a 40 ns ramp the first strobe came 32 to 91 mV short of Vref/4 and every code was right (convert, same run).
 
 Reset
 -----
 
 ``rst_n`` clears the logic asynchronously and is released through two flip-flops.
-RESET_TEXT
+Every output reaches its reset value within 1.90 ns of ``rst_n`` falling at the slow corner and 0.77 ns at the fast one (gate-level reset test of the routed netlist with the flow's SDF, flow bench of the whole run of commit f6b4f18).
 During reset the requests of C11 P1 apply, so the CMFB preset holds for the whole reset.
 
 Area
@@ -214,13 +215,19 @@ The comparators, the threshold ladder and the phase generator are not drawn yet 
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 55005b9, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
+The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit f6b4f18, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
 A figure from the model comes from the real-number model with parameters from block simulations at the same corner.
-A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
+A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
+DNL and INL come from a ramp of 64 points a code, so a figure at or below 1/64 LSB is given as that bound.
 A figure from the extracted layout is a block bench on the extracted residue loop.
 The noise in the SNDR figure is an estimate from .noise plus the sampled kT/C noise and the noise sample that the auto-zero stores, because ngspice has no periodic noise analysis.
 
 .. include:: characteristics.rst
+
+The next table gives figures at each corner from the bench logs of the same run, the supply power of both speeds among them.
+dvdd power includes the 18 request drivers of the benches, each the output stage of the flow's sg13g2_buf_2, since the logic's own power is not simulated.
+
+.. include:: corners.rst
 
 Typical performance
 -------------------
@@ -235,7 +242,7 @@ Typical performance
 
 .. figure:: plot_loop_gain.png
 
-   Loop gain and phase of the gain-of-two loop in P4 at 500 kS/s, tt, from the extracted residue loop.
+   Loop gain and phase of the gain-of-two loop at tt in P3 at 500 kS/s, the case that sets the phase margin there (66.4°), from the extracted residue loop.
 
 .. figure:: plot_settling.png
 

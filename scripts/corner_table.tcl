@@ -21,7 +21,7 @@ namespace eval ::corner_table {
         startup wake_code_error_lsb "first code after wake from ideal" LSB transistors
         startup powerup_us "avdd at 90 % to the thresholds first within 10 mV" µs transistors
         convert threshold_error_mv "threshold error at the first strobe, 40 ns supply ramp" mV transistors
-        ota gain_1v_db "OTA gain at ±1 V differential output, lower speed" dB "extracted layout"
+        ota gain_1v_db "OTA gain at ±1 V differential output, both speeds" dB "extracted layout"
         phase nonoverlap_ns "non-overlap of the switch groups" ns schematic
         phase early_lead_ns "early lead of the b-plate switches" ns schematic
         phase delay_ns "clk pin to switch gate at half swing" ns schematic

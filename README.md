@@ -33,77 +33,76 @@ The picture shows, from left to right, the drawn ota, cmfb, bias and switched_ca
 
 ## Results
 
-The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads.
-The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit 55005b9 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) "on the schematic", while their netlists hold the extracted loop.
+The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
+The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit f6b4f18 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) and of startup "on the schematic", while their netlists hold the extracted loop and bias.
 That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | codes from ideal, eight DC inputs | ≤ 3 LSB | 0 | 0 | 0 | 0 | transistors, convert |
-| analog power, 500 kS/s | ≤ 4.5 mW | 2.706 | | | | transistors, convert |
-| analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.384 | | | | transistors, convert |
-| OTA DC gain | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
-| settling 35 ns into each transfer phase | ≤ 1 mV | 0.020 | 0.059 | 0.533 | 0.024 | extracted, settle |
-| phase margin, gain-of-two loop | ≥ 55° | 73.2 | 71.4 | 70.6 | 69.6 | extracted, loop |
-| phase margin, common-mode loop | ≥ 45° | 88.9 | 89.7 | 90.6 | 88.5 | extracted, loop |
-| output common mode after start-up | ≤ 50 mV | 33.7 | 22.9 | 42.5 | 40.0 | transistors, startup |
-| DNL | ≤ 0.8 LSB | 0.016 | 0.016 | 0.032 | 0.016 | model |
-| INL (stretch) | ≤ 1 LSB | 0.016 | 0.026 | 0.041 | 0.038 | model |
-| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.90 | 60.91 | 60.65 | 61.05 | model |
-| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.0155 to 0.0158 | | | | model |
-| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.89 to 61.03 | | | | model |
+| analog power, 500 kS/s | ≤ 4.5 mW | 2.768 | | | | transistors, convert |
+| analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.366 | | | | transistors, convert |
+| OTA DC gain | ≥ 76 dB | 81.69 | 81.46 | 80.84 | 82.31 | extracted, ota |
+| OTA gain at ±1 V output, both speeds (project row) | ≥ 76 dB | 80.68 | 80.27 | 78.13 | 81.30 | extracted, ota |
+| settling 35 ns into each transfer phase | ≤ 1 mV | 0.009 | 0.063 | 0.615 | 0.011 | extracted, settle |
+| phase margin, gain-of-two loop | ≥ 55° | 66.4 | 64.6 | 64.0 | 63.0 | extracted, loop |
+| phase margin, common-mode loop | ≥ 45° | 88.8 | 89.8 | 90.4 | 88.5 | extracted, loop |
+| output common mode after start-up | ≤ 50 mV | 25.0 | 37.4 | 22.1 | 46.9 | transistors, startup |
+| avdd current in power-down (project row) | ≤ 1 µA | 0.011 | 0.007 | 0.008 | 0.013 | transistors, startup |
+| dvdd current in power-down, clk stopped (project row) | ≤ 1 µA | 0.0016 | 0.0001 | 0.0026 | 0.0015 | transistors, startup |
+| pd low to the first valid code (project row) | ≤ 4 µs | 3.22 | 3.22 | 3.22 | 3.22 | transistors, startup |
+| first code after wake from ideal (project row) | ≤ 3 LSB | 0 | 0 | 0 | 0 | transistors, startup |
+| non-overlap (project row) | ≥ 1.2 ns | 1.71 | 1.77 | 2.09 | 1.44 | schematic, phase |
+| early lead (project row) | ≥ 0.7 ns | 0.87 | 0.86 | 0.82 | 0.83 | schematic, phase |
+| DNL | ≤ 0.8 LSB | 0.016 | 0.031 | 0.031 | 0.016 | model |
+| INL (stretch) | ≤ 1 LSB | 0.017 | 0.027 | 0.035 | 0.031 | model |
+| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.50 | 60.52 | 60.03 | 60.73 | model |
+| DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.016 in every sample | | | | model |
+| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.46 to 60.58 | | | | model |
 | codes from ideal, eight mismatch samples at tt, input 0.930664 | ≤ 3 LSB | 0 in every sample | | | | transistors, offset |
 | model against transistors, codes | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
-| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.059 (missed) | 0.032 (missed) | 0.046 (missed) | 0.099 (missed) | model and convert |
+| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.080 (missed) | 0.095 (missed) | 0.129 (missed) | 0.098 (missed) | model and convert |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.297, 0.125 | | | | stock flow |
-| request spread (project row) | ≤ 0.2 ns | 0.161 | | | | stock flow |
-| drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 82.37 | 81.79 | 81.09 | 82.63 | extracted, ota |
+| gate-level failures, reset unknowns, slow and fast delays (project rows) | 0, 0 | 0, 0 | | | | Icarus, routed netlist |
+| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.293, 0.123 | | | | stock flow |
+| request spread (project row) | ≤ 0.2 ns | 0.127 | | | | stock flow |
+| drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 81.69 | 81.46 | 80.84 | 82.31 | extracted, ota |
 
+DNL and INL come from a ramp of 64 points a code, so 0.016 LSB is the ramp's resolution, not a measured error.
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
-The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB, the bound that the model's own error analysis gives (`residue_bound_lsb`, 0.007 to 0.017 LSB over the corners). It is missed by up to 0.099 LSB, because the model's block runs drive the switches from pwl sources and not through the phase generator. Driven through the phase generator, and with the cubic term in the cycle's input residue that this drive brings out, the model meets the row at tt and ff_cold (`make residue-check`, 0.0139 and 0.0175 LSB), but a model run then costs about 320 s of CPU instead of about 140 s, which the whole run cannot afford, so the row stands in signoff/pending after three attempts (doc/failures.md).
-The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the thresholds with their offsets in each mismatch sample, the noise from .noise and the noise sample that the auto-zero stores, drawn once a conversion, and prints each with its corner.
-The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
+The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB. It is missed by up to 0.129 LSB. The transfer runs now take the switch timing of the phase generator at the same corner and run at the slow speed for the slow inputs. In the whole run the two slow inputs, whose first strobe comes with the thresholds settled, agree within 0.023 LSB at ss_hot, while the fast inputs differ by 0.008 to 0.129 LSB; at the input 0.040039 the transistors decide d0 = +1 on a held V0 of 40 mV at every corner, where the model decided 0 at ff_cold (convert with the model at ff_cold, commit f4c0c2c), so their residues take different paths to the same code. The row stands in signoff/pending after its attempts (doc/failures.md).
+The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the switch timing of the phase generator, the thresholds with their offsets in each mismatch sample, and its noise terms, and prints each with its corner.
+The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop (43.5 to 61.2 µV at the OTA input at tt, ss_hot and ff_cold) and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
 Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds come from a draw that is independent of the loop's and of the transfer runs'.
-The model's transfer runs take the switch timing and edges from a short run of the phase generator at the same corner, and the two 62.5 kS/s inputs of convert are modelled from transfer runs at the slow speed.
-Each conversion is the first after reset, so it starts from the CMFB preset and the first auto-zero. The output common mode just before the C0 P4 strobe was within 17.5 mV of vcm at every corner (`cm_c0_worst_mv`). The startup figure is set by the first auto-zero phase of C11, where no residue is held (doc/failures.md).
-The requests reached the phase generator 1.48 to 1.57 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port, against the 1.5 ns budget of the routed logic, whose latest request arrives 0.97 ns after the clk pin at the slow corner with 35 fF on each request (`request_latest_ns`).
-
-| design aid | tt | ss_cold | ss_hot | ff_cold | budget |
-|---|---|---|---|---|---|
-| auto-zero loop margin, C11 P4, both speeds | 81.6°, 85.1° | 79.5°, 84.5° | 78.9°, 84.9° | 82.1°, 84.7° | none stated |
-| non-overlap, ns | 1.52 | 1.54 | 1.81 | 1.29 | ≥ 1.2 at ff_cold |
-| early lead, ns | 0.76 | 0.76 | 0.73 | 0.74 | ≥ 0.7 at ff_cold |
-| clk pin to switch gate, half and 90 % swing, ns | 4.44, 4.71 | 4.82, 5.00 | 5.19, 5.52 | 3.96, 4.18 | ≤ 6 at ss_cold |
-| phase generator power, µW | 380 | 250 | 242 | 607 | 600 at tt |
-
-The phase figures come from `signoff sim signoff/snocycle.toml phase` at each corner on the circuits of this page, with the requests driven by the output stage of the flow's port buffer about 1.5 ns after the clk pin and every gate loaded by its real switch devices; the whole run does not run the phase and comparator benches, which have no row. The auto-zero margins come from the loop bench of the whole run.
-The comparator and thresholds have not changed since the first landing; their bench, now with a 1 ns step limit, gave a threshold error of 0.1 mV, a decision delay of 0.41 to 0.84 ns and kickback of 0.72 to 0.79 mV differential and 2.2 to 2.8 mV common mode at the four corners (`signoff sim` of comparator).
+Each conversion is the first after power-up and reset, so it starts from the CMFB preset and the first auto-zero, with the references and inputs ramped with avdd.
+The requests reach the phase generator about 1.5 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port; in the routed logic every request comes from a flip-flop of its own, the latest 1.004 ns after the clk pin at the slow corner with 35 fF on each request.
+In power-down the converter draws at most 0.013 µA from avdd and 0.0026 µA from dvdd with clk stopped, and the first conversion after pd falls gives its ideal code 3.22 µs later; the bias source's own 10 µA then flows into the grounded ibias pin and is the source's.
+The datasheet (doc/datasheet.rst) gives the supply power of both supplies and speeds at every corner (doc/corners.rst), the power-up time, the reset-to-output delay and the area.
 
 ### Cost
 
-The benches and planted faults of that whole run printed 8,627 s of `cpu_s` in all, 144 CPU-minutes against the 200 budgeted (convert 4,054 s, model 1,798 s, startup 860 s, offset 755 s, faults 569 s, settle 471 s, flow 100 s, ota and loop 20 s), and `.ci/run` took 21.1 minutes on eight cores against 30 (145 CPU-minutes of user time in all).
-One conversion at 500 kS/s took 94 s of CPU alone at tt against 120 s (`signoff sim` of convert on one input with the machine otherwise idle, circuits of commit 1b6eb99, which later commits leave as they are), and 98 to 116 s in the whole run (`cpu_conversion_s`).
-The fingers of the extracted loop are merged for simulation, the whole-converter decks set `xtrtol=7 klu`, the requests are driven by two transistors each instead of four, and the model's run of the comparator deck takes 1 ns steps and leaves out the delay rerun; doc/failures.md has the figures and the solver check.
+The benches and planted faults of that whole run printed 15,105 s of `cpu_s` in all, 252 CPU-minutes against the 200 budgeted (convert 6,882 s, model 2,654 s, startup 2,091 s, offset 988 s, faults 878 s, settle 730 s, phase 638 s, flow 189 s, logic, ota and loop 55 s), and `.ci/run` took 36.5 minutes on eight cores against 30 (252 CPU-minutes of user time in all). Both budgets are missed; the causes are in doc/failures.md and the item stands in signoff/pending as `ci_cost`.
+One conversion at 500 kS/s took ONE_ALONE s of CPU alone at tt against 120 s, and 165 to 193 s in the whole run (`cpu_conversion_s`).
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
-It was run on the circuits of this page.
+It was run on the circuits of commit f6b4f18.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
-| ota gain, dB (at ±1 V output) | 82.74 (81.68) | 81.10 (73.63) | 82.51 (81.41) | 82.16 (81.04) |
-| loop margin, differential and common mode | 74.2°, 88.1° | 71.5°, 89.9° | 74.2°, 88.7° | 71.9°, 89.1° |
-| auto-zero loop margin, both speeds | 82.9°, 85.3° | 79.8°, 84.7° | 82.2°, 85.4° | 81.0°, 84.8° |
+| ota gain, dB (at ±1 V output), both speeds | 82.18 (81.13) | 80.88 (78.58) | 81.90 (80.89) | 81.47 (80.47) |
+| loop margin, differential and common mode | 67.9°, 88.2° | 64.4°, 89.7° | 67.2°, 88.6° | 65.3°, 89.0° |
+| auto-zero loop margin, both speeds | 81.5°, 84.6° | 78.1°, 84.1° | 80.6°, 84.7° | 79.5°, 84.1° |
 | comparator threshold error, mV, and delay, ns | 0.10, 0.50 | 0.10, 0.69 | 0.10, 0.51 | 0.10, 0.66 |
 | comparator kickback, differential and common mode, mV | 0.78, 2.4 | 0.74, 2.6 | 0.76, 2.7 | 0.75, 2.3 |
-| phase generator non-overlap, lead, delay from the clk pin, ns | 1.62, 0.69, 4.97 | 1.27, 0.75, 4.32 | 1.64, 0.88, 4.70 | 1.42, 0.64, 4.46 |
+| phase generator non-overlap, lead, delay from the clk pin, ns | 1.87, 0.77, 5.47 | 1.47, 0.87, 4.64 | 1.83, 1.00, 5.12 | 1.63, 0.72, 4.87 |
 | one conversion, input 0.930664 | code 988 (ideal 988), model 988 | | | |
 
+Every block met its budget at the four crossings. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.333 LSB, and the first threshold was 90.8 mV short of Vref/4.
 At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model, which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
-`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.8 mV before the C0 P4 strobe), in 2704 s of CPU.
+`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.8 mV before the C0 P4 strobe), in 2704 s of CPU, on the circuits of commit 55005b9; it was not run again on the present circuits.
 
 `make solver-check` (SOLVER="xtrtol=7 klu") gave the same codes and supply power within 0.016 % as plain Magic extraction at the configuration's settings, and fractional codes within 0.017 LSB, but it misses its bound on the residue before the strobes, by 8.0 mV at ss_hot and 32.8 mV at ff_cold; plain extraction with KLU alone misses it too at ff_cold, by 0.53 mV before the C10 strobe, since the loop doubles any difference every cycle (doc/failures.md).
 
@@ -157,7 +156,8 @@ The other targets run outside CI.
 ## Sign-off
 
 snocycle needs the sign-off command `signoff`, which is installed on this machine kind.
-`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification and to the project's own rows (the fractional code and the request spread). `signoff run signoff/loop.toml` does the same for the drawn loop.
+`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification and to the project's own rows (the fractional code, the OTA gain at ±1 V output, the phase generator's non-overlap and lead, the power-down currents, the wake and its first code, the gate-level runs and the request spread). `signoff run signoff/loop.toml` does the same for the drawn loop.
+CI runs `signoff run` on every configuration in signoff/; the configurations of `make crossings` and of `make solver-check`'s reference, which run outside CI, are in studies/.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every row, part and fault not built or not met yet, with its reason.
 
@@ -169,5 +169,7 @@ signoff/pending lists each open item with its reason. In short:
 
 | item | state |
 |---|---|
-| model against transistors on the fractional code | 0.032 to 0.099 LSB against 0.02 LSB in CI; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford (three attempts) |
-| residue before the strobes in `make solver-check` | up to 32.8 mV against 0.2 mV, with equal codes and power; KLU alone misses it as well at ff_cold (three attempts) |
+| model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of f6b4f18; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
+| CPU and wall time of the whole run | 252 CPU-minutes against 200, 36.5 minutes on eight cores against 30 (`ci_cost`) |
+| solver check | SOLVER_STATE |
+| rail-monitor input range | not built (`rail_range`) |

@@ -236,3 +236,8 @@ With 5.85u the startup bench gives 24.7 mV at tt and 20.6 mV at ss_hot. The extr
 
 ## Common mode at the first conversion after a 40 ns supply ramp
 With the references, inputs and bias source ramped with avdd and every bias level decoupled, one conversion at ss_hot (input 0.930664) gave its ideal code 988, but the output common mode just before the C0 P4 strobe was -79.7 mV (`cm_c0_mv_0`), against 17.5 mV or less in the last whole run, because the first conversion starts about 0.3 µs after the 40 ns ramp, before the decoupled bias levels have settled. No row holds this figure; the startup bench, whose supply ramps in 1 µs, gave 8.2 mV before its first C0 P4 strobe at ss_hot. The datasheet's power-up time covers the thresholds alone, and a power-up time for the bias is not measured yet.
+
+## CPU budget of the whole run after the power-down and review repairs
+The whole run of commit f6b4f18 printed 15,105 s of `cpu_s`, 252 CPU-minutes against 200, and `.ci/run` took 36.5 minutes on eight cores against 30. Against the run of 55005b9 (8,627 s): convert 6,882 s against 4,054, startup 2,091 against 860, model 2,654 against 1,798, phase 638 (new rows at four corners), flow 189 against 100.
+One conversion now takes 165 to 193 s in the whole run against 98 to 116 s before. The circuit behind it changed little (about 101 s alone at tt on a loaded machine, `signoff sim` of convert on one input), so most of the rise is the heavier sharing of eight cores: the phase bench at four corners, a startup run twice as long, and model runs about 50 s longer (a timing run of the phase generator, slow-speed transfer runs in convert's model run) all now run beside convert. The startup bench's pd and wake add 4.2 µs of simulated time a corner (about 70 s alone).
+Next steps, not made: run the phase generator's timing once per corner and share it between the phase bench and the model (about 40 s a model run and the whole phase bench), stop the startup run 1 µs after the wake's valid instead of at a fixed 9.3 µs, and cut the phase bench to one conversion with a coarser linearize step.

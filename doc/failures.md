@@ -241,3 +241,6 @@ With the references, inputs and bias source ramped with avdd and every bias leve
 The whole run of commit f6b4f18 printed 15,105 s of `cpu_s`, 252 CPU-minutes against 200, and `.ci/run` took 36.5 minutes on eight cores against 30. Against the run of 55005b9 (8,627 s): convert 6,882 s against 4,054, startup 2,091 against 860, model 2,654 against 1,798, phase 638 (new rows at four corners), flow 189 against 100.
 One conversion now takes 165 to 193 s in the whole run against 98 to 116 s before. The circuit behind it changed little (about 101 s alone at tt on a loaded machine, `signoff sim` of convert on one input), so most of the rise is the heavier sharing of eight cores: the phase bench at four corners, a startup run twice as long, and model runs about 50 s longer (a timing run of the phase generator, slow-speed transfer runs in convert's model run) all now run beside convert. The startup bench's pd and wake add 4.2 µs of simulated time a corner (about 70 s alone).
 Next steps, not made: run the phase generator's timing once per corner and share it between the phase bench and the model (about 40 s a model run and the whole phase bench), stop the startup run 1 µs after the wake's valid instead of at a fixed 9.3 µs, and cut the phase bench to one conversion with a coarser linearize step.
+
+## Solver check on settled residues
+`make solver-check` now compares the settled residue at the end of every P4, divided by 2^n, within 0.2 mV, and the fractional codes within 0.02 LSB. On the circuits of commit f6b4f18 it gave equal codes, power within 0.006 % and fractional codes within 0.0149 LSB, and settled residues within 0.014 mV at the input on both inputs at ss_hot and on -0.969727 at ff_cold. On 0.930664 at ff_cold the residues agreed within 0.029 mV at the input up to C8, whose held residue was 175.0 mV plain and 182.4 mV with `xtrtol=7 klu`; the C8 decision then differed, and the C9 residues were 349.8 and -634.8 mV, 1.92 mV apart at the input. The redundancy gives both the same code and fractional codes 0.0149 LSB apart. A residue difference after two runs decide differently is not an error of either, but the bound as stated counts it; the row stays open as `solver_residue`. Comparing only up to the first differing decision, or running the check on a conversion that starts with settled thresholds, would be the next attempt.

@@ -82,7 +82,7 @@ The datasheet (doc/datasheet.rst) gives the supply power of both supplies and sp
 ### Cost
 
 The benches and planted faults of that whole run printed 15,105 s of `cpu_s` in all, 252 CPU-minutes against the 200 budgeted (convert 6,882 s, model 2,654 s, startup 2,091 s, offset 988 s, faults 878 s, settle 730 s, phase 638 s, flow 189 s, logic, ota and loop 55 s), and `.ci/run` took 36.5 minutes on eight cores against 30 (252 CPU-minutes of user time in all). Both budgets are missed; the causes are in doc/failures.md and the item stands in signoff/pending as `ci_cost`.
-One conversion at 500 kS/s took ONE_ALONE s of CPU alone at tt against 120 s, and 165 to 193 s in the whole run (`cpu_conversion_s`).
+One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, at commit a0669b0, whose circuits and benches are those of f6b4f18), and 165 to 193 s in the whole run (`cpu_conversion_s`).
 
 ## Crossings
 

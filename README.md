@@ -81,7 +81,7 @@ The datasheet (doc/datasheet.rst) gives the supply power of both supplies and sp
 
 ### Cost
 
-The benches and planted faults of that whole run printed 15,105 s of `cpu_s` in all, 252 CPU-minutes against the 200 budgeted (convert 6,882 s, model 2,654 s, startup 2,091 s, offset 988 s, faults 878 s, settle 730 s, phase 638 s, flow 189 s, logic, ota and loop 55 s), and `.ci/run` took 36.5 minutes on eight cores against 30 (252 CPU-minutes of user time in all). Both budgets are missed; the causes are in doc/failures.md and the item stands in signoff/pending as `ci_cost`.
+The benches and planted faults of that whole run printed 15,105 s of `cpu_s` in all, 252 CPU-minutes against the 200 budgeted (convert 6,882 s, model 2,654 s, startup 2,091 s, offset 988 s, faults 878 s, settle 730 s, phase 638 s, flow 189 s, logic, ota and loop 55 s), and `.ci/run` took 36.5 minutes on eight cores against 30 (252 CPU-minutes of user time in all). A second clean-clone `.ci/run` of commit afc3802 (same circuits and benches, with the same verdicts and row figures) printed 12,730 s of `cpu_s`, 212 CPU-minutes (convert 5,429 s, model 2,283 s, startup 1,732 s), and took 31.3 minutes. Both budgets are missed in both runs; the causes are in doc/failures.md and the item stands in signoff/pending as `ci_cost`.
 One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, at commit a0669b0, whose circuits and benches are those of f6b4f18), and 165 to 193 s in the whole run (`cpu_conversion_s`).
 
 ## Crossings
@@ -170,6 +170,6 @@ signoff/pending lists each open item with its reason. In short:
 | item | state |
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of f6b4f18; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
-| CPU and wall time of the whole run | 252 CPU-minutes against 200, 36.5 minutes on eight cores against 30 (`ci_cost`) |
+| CPU and wall time of the whole run | 212 to 252 CPU-minutes against 200, 31.3 to 36.5 minutes on eight cores against 30 (`ci_cost`) |
 | solver check | equal codes, power and fractional codes, settled residues within 0.029 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`) |
 | rail-monitor input range | not built (`rail_range`) |

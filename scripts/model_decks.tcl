@@ -75,7 +75,7 @@ proc ::model_decks::sequence {root work decisions last_edge} {
     return [read_sequence [exec vvp -n $image +decisions=$decisions +edges=$last_edge] $last_edge]
 }
 
-# pwl sources for every group and complement, edge k at the k-th time of edges, with the lead,
+# pwl sources for every group and complement, edge k at the k-th time of edges, with the early lead,
 # nonoverlap, off_edge and on_edge of timing where it has them; strobe stays low
 proc ::model_decks::group_sources {states edges vdd {timing {}}} {
     variable groups
@@ -214,7 +214,7 @@ proc ::model_decks::phase_timing {root header netlist states tclk vdd dvdd} {
     return [regsub $pattern $text [string map {\\ \\\\ & \\&} $drive]]
 }
 
-# lead, non-overlap and gate edges from the phase_timing figures, in s: the lead is the least time
+# early lead, non-overlap and gate edges from the phase_timing figures, in s: the early lead is the least time
 # from the last early group to open to the first normal gate to start opening, the non-overlap the
 # least time from the last switch to open to the first to close, and each edge the mean 10 to 90 %
 # time of the turning-off and of the turning-on nmos gates, stretched to the full swing of a pwl ramp
@@ -292,7 +292,7 @@ proc ::model_decks::edge_times {last_edge tclk first_held hold} {
 # one conversion of the loop with bench-set decisions, up to the p4 of the last decision: the residue
 # held at the end of c0 p4 and of each cn p4, the output common mode after c0 p4, and the steepest
 # rise and fall of the output in c9 p4 once its switches have settled
-# with drive bench the switch gates follow pwl sources with the lead, non-overlap and edges of
+# with drive bench the switch gates follow pwl sources with the early lead, non-overlap and edges of
 # timing; with drive phase the phase generator makes them from the requests, through the conversion
 # benches' request drivers, and the comparators strobe
 proc ::model_decks::transfer {root header netlist x decisions states edges first_p4 vdd {drive bench} {dvdd 1.2} {tclk 41.6667e-9} {slow 0} {timing {}}} {

@@ -13,6 +13,13 @@ proc ::conversion::period {speed} {
     return [expr {$speed eq "fast" ? 41.6667e-9 : 333.333e-9}]
 }
 
+# the transient's step, which is also its largest time step: 1 ns at 500 kS/s; at 62.5 kS/s the
+# clock is eight times slower and the largest step 4 ns, since 1 ns there doubled the time points
+# and gave the same codes and residues (doc/failures.md)
+proc ::conversion::step {speed} {
+    return [expr {$speed eq "fast" ? "1n" : "4n"}]
+}
+
 # time of rising clock edge k; the bench clock starts half a period late
 proc ::conversion::edge {k tclk} {
     return [expr {($k + 0.5) * $tclk}]
@@ -47,7 +54,7 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     set control [list \
         ".control" \
         "save i(vavdd) i(vdvdd) [join $nodes { }]" \
-        "tran 1n $t_stop" \
+        "tran [step $speed] $t_stop" \
         "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
         "meas tran dvdd_current avg i(vdvdd) from=$t_from to=$t_to" \
         "let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)" \
@@ -137,7 +144,9 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     set work $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set dvdd $env(SIGNOFF_DVDD)
-    set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 4}]
+    # signoff gives a command bench one core; two conversions at a time keep a whole run's four
+    # corners of convert at eight ngspice runs beside the other benches instead of sixteen
+    set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
     if {[catch {set cases [measure::read_cases $case_file]} message]} {
         puts stderr "$bench: $message"
         exit 1

@@ -1,6 +1,10 @@
 comparator thresholds, delay and kickback
 
 .param tph=41.6667n od=10m vhi=0.25 vlo=-0.25
+* each ramp spans the thresholds' budget, 130 mV either side of the nominal place, in steps of
+* ramp_step a phase; 2 mV gives 130 phases a ramp (the model's copy takes 4 mV, benches/model.tcl)
+.param ramp_step=2m ramp_phases={0.26/ramp_step}
+.csparam ramp_phases={ramp_phases}
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -18,7 +22,8 @@ rstb strobe_b_src strobe_b 50
 
 * differential input vd, stepped 2 ns into a phase
 * phases 0-23 hold +0.5, 0, -0.5 and +0.25 V for kickback, 24-35 toggle across each threshold
-* by od for delay, 36-166 ramp across the high threshold and 168-298 across the low one, 2 mV a phase
+* by od for delay, then a ramp of ramp_phases phases from phase 36 across the high threshold and one
+* from phase 38 + ramp_phases across the low one (36-166 and 168-298 at 2 mV a phase)
 vvd vd 0 pwl(
 + 0 0.5 {6*tph+2n} 0.5 {6*tph+3n} 0 {12*tph+2n} 0 {12*tph+3n} -0.5 {18*tph+2n} -0.5 {18*tph+3n} 0.25
 + {24*tph+2n} 0.25 {24*tph+3n} {vhi-od} {25*tph+2n} {vhi-od} {25*tph+3n} {vhi+od}
@@ -27,8 +32,8 @@ vvd vd 0 pwl(
 + {30*tph+2n} {vhi+od} {30*tph+3n} {vlo-od} {31*tph+2n} {vlo-od} {31*tph+3n} {vlo+od}
 + {32*tph+2n} {vlo+od} {32*tph+3n} {vlo-od} {33*tph+2n} {vlo-od} {33*tph+3n} {vlo+od}
 + {34*tph+2n} {vlo+od} {34*tph+3n} {vlo-od} {35*tph+2n} {vlo-od} {35*tph+3n} {vlo+od}
-+ {36*tph+2n} {vlo+od} {36*tph+3n} 0.12 {166*tph+2n} 0.38 {166*tph+3n} -0.38
-+ {168*tph+2n} -0.38 {298*tph+2n} -0.12)
++ {36*tph+2n} {vlo+od} {36*tph+3n} 0.12 {(36+ramp_phases)*tph+2n} 0.38 {(36+ramp_phases)*tph+3n} -0.38
++ {(38+ramp_phases)*tph+2n} -0.38 {(38+2*ramp_phases)*tph+2n} -0.12)
 
 * ota output stand-in
 * the ota in closed loop with its 2 pF load is modelled as 1 kohm and 2 pF on each side
@@ -57,23 +62,26 @@ let tph = 41.6667e-9
 let tst = tph/2 + 0.5e-9
 
 * a step of at most 1 ns: 0.2 ns took 1.5 times the cpu time for the same figures (doc/failures.md)
-tran 1n 12.46u
+let ramps_end = (39 + 2*ramp_phases)*tph + 1.7n
+tran 1n $&ramps_end
 
 let va = mean(v(avdd))
 let half = mean(v(dvdd))/2
 
 * thresholds from the ramps
-* a ramp moves 2 mV a phase, so the threshold is taken 1 mV below the first strobe that flips
-let w = (time ge 36*tph) and (time le 167*tph)
+* a ramp moves ramp_step a phase, so the threshold is taken half a step below the first strobe that
+* flips
+let half_step_mv = 130/ramp_phases
+let w = (time ge 36*tph) and (time le (37 + ramp_phases)*tph)
 let hit = (v(out_hi) gt half) and w
 let tx = vecmin(time*hit + (1 - hit))
 let ts = floor((tx - tst)/tph)*tph + tst
-let th_hi_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - 1
-let w = (time ge 168*tph) and (time le 299*tph)
+let th_hi_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - half_step_mv
+let w = (time ge (38 + ramp_phases)*tph) and (time le (39 + 2*ramp_phases)*tph)
 let hit = (v(out_lo) gt half) and w
 let tx = vecmin(time*hit + (1 - hit))
 let ts = floor((tx - tst)/tph)*tph + tst
-let th_lo_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - 1
+let th_lo_mv = 1000*vecmax(v(vd)*w*(time le ts) - 10*(1 - w*(time le ts))) - half_step_mv
 let th_error_mv = max(abs(th_hi_mv - 250), abs(th_lo_mv + 250))
 
 * kickback, last four phases of each held input
@@ -100,7 +108,7 @@ end
 
 * ladder and supply currents
 let t1 = 2*tph
-let t2 = 298*tph
+let t2 = (38 + 2*ramp_phases)*tph
 meas tran iref avg i(vrp) from=$&t1 to=$&t2
 meas tran iav avg i(vavdd) from=$&t1 to=$&t2
 meas tran idv avg i(vdvdd) from=$&t1 to=$&t2

@@ -13,7 +13,7 @@ proc fail {message} {
 }
 
 deck::require_env model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD SIGNOFF_TEMP SIGNOFF_CORNER}
-foreach tool {ngspice iverilog vvp} {
+foreach tool {ngspice iverilog vvp verilator} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
     }
@@ -124,10 +124,16 @@ set decks {}
 # the comparator deck's delay rerun is left out, since the model takes the thresholds alone
 # every deck draws its own mismatch, so in a mismatch sample the thresholds come from a draw that is
 # independent of the loop's and of the transfer runs'
+# the comparator ramps move 4 mV a phase instead of 2 over the same span, which halves their run;
+# the thresholds are then within 2 mV (doc/failures.md)
 foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
     set path [file join $work model_$name.sp]
-    deck::write $path [model_decks::project [file join $root benches $name.sp] $root \
+    set text [model_decks::project [file join $root benches $name.sp] $root \
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $until]
+    if {$name eq "comparator" && [catch {set text [model_decks::set_param $text ramp_step 4m]} message]} {
+        fail "comparator deck: $message"
+    }
+    deck::write $path $text
     lappend decks $path
 }
 foreach speed $speeds {
@@ -267,19 +273,20 @@ if {$cases_mode} {
         sine fast [linearity::sine 4096 2039 -0.5] $noise_rms $az_noise_rms \
         overrange fast $overrange 0.0 0.0]
 }
+# the ramp's 65,536 conversions run in a Verilator build of the model, which took 2 s where Icarus
+# took 84 s, and 10 s to build; the other runs stay in Icarus. Both gave the same codes on the ramp
+# (doc/failures.md), and tests/model_run.test.tcl compares the two builds on a stretch of ramp
+# with every term of the model set
 set runs {}
 foreach {run speed inputs noise az_noise} $plan {
     set inputs_$run $inputs
     deck::write [file join $work model_${run}_inputs.txt] [join $inputs "\n"]
-    set command [list iverilog -g2012 -s snocycle_model_run -o [file join $work model_$run.vvp]]
-    foreach {name value} [list {*}[parameters $speed] NOISE_RMS $noise AZ_NOISE_RMS $az_noise] {
-        lappend command -P snocycle_model_run.$name=$value
-    }
-    lappend command [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv]
-    if {[catch {exec {*}$command 2>@1} message]} {
+    set values [list {*}[parameters $speed] NOISE_RMS $noise AZ_NOISE_RMS $az_noise]
+    if {[catch {set image [model_decks::build_model $root $work model_$run $values \
+            [expr {$run eq "ramp" ? "verilator" : "icarus"}]]} message]} {
         fail "model build failed: $message"
     }
-    lappend runs $run [open [list | vvp -n [file join $work model_$run.vvp] \
+    lappend runs $run [open [list | {*}$image \
         +inputs=[file join $work model_${run}_inputs.txt] +codes=[file join $work model_${run}_codes.txt] \
         {*}[expr {$run ni {ramp sine} ? "+details=[file join $work model_${run}_details.txt]" : ""}] 2>@1] r]
 }

@@ -43,6 +43,16 @@ proc ::model_decks::project {path root header netlist {until {}} {control {}}} {
     return [join [list $title ".include $header" ".include $netlist" {*}$body] "\n"]
 }
 
+# a deck's text with the value of one .param changed; the deck must define it exactly once
+proc ::model_decks::set_param {text name value} {
+    set pattern "^(\\.param\\M.*\\s)$name=\\S+"
+    set count [regsub -all -line -- $pattern $text "\\1$name=$value" changed]
+    if {$count != 1} {
+        error "the deck defines .param $name $count times, not once"
+    }
+    return $changed
+}
+
 # requests after rising clock edges 0 to last_edge, one string of bits an edge, from the logic
 # itself with one decision (p, z or n) a strobe
 proc ::model_decks::read_sequence {text last_edge} {
@@ -73,6 +83,45 @@ proc ::model_decks::sequence {root work decisions last_edge} {
             [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv] 2>@1
     }
     return [read_sequence [exec vvp -n $image +decisions=$decisions +edges=$last_edge] $last_edge]
+}
+
+# builds the model's run module with the conversion logic and the parameters of values (name value
+# ...) in work, by Icarus or Verilator, and returns the command that runs the image. Verilator
+# builds on one thread and warns of nothing but the logic's compares of narrow counters with
+# 32-bit constants, which any other warning stops
+proc ::model_decks::build_model {root work name values simulator} {
+    set sources [list [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv]]
+    switch -- $simulator {
+        icarus {
+            set image [file join $work $name.vvp]
+            set command [list iverilog -g2012 -s snocycle_model_run -o $image]
+            foreach {parameter value} $values {
+                lappend command -P snocycle_model_run.$parameter=$value
+            }
+            exec {*}$command {*}$sources 2>@1
+            return [list vvp -n $image]
+        }
+        verilator {
+            set folder [file join $work ${name}_verilator]
+            file delete -force $folder
+            set command [list verilator --binary --timing --build-jobs 1 -Wno-WIDTHEXPAND \
+                --top-module snocycle_model_run -Mdir $folder -o $name]
+            foreach {parameter value} $values {
+                lappend command -G$parameter=$value
+            }
+            if {[catch {exec {*}$command {*}$sources 2>@1} message]} {
+                error "verilator: [string range $message 0 2000]"
+            }
+            set image [file join $folder $name]
+            if {![file executable $image]} {
+                error "verilator left no image $image"
+            }
+            return [list $image]
+        }
+        default {
+            error "simulator '$simulator' is not icarus or verilator"
+        }
+    }
 }
 
 # pwl sources for every group and complement, edge k at the k-th time of edges, with the early lead,
@@ -160,6 +209,23 @@ proc ::model_decks::request_sources {states edges dvdd tclk request_delay} {
     return $lines
 }
 
+# the switch groups that change at edge k of states, each with its new state (0 or 1); the strobe
+# is left out, since the timing run leaves it low
+proc ::model_decks::changed_groups {states k} {
+    variable groups
+    set changed {}
+    set index 0
+    foreach group $groups {
+        set before [string index [lindex $states $k-1] $index]
+        set after [string index [lindex $states $k] $index]
+        incr index
+        if {$group ne "strobe" && $before != $after} {
+            lappend changed $group $after
+        }
+    }
+    return $changed
+}
+
 # switch timing at the corner: the phase bench's circuit up to its control section, with its requests
 # from pwl sources through the request drivers in place of the logic, over the transitions between
 # states, which change at rising edges of the bench's own clock (edge k at k tclk, from k = 1)
@@ -178,14 +244,7 @@ proc ::model_decks::phase_timing {root header netlist states tclk vdd dvdd} {
     for {set k 1} {$k < [llength $states]} {incr k} {
         set from [expr {[lindex $edges $k] + 0.5e-9}]
         set to [expr {$from + 12e-9}]
-        set index 0
-        foreach group $groups {
-            set before [string index [lindex $states $k-1] $index]
-            set after [string index [lindex $states $k] $index]
-            incr index
-            if {$group eq "strobe" || $before == $after} {
-                continue
-            }
+        foreach {group after} [changed_groups $states $k] {
             set rise [expr {$after ? "rise" : "fall"}]
             set fall [expr {$after ? "fall" : "rise"}]
             lappend control "meas tran n_${k}_$group when v($group)=$half $rise=1 from=$from to=$to"
@@ -231,14 +290,7 @@ proc ::model_decks::read_timing {text states} {
         set normal_off {}
         set last_off {}
         set first_on {}
-        set index 0
-        foreach group $groups {
-            set before [string index [lindex $states $k-1] $index]
-            set after [string index [lindex $states $k] $index]
-            incr index
-            if {$group eq "strobe" || $before == $after} {
-                continue
-            }
+        foreach {group after} [changed_groups $states $k] {
             set times [list [finite $figures n_${k}_$group]]
             if {$group ni $early} {
                 lappend times [finite $figures p_${k}_$group]

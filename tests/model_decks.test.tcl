@@ -159,3 +159,14 @@ check transfer_phase_outputs {expr {"save xconverter.outp xconverter.outn vcm" i
 check transfer_phase_requests {llength [lsearch -all -glob $driven "vr_*"]} 18
 check transfer_phase_no_gates {lsearch -glob $driven "vg_*"} -1
 fails transfer_drive_unknown {model_decks::transfer $root h n 0.5 pzn $states $edges 14 3.3 ideal} "*neither bench nor phase*"
+
+# one .param changed in place, the others kept; a name defined twice or not at all fails
+set params ".param tph=41.6667n od=10m\n.param ramp_step=2m ramp_phases={0.26/ramp_step}\nvx a 0 ramp_step=1"
+check set_param_changed {model_decks::set_param $params ramp_step 4m} ".param tph=41.6667n od=10m\n.param ramp_step=4m ramp_phases={0.26/ramp_step}\nvx a 0 ramp_step=1"
+check set_param_first {model_decks::set_param $params tph 83.3333n} ".param tph=83.3333n od=10m\n.param ramp_step=2m ramp_phases={0.26/ramp_step}\nvx a 0 ramp_step=1"
+fails set_param_missing {model_decks::set_param $params vhi 0.3} "*vhi 0 times*"
+fails set_param_twice {model_decks::set_param ".param a=1\n.param a=2" a 3} "*a 2 times*"
+
+# groups that change at an edge, with their new state, strobe left out
+check changed_groups_edge {model_decks::changed_groups {100000000000000001 010000000000000000} 1} {track 0 ch_cm 1}
+check changed_groups_none {model_decks::changed_groups {100000000000000001 100000000000000000} 1} {}

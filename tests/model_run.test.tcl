@@ -93,3 +93,59 @@ check model_cubic_odd {lindex $fast 5} [cubic_root -0.5 0.01] 1e-9
 check model_cubic_clipped {lindex $fast 6} 1.5 1e-12
 
 fails model_no_inputs {model_details empty {} {}} "*no input*"
+
+# the ramp runs in a Verilator build of the model; with every term of the model set, the two builds
+# give the same codes, decisions and held residues on a stretch of ramp across both thresholds
+source [file join $root scripts model_decks.tcl]
+proc both_builds {name values inputs} {
+    global root
+    set work [file join $root build tests]
+    file mkdir $work
+    deck::write [file join $work $name.inputs] [join $inputs "\n"]
+    set result {}
+    foreach simulator {icarus verilator} {
+        set image [model_decks::build_model $root $work ${name}_$simulator $values $simulator]
+        set text [exec {*}$image +inputs=[file join $work $name.inputs] \
+            +codes=[file join $work ${name}_$simulator.codes] +details=[file join $work ${name}_$simulator.details] 2>@1]
+        if {![regexp "conversions = [llength $inputs]" $text]} {
+            error "model run ${name}_$simulator: $text"
+        }
+        lappend result [string trim [deck::slurp [file join $work ${name}_$simulator.details]]]
+    }
+    return $result
+}
+set terms {SAMPLE_ERROR 2e-4 SAMPLE_OFFSET -3e-4 GAIN_ERROR 1.5e-4 REF_ERROR -2e-4 CUBIC -1e-4
+    INPUT_CUBIC 5e-5 OFFSET 2e-4 FIRST_OFFSET -1e-4 FIRST_GAIN 3e-4 SWING_HI 1.2 SWING_LO -1.25
+    SLEW 0.12 TAU 3.1 SETTLE_TIME 35.2 TH_HI 0.243 TH_LO -0.262 TCLK 41.6667}
+set stretch {}
+for {set i 0} {$i < 400} {incr i} {
+    lappend stretch [expr {-0.3 + 0.0015 * $i}]
+}
+# codes and decisions alike, and held residues within 1 nV (the two builds round differently in the
+# last printed digit)
+proc builds_apart {icarus verilator} {
+    set lines_i [split $icarus "\n"]
+    set lines_v [split $verilator "\n"]
+    if {[llength $lines_i] != [llength $lines_v]} {
+        return "[llength $lines_i] against [llength $lines_v] lines"
+    }
+    set apart 0
+    foreach a $lines_i b $lines_v {
+        if {[lrange $a 0 11] ne [lrange $b 0 11] || abs([lindex $a 12] - [lindex $b 12]) > 1e-9} {
+            incr apart
+        }
+    }
+    return $apart
+}
+lassign [both_builds builds $terms $stretch] icarus verilator
+check model_builds_equal {builds_apart $icarus $verilator} 0
+check model_builds_count {llength [split $verilator "\n"]} 400
+check model_builds_codes {llength [lsort -unique [lmap line [split $verilator "\n"] {lindex $line 0}]]} 307
+# a residue 2 nV off, a code off, and a short list are all told apart
+set shifted [lreplace [split $icarus "\n"] 0 0 [lreplace [lindex [split $icarus "\n"] 0] 12 12 \
+    [expr {[lindex [split $icarus "\n"] 0 12] + 2e-9}]]]
+check model_builds_residue_apart {builds_apart $icarus [join $shifted "\n"]} 1
+set recoded [lreplace [split $icarus "\n"] 5 5 [lreplace [lindex [split $icarus "\n"] 5] 0 0 999]]
+check model_builds_code_apart {builds_apart $icarus [join $recoded "\n"]} 1
+check model_builds_short {builds_apart $icarus [join [lrange [split $icarus "\n"] 1 end] "\n"]} "400 against 399 lines"
+fails model_build_unknown {model_decks::build_model $root [file join $root build tests] nosim {} modelsim} "*not icarus or verilator*"

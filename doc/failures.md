@@ -244,3 +244,10 @@ Next steps, not made: run the phase generator's timing once per corner and share
 
 ## Solver check on settled residues
 `make solver-check` now compares the settled residue at the end of every P4, divided by 2^n, within 0.2 mV, and the fractional codes within 0.02 LSB. On the circuits of commit f6b4f18 it gave equal codes, power within 0.006 % and fractional codes within 0.0149 LSB, and settled residues within 0.014 mV at the input on both inputs at ss_hot and on -0.969727 at ff_cold. On 0.930664 at ff_cold the residues agreed within 0.029 mV at the input up to C8, whose held residue was 175.0 mV plain and 182.4 mV with `xtrtol=7 klu`; the C8 decision then differed, and the C9 residues were 349.8 and -634.8 mV, 1.92 mV apart at the input. The redundancy gives both the same code and fractional codes 0.0149 LSB apart. A residue difference after two runs decide differently is not an error of either, but the bound as stated counts it; the row stays open as `solver_residue`. Comparing only up to the first differing decision, or running the check on a conversion that starts with settled thresholds, would be the next attempt.
+
+## CPU savings after the run of f6b4f18
+A model run at tt (`signoff sim` of model, machine otherwise lightly loaded) took 185 s of CPU, of which the block decks took 99 s and the Icarus run of the noise-free ramp 84 s: 65,536 conversions of the model and the logic at 1.3 ms each. The ramp now runs in a Verilator build of the same sources with the same parameters, which took 10 s to build and 2.3 s to run, and gave the same 65,536 codes as Icarus at tt; the sine, the over-range inputs and convert's inputs stay in Icarus. `make test` builds both on 400 inputs with every term of the model set and finds the same codes and decisions, and held residues within 1 nV (one residue differs in its tenth digit). The model run took 128 s.
+The model's copy of the comparator deck then took 39 s for its two threshold ramps of 130 phases at 2 mV a phase. Its ramps now move 4 mV a phase over the same ±130 mV, so that a threshold anywhere in its budget is still found: 21,487 time points instead of 37,888 and 23 s instead of 39 s, and the thresholds are found within 2 mV instead of 1 mV. At tt the copy gave 251.81 and -252.15 mV against 249.90 and -250.07 mV from the comparator bench's own 2 mV ramps, SNDR 60.497 dB against 60.501, INL 0.0163 against 0.0167 LSB and the same DNL. The model run took 106 s. The comparator bench itself keeps 2 mV a phase and gave the same figures as before at tt.
+The two conversions at 62.5 kS/s took 1 ns as their largest step over 19 µs, which forced about 19,000 of their 30,000 time points. With 4 ns they took 16,575 to 18,580 points. At ss_hot and ff_cold (`signoff sim` of convert on the two slow inputs, old and new step side by side) the codes were equal (97 and 793), power equal to 0.1 µW, fractional codes within 0.0011 LSB, common mode before the first strobe within 0.04 mV, and the settled residues at the end of every P4 within 0.0021 mV at the input; CPU fell from 212 to 247 s to 156 to 188 s a conversion.
+convert ran four conversions at a time in each of its four corners while signoff counts a command bench as one core, so a whole run put up to sixteen of its ngspice runs on eight cores beside the other benches; it now runs two at a time.
+Tried and not taken: a largest step of 1 ns instead of 0.5 ns in the phase bench gave the same figures at ss_hot and ff_cold with 6 % fewer time points and 3 % less CPU. Not made: sharing the phase generator's timing run between the phase bench and the model, since benches share no results; and stopping the startup run earlier, since its run then could not measure a wake as long as the row's 4 µs.

@@ -13,11 +13,11 @@ proc ::conversion::period {speed} {
     return [expr {$speed eq "fast" ? 41.6667e-9 : 333.333e-9}]
 }
 
-# the transient's step, which is also its largest time step: 1 ns at 500 kS/s; at 62.5 kS/s the
-# clock is eight times slower and the largest step 4 ns, since 1 ns there doubled the time points
-# and gave the same codes and residues (doc/failures.md)
+# the transient's step, which is also its largest time step: 2 ns at 500 kS/s, 4 ns at 62.5 kS/s;
+# the clock edges set the steps near them, and 1 ns gave the same codes and residues at more cost
+# (doc/failures.md)
 proc ::conversion::step {speed} {
-    return [expr {$speed eq "fast" ? "1n" : "4n"}]
+    return [expr {$speed eq "fast" ? "2n" : "4n"}]
 }
 
 # time of rising clock edge k; the bench clock starts half a period late

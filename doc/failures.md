@@ -251,3 +251,6 @@ The model's copy of the comparator deck then took 39 s for its two threshold ram
 The two conversions at 62.5 kS/s took 1 ns as their largest step over 19 µs, which forced about 19,000 of their 30,000 time points. With 4 ns they took 16,575 to 18,580 points. At ss_hot and ff_cold (`signoff sim` of convert on the two slow inputs, old and new step side by side) the codes were equal (97 and 793), power equal to 0.1 µW, fractional codes within 0.0011 LSB, common mode before the first strobe within 0.04 mV, and the settled residues at the end of every P4 within 0.0021 mV at the input; CPU fell from 212 to 247 s to 156 to 188 s a conversion.
 convert ran four conversions at a time in each of its four corners while signoff counts a command bench as one core, so a whole run put up to sixteen of its ngspice runs on eight cores beside the other benches; it now runs two at a time.
 Tried and not taken: a largest step of 1 ns instead of 0.5 ns in the phase bench gave the same figures at ss_hot and ff_cold with 6 % fewer time points and 3 % less CPU. Not made: sharing the phase generator's timing run between the phase bench and the model, since benches share no results; and stopping the startup run earlier, since its run then could not measure a wake as long as the row's 4 µs.
+The whole run of commit 88dca3e, with these savings, printed 12,948 s of `cpu_s`, 216 CPU-minutes against 200 (convert 5,812 s, startup 1,985 s, model 1,805 s, offset 1,158 s, settle 701 s, phase 668 s, faults 571 s, flow 193 s), and `.ci/run` took 30.4 minutes against 30. The model bench fell from 2,283 s to 1,805 s and the faults from 878 s to 571 s, but convert rose from 5,429 to 5,812 s: its conversions took 118 to 210 s each and its model runs 216 to 238 s, which have no ramp.
+A profile of one conversion at tt (`rusage all` after the transient, 111 s) gave 91 s of matrix load, that is device evaluation, 9.7 s of factoring and 2.5 s of solving, over 19,029 time points of which 4,551 were rejected, and 64,709 iterations. Run alone, a transfer run of the model took 22 s, four at once 26 s each, eight 25.8 s and sixteen 27.4 s, so running fewer at a time would save little.
+Third attempt: the largest step of the fast conversions from 1 ns to 2 ns. On the full-scale inputs at ss_hot and ff_cold the codes were equal (15 and 988), power within 0.1 µW, fractional codes within 0.0010 LSB and the settled residues within 0.019 mV at the input, with 5 % fewer time points and 3 to 4 % less CPU; one conversion alone at tt took 108 s. The same change in the startup bench saved 2 to 3 % and moved no figure by more than 0.2 mV or 0.1 nA, and 1 ns instead of 0.5 ns in the settle bench saved 16 % but moved its worst error at ss_hot from 0.6147 to 0.5928 mV, so neither was taken. What is left is device evaluation in every whole-converter run: 32 conversions in convert, 8 in offset and about 13 conversions' worth in startup, which the rows fix, at about 130 to 150 s each in a whole run.

@@ -193,17 +193,17 @@ The current of the bias source then flows into ``ibias`` and to ``vss``, so the 
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.
 When ``pd`` falls, the logic waits 24 clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
-The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is 3.22 µs from ``pd`` falling to the first ``valid`` at 500 kS/s (startup bench at all four corners, the whole run of commit f6b4f18); at 62.5 kS/s the same count of clocks applies, which has not been simulated.
+The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is 3.22 µs from ``pd`` falling to the first ``valid`` at 500 kS/s (startup bench at all four corners, the whole run of commit 43d10aa); at 62.5 kS/s the same count of clocks applies, which has not been simulated.
 
 After ``avdd`` and the references rise, the threshold ladder's taps settle through their 2 pF decoupling capacitors.
-With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit f6b4f18), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
+With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit 43d10aa), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
 An earlier conversion still gives its code, since the redundancy tolerates a threshold up to Vref/4 from its place: after a 40 ns ramp the first strobe came 32 to 91 mV short of Vref/4 and every code was right (convert, same run).
 
 Reset
 -----
 
 ``rst_n`` clears the logic asynchronously and is released through two flip-flops.
-Every output reaches its reset value within 1.90 ns of ``rst_n`` falling at the slow corner and 0.77 ns at the fast one (gate-level reset test of the routed netlist with the flow's SDF, flow bench of the whole run of commit f6b4f18).
+Every output reaches its reset value within 1.90 ns of ``rst_n`` falling at the slow corner and 0.77 ns at the fast one (gate-level reset test of the routed netlist with the flow's SDF, flow bench of the whole run of commit 43d10aa).
 During reset the requests of C11 P1 apply, so the CMFB preset holds for the whole reset.
 
 Area
@@ -215,7 +215,7 @@ The comparators, the threshold ladder and the phase generator are not drawn yet 
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit f6b4f18, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
+The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 43d10aa, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
 A figure from the model comes from the real-number model with parameters from block simulations at the same corner.
 A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
 DNL and INL come from a ramp of 64 points a code, so a figure at or below 1/64 LSB is given as that bound.

@@ -34,7 +34,7 @@ The picture shows, from left to right, the drawn ota, cmfb, bias and switched_ca
 ## Results
 
 The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
-The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit f6b4f18 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) and of startup "on the schematic", while their netlists hold the extracted loop and bias.
+The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit 43d10aa with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) and of startup "on the schematic", while their netlists hold the extracted loop and bias.
 That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
@@ -55,10 +55,10 @@ That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/s
 | non-overlap (project row) | ≥ 1.2 ns | 1.71 | 1.77 | 2.09 | 1.44 | schematic, phase |
 | early lead (project row) | ≥ 0.7 ns | 0.87 | 0.86 | 0.82 | 0.83 | schematic, phase |
 | DNL | ≤ 0.8 LSB | 0.016 | 0.031 | 0.031 | 0.016 | model |
-| INL (stretch) | ≤ 1 LSB | 0.017 | 0.027 | 0.035 | 0.031 | model |
+| INL (stretch) | ≤ 1 LSB | 0.016 | 0.028 | 0.030 | 0.031 | model |
 | SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.50 | 60.52 | 60.03 | 60.73 | model |
 | DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.016 in every sample | | | | model |
-| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.46 to 60.58 | | | | model |
+| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.45 to 60.58 | | | | model |
 | codes from ideal, eight mismatch samples at tt, input 0.930664 | ≤ 3 LSB | 0 in every sample | | | | transistors, offset |
 | model against transistors, codes | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
 | model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.080 (missed) | 0.095 (missed) | 0.129 (missed) | 0.098 (missed) | model and convert |
@@ -70,8 +70,8 @@ That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/s
 
 DNL and INL come from a ramp of 64 points a code, so 0.016 LSB is the ramp's resolution, not a measured error.
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
-The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB. It is missed by up to 0.129 LSB. The transfer runs now take the switch timing of the phase generator at the same corner and run at the slow speed for the slow inputs. In the whole run the two slow inputs, whose first strobe comes with the thresholds settled, agree within 0.023 LSB at ss_hot, while the fast inputs differ by 0.008 to 0.129 LSB; at the input 0.040039 the transistors decide d0 = +1 on a held V0 of 40 mV at every corner, where the model decided 0 at ff_cold (convert with the model at ff_cold, commit f4c0c2c), so their residues take different paths to the same code. The row stands in signoff/pending after its attempts (doc/failures.md).
-The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the switch timing of the phase generator, the thresholds with their offsets in each mismatch sample, and its noise terms, and prints each with its corner.
+The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB. It is missed by up to 0.129 LSB. The transfer runs now take the switch timing of the phase generator at the same corner and run at the slow speed for the slow inputs. In the whole run the two slow inputs, whose first strobe comes with the thresholds settled, agree within 0.023 LSB at ss_hot, while the fast inputs there differ by 0.007 to 0.129 LSB; at the input 0.040039 the transistors decide d0 = +1 on a held V0 of 40 mV at every corner, where the model decided 0 at ff_cold (convert with the model at ff_cold, commit f4c0c2c), so their residues take different paths to the same code. The row stands in signoff/pending after its attempts (doc/failures.md).
+The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the switch timing of the phase generator, the thresholds with their offsets in each mismatch sample (from the comparator deck with its ramps at 4 mV a phase, so within 2 mV), and its noise terms, and prints each with its corner. Its noise-free ramp of 65,536 conversions runs in a Verilator build of the model and the logic, the other model runs in Icarus; both builds give the same codes (doc/failures.md).
 The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop (43.5 to 61.2 µV at the OTA input at tt, ss_hot and ff_cold) and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
 Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds come from a draw that is independent of the loop's and of the transfer runs'.
 Each conversion is the first after power-up and reset, so it starts from the CMFB preset and the first auto-zero, with the references and inputs ramped with avdd.
@@ -81,13 +81,15 @@ The datasheet (doc/datasheet.rst) gives the supply power of both supplies and sp
 
 ### Cost
 
-The benches and planted faults of that whole run printed 15,105 s of `cpu_s` in all, 252 CPU-minutes against the 200 budgeted (convert 6,882 s, model 2,654 s, startup 2,091 s, offset 988 s, faults 878 s, settle 730 s, phase 638 s, flow 189 s, logic, ota and loop 55 s), and `.ci/run` took 36.5 minutes on eight cores against 30 (252 CPU-minutes of user time in all). A second clean-clone `.ci/run` of commit afc3802 (same circuits and benches, with the same verdicts and row figures) printed 12,730 s of `cpu_s`, 212 CPU-minutes (convert 5,429 s, model 2,283 s, startup 1,732 s), and took 31.3 minutes. Both budgets are missed in both runs; the causes are in doc/failures.md and the item stands in signoff/pending as `ci_cost`.
-One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, at commit a0669b0, whose circuits and benches are those of f6b4f18), and 165 to 193 s in the whole run (`cpu_conversion_s`).
+The benches and planted faults of that whole run printed 11,037 s of `cpu_s` in all, 184 CPU-minutes against the 200 budgeted (convert 4,866 s, startup 1,736 s, model 1,516 s, offset 926 s, settle 648 s, phase 594 s, faults 530 s, flow 169 s, logic, loop and ota 52 s), and `.ci/run` took 26.1 minutes on eight cores against 30. A conversion took 109 to 137 s at 500 kS/s and 122 to 155 s at 62.5 kS/s in that run (`cpu_conversion_s`, the worst at 500 kS/s of each corner: 120 to 137 s).
+The figures move from run to run with the load of the machine: the whole run of commit 88dca3e, whose benches differ only in the largest step of the fast conversions (3 to 4 % fewer CPU seconds a conversion), printed 12,948 s (216 CPU-minutes) and took 30.4 minutes, and its startup and offset runs, which are the same in both commits, took 12 to 20 % more CPU. Both budgets are met in the run of 43d10aa, with a margin that is about as large as that spread.
+One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 43d10aa).
+The savings against the run of f6b4f18 (252 CPU-minutes, 36.5 minutes) are in doc/failures.md: the model's ramp in Verilator, the model's comparator ramps at 4 mV a phase, a 4 ns and a 2 ns largest step at 62.5 and 500 kS/s, and two conversions at a time in convert.
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
-It was run on the circuits of commit f6b4f18.
+It was run on commit 43d10aa, whose circuits are those of f6b4f18; the block benches gave the same figures as on f6b4f18.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
@@ -99,8 +101,8 @@ It was run on the circuits of commit f6b4f18.
 | phase generator non-overlap, lead, delay from the clk pin, ns | 1.87, 0.77, 5.47 | 1.47, 0.87, 4.64 | 1.83, 1.00, 5.12 | 1.63, 0.72, 4.87 |
 | one conversion, input 0.930664 | code 988 (ideal 988), model 988 | | | |
 
-Every block met its budget at the four crossings. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.333 LSB, and the first threshold was 90.8 mV short of Vref/4.
-At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model, which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
+Every block met its budget at the four crossings. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.331 LSB, and the first threshold was 90.8 mV short of Vref/4.
+At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model (1025.11 and -1.11), which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
 `make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.8 mV before the C0 P4 strobe), in 2704 s of CPU, on the circuits of commit 55005b9; it was not run again on the present circuits.
 
@@ -169,7 +171,6 @@ signoff/pending lists each open item with its reason. In short:
 
 | item | state |
 |---|---|
-| model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of f6b4f18; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
-| CPU and wall time of the whole run | 212 to 252 CPU-minutes against 200, 31.3 to 36.5 minutes on eight cores against 30 (`ci_cost`) |
+| model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
 | solver check | equal codes, power and fractional codes, settled residues within 0.029 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`) |
 | rail-monitor input range | not built (`rail_range`) |

@@ -255,3 +255,4 @@ The whole run of commit 88dca3e, with these savings, printed 12,948 s of `cpu_s`
 A profile of one conversion at tt (`rusage all` after the transient, 111 s) gave 91 s of matrix load, that is device evaluation, 9.7 s of factoring and 2.5 s of solving, over 19,029 time points of which 4,551 were rejected, and 64,709 iterations. Run alone, a transfer run of the model took 22 s, four at once 26 s each, eight 25.8 s and sixteen 27.4 s, so running fewer at a time would save little.
 Third attempt: the largest step of the fast conversions from 1 ns to 2 ns. On the full-scale inputs at ss_hot and ff_cold the codes were equal (15 and 988), power within 0.1 µW, fractional codes within 0.0010 LSB and the settled residues within 0.019 mV at the input, with 5 % fewer time points and 3 to 4 % less CPU; one conversion alone at tt took 108 s. The same change in the startup bench saved 2 to 3 % and moved no figure by more than 0.2 mV or 0.1 nA, and 1 ns instead of 0.5 ns in the settle bench saved 16 % but moved its worst error at ss_hot from 0.6147 to 0.5928 mV, so neither was taken. What is left is device evaluation in every whole-converter run: 32 conversions in convert, 8 in offset and about 13 conversions' worth in startup, which the rows fix, at about 130 to 150 s each in a whole run.
 The whole run of commit 43d10aa, with the 2 ns step, printed 11,037 s of `cpu_s`, 184 CPU-minutes (convert 4,866 s, startup 1,736 s, model 1,516 s, offset 926 s, settle 648 s, phase 594 s, faults 530 s, flow 169 s), and `.ci/run` took 26.1 minutes, so both budgets are met in that run. Its startup and offset runs, which are the same in both commits, took 12 to 20 % less CPU than in the run of 88dca3e, so most of the fall from 216 CPU-minutes is the load of the machine and not the change; the margin under 200 CPU-minutes is about as large as that spread.
+`make solver-check` on commit 43d10aa, with the 2 ns step, gave the same picture: equal codes, power within 0.006 %, fractional codes within 0.0142 LSB, settled residues within 0.014 mV at the input on three conversions, and on 0.930664 at ff_cold within 0.028 mV up to C8 (held 175.1 mV plain, 182.1 mV with the setting), then a different C8 decision and 1.92 mV at the input.

@@ -124,8 +124,8 @@ set decks {}
 # the comparator deck's delay rerun is left out, since the model takes the thresholds alone
 # every deck draws its own mismatch, so in a mismatch sample the thresholds come from a draw that is
 # independent of the loop's and of the transfer runs'
-# the comparator ramps move 4 mV a phase instead of 2 over the same span, which halves their run;
-# the thresholds are then within 2 mV (doc/failures.md)
+# the comparator ramps move 4 mV a phase instead of 2 over the same span, which cut their run from
+# 39 to 23 s of CPU at tt and finds the thresholds within 2 mV instead of 1 mV (doc/failures.md)
 foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
     set path [file join $work model_$name.sp]
     set text [model_decks::project [file join $root benches $name.sp] $root \

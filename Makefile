@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 # reference) live in studies/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics corners residue-check
+.PHONY: all convert test check pending clean solver-check crossings pause plots characteristics corners residue-check rail-input
 
 all: rtl model
 
@@ -42,6 +42,11 @@ residue-check: rtl model layout
 # most from the charge-held nodes; outside CI, about 90 minutes of one core
 pause: rtl model layout
 	$(SIGNOFF) sim studies/crossings.toml pause --corner ss_hot --samples 0 --out build/signoff/pause
+
+# the rail monitor's input leaf on its own bench at the four corners; outside CI until the range is
+# part of the converter
+rail-input:
+	$(SIGNOFF) sim studies/rail_input.toml rail_input --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/signoff/rail_input
 
 # the datasheet's plots in doc/, generated files (gnuplot)
 plots: rtl model layout-png

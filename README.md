@@ -121,6 +121,7 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 | thresholds | cells/thresholds.sp | rhigh ladder with taps at vcm ± Vref/8, 2 pF on each tap |
 | bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, a PMOS cascode level that tracks the sources' saturation voltage, every level decoupled, 8:1 cut when slow, all off with the pin pulled to vss in power-down |
 | phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk, static level shifters for slow and pd; each request pin wants a driver at least as strong as sg13g2_buf_2 |
+| rail_input | cells/rail_input.sp | rppd divider from vrail switched at its top by a PMOS with its well and driver on vrail, off in power-down, and a static selector that passes vinp and vinn or the tap and vcm; not yet part of the converter, judged by its own bench outside CI (studies/rail_input.toml) |
 | loop, snocycle | cells/loop.sp, cells/snocycle.sp | wiring only |
 | layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
 | logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 and valid once the decision of C10 is added, every request from a flip-flop of its own, pd synchronised and followed by a wake count of 24 clocks |
@@ -154,6 +155,7 @@ The other targets run outside CI.
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
 | `make corners` | doc/corners.rst (a generated file), the datasheet's figures at each corner, from the bench logs of the same run |
 | `make layout-png` | doc/loop_layout.png (a generated file) |
+| `make rail-input` | the rail monitor's input leaf on its own bench (studies/rail_input.toml) at the four corners |
 
 ## Sign-off
 
@@ -173,4 +175,4 @@ signoff/pending lists each open item with its reason. In short:
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
 | solver check | equal codes, power and fractional codes, settled residues within 0.028 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`, commit 43d10aa) |
-| rail-monitor input range | not built (`rail_range`) |
+| rail-monitor input range | not built (`rail_range`); its leaf rail_input met its block budgets at the four corners (`make rail-input` on commit b59f56a): divider 30.2 to 37.7 µA on at 3.6 V, at most 0.0014 µA off at 3.63 V, tap within 0.477 mV of its final value 292 ns after a 1 pF hold capacitor 0.65 V away joins it at ss_hot, ratio within 0.015 % of one half, selector at most 324 Ω; the ratio's mismatch is not simulated |

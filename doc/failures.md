@@ -256,3 +256,7 @@ A profile of one conversion at tt (`rusage all` after the transient, 111 s) gave
 Third attempt: the largest step of the fast conversions from 1 ns to 2 ns. On the full-scale inputs at ss_hot and ff_cold the codes were equal (15 and 988), power within 0.1 µW, fractional codes within 0.0010 LSB and the settled residues within 0.019 mV at the input, with 5 % fewer time points and 3 to 4 % less CPU; one conversion alone at tt took 108 s. The same change in the startup bench saved 2 to 3 % and moved no figure by more than 0.2 mV or 0.1 nA, and 1 ns instead of 0.5 ns in the settle bench saved 16 % but moved its worst error at ss_hot from 0.6147 to 0.5928 mV, so neither was taken. What is left is device evaluation in every whole-converter run: 32 conversions in convert, 8 in offset and about 13 conversions' worth in startup, which the rows fix, at about 130 to 150 s each in a whole run.
 The whole run of commit 43d10aa, with the 2 ns step, printed 11,037 s of `cpu_s`, 184 CPU-minutes (convert 4,866 s, startup 1,736 s, model 1,516 s, offset 926 s, settle 648 s, phase 594 s, faults 530 s, flow 169 s), and `.ci/run` took 26.1 minutes, so both budgets are met in that run. Its startup and offset runs, which are the same in both commits, took 12 to 20 % less CPU than in the run of 88dca3e, so most of the fall from 216 CPU-minutes is the load of the machine and not the change; the margin under 200 CPU-minutes is about as large as that spread.
 `make solver-check` on commit 43d10aa, with the 2 ns step, gave the same picture: equal codes, power within 0.006 %, fractional codes within 0.0142 LSB, settled residues within 0.014 mV at the input on three conversions, and on 0.930664 at ff_cold within 0.028 mV up to C8 (held 175.1 mV plain, 182.1 mV with the setting), then a different C8 decision and 1.92 mV at the input.
+
+## Rail input leaf
+The divider's turn-off device with its gate on rail first took its source from the rail pin, as the level shifters do with their requests, and then drew 106 µA from the rail pin with pd and rail both high, because pd held the shifter's other side low. Its gate now comes from the avdd-level selector drive, so with avdd down only pd holds the divider off, and pd must be high whenever avdd is absent.
+With every divider unit 3u wide the tap settled to 0.686 mV at ss_hot against 0.49 mV, mostly through the substrate capacitance of the units next to the tap. The four units next to the tap are now 2u wide at the same resistance, and the tap settles to 0.477 mV, with a time constant of about 44 ns against the 40 ns budgeted, since part of the 0.65 V kick is shared with the tap's own capacitance. The divider current at ff_cold is then 37.75 µA against 38 µA, so the window between current and settling is nearly used up. The ratio's mismatch (about 0.094 % at 3σ from the kit's rppd mismatch figure scaled with area) is an estimate, not a simulation.

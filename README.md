@@ -104,7 +104,7 @@ It was run on commit 43d10aa, whose circuits are those of f6b4f18; the block ben
 Every block met its budget at the four crossings. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.331 LSB, and the first threshold was 90.8 mV short of Vref/4.
 At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model (1025.11 and -1.11), which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
-`make pause` converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.32, output common mode -19.8 mV before the C0 P4 strobe), in 2704 s of CPU, on the circuits of commit 55005b9; it was not run again on the present circuits.
+`make pause` (the target's command, on commit 43d10aa) converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.37, output common mode -11.6 mV before the C0 P4 strobe), in 2828 s of CPU.
 
 `make solver-check` (SOLVER="xtrtol=7 klu") on commit 43d10aa, with its 2 ns largest step at 500 kS/s, compares the merged netlists with that setting against plain Magic extraction at the configuration's settings, on the full-scale inputs at ss_hot and ff_cold. Codes were equal, supply power within 0.006 % and fractional codes within 0.0142 LSB. The settled residues at the end of every P4, divided by 2^n, agreed within 0.014 mV on three of the four conversions; on 0.930664 at ff_cold they agreed within 0.028 mV up to C8, where the two runs took different decisions on a residue of 175.1 and 182.1 mV near the threshold of a first conversion whose taps are still settling, so the later residues part by 1.92 mV at the input against the 0.2 mV bound (doc/failures.md). The two conversions of a corner took 554 and 686 s of CPU together plain, and 193 and 224 s with the setting, at ss_hot and ff_cold.
 

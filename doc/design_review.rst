@@ -85,7 +85,7 @@ A row whose fix is not built names its key in ``signoff/pending``.
      - en had no defined behaviour, so a conversion after a long pause could be wrong with valid high.
      - wrong code after a pause
      - en low keeps C11 with refresh and sense alternating; a conversion starts with a whole C11.
-     - logic bench, ``make pause`` (code 988 after 100 µs at ss_hot, circuits of commit 55005b9)
+     - logic bench, ``make pause`` (code 988 after 100 µs at ss_hot, commit 43d10aa)
    * - S6
      - Skew between routed requests can cancel the early lead.
      - breaks the switch order after routing

@@ -252,5 +252,5 @@ Typical performance
 
    Layout of the OTA, the CMFB, the bias and the switched capacitors, from left to right.
 
-The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on commit 43d10aa, where they came out the same as on f6b4f18, and the layout picture by ``make layout-png`` (``layout/png.py``).
+The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on commit 43d10aa (the DNL and INL plot and the spectrum from its model; the settling and loop-gain plots came out the same as on f6b4f18), and the layout picture by ``make layout-png`` (``layout/png.py``).
 The table of characteristics is a generated file too, written by ``make characteristics`` (``scripts/characteristics.tcl``) from the figures of the whole run named in it.

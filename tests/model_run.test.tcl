@@ -1,4 +1,5 @@
 source [file join $root scripts deck.tcl]
+source [file join $root scripts model_decks.tcl]
 
 # the real-number model with the logic, built with the given parameters and run on the inputs;
 # returns one line a conversion: code, eleven decisions and the residue held in c10 p4
@@ -6,14 +7,9 @@ proc model_details {name parameters inputs} {
     global root
     set work [file join $root build tests]
     file mkdir $work
-    set image [file join $work $name.vvp]
-    set command [list iverilog -g2012 -s snocycle_model_run -o $image]
-    foreach {parameter value} $parameters {
-        lappend command -P snocycle_model_run.$parameter=$value
-    }
-    exec {*}$command [file join $root model snocycle_model.sv] [file join $root rtl snocycle_control.sv] 2>@1
+    set image [model_decks::build_model $root $work $name $parameters icarus]
     deck::write [file join $work $name.inputs] [join $inputs "\n"]
-    set text [exec vvp -n $image +inputs=[file join $work $name.inputs] +codes=[file join $work $name.codes] \
+    set text [exec {*}$image +inputs=[file join $work $name.inputs] +codes=[file join $work $name.codes] \
         +details=[file join $work $name.details] 2>@1]
     if {![regexp "conversions = [llength $inputs]" $text]} {
         error "model run $name: $text"
@@ -96,7 +92,6 @@ fails model_no_inputs {model_details empty {} {}} "*no input*"
 
 # the ramp runs in a Verilator build of the model; with every term of the model set, the two builds
 # give the same codes, decisions and held residues on a stretch of ramp across both thresholds
-source [file join $root scripts model_decks.tcl]
 proc both_builds {name values inputs} {
     global root
     set work [file join $root build tests]

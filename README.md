@@ -83,6 +83,7 @@ The datasheet (doc/datasheet.rst) gives the supply power of both supplies and sp
 
 The benches and planted faults of that whole run printed 11,037 s of `cpu_s` in all, 184 CPU-minutes against the 200 budgeted (convert 4,866 s, startup 1,736 s, model 1,516 s, offset 926 s, settle 648 s, phase 594 s, faults 530 s, flow 169 s, logic, loop and ota 52 s), and `.ci/run` took 26.1 minutes on eight cores against 30. A conversion took 109 to 137 s at 500 kS/s and 122 to 155 s at 62.5 kS/s in that run (`cpu_conversion_s`, the worst at 500 kS/s of each corner: 120 to 137 s).
 The figures move from run to run with the load of the machine: the whole run of commit 88dca3e, whose benches differ from those of 43d10aa only in a 1 ns largest step for the fast conversions (the 2 ns step saves 3 to 4 % of a conversion's CPU), printed 12,948 s (216 CPU-minutes) and took 30.4 minutes, and its startup and offset runs, which are the same in both commits, took 12 to 20 % more CPU. Both budgets are met in the run of 43d10aa, with a margin that is about as large as that spread.
+A last clean-clone `.ci/run` of commit bb9f8bc, whose later changes are documents, a test that builds the model through the bench's own procedure, and the rail input leaf outside CI, gave every figure of the table above unchanged, printed 9,966 s of `cpu_s` (166 CPU-minutes: convert 4,433 s, startup 1,611 s, model 1,299 s, offset 855 s) and took 23.6 minutes. The longest bench was convert at ff_cold, 1,293 s of CPU in the run of 43d10aa and 1,190 s in that of bb9f8bc (eight conversions and its model run).
 One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 43d10aa).
 The savings against the run of f6b4f18 (252 CPU-minutes, 36.5 minutes) are in doc/failures.md: the model's ramp in Verilator, the model's comparator ramps at 4 mV a phase, a 4 ns and a 2 ns largest step at 62.5 and 500 kS/s, and two conversions at a time in convert.
 

@@ -1,5 +1,5 @@
 * references, common mode, differential input and bias current of the whole-converter benches and
-* the model's transfer runs; the including deck sets vin_diff, and supply_ramp and ramp_from
+* the model's transfer runs; the including deck sets vin_diff, vrail_dc, and supply_ramp and ramp_from
 
 * the references and inputs rise with avdd from ramp_from of their value, as a supply and a
 * reference buffer would; decks with settled supplies set ramp_from=1
@@ -18,6 +18,10 @@ vinp_src vinp_s 0 pwl(0 {ramp_from*(vcm_dc + vin_diff/2)} {supply_ramp} {vcm_dc 
 rinp vinp_s vinp 50
 vinn_src vinn_s 0 pwl(0 {ramp_from*(vcm_dc - vin_diff/2)} {supply_ramp} {vcm_dc - vin_diff/2})
 rinn vinn_s vinn 50
+
+* the monitored rail, from a supply of its own; the including deck sets vrail_dc
+vrail_src vrail_s 0 pwl(0 {ramp_from*vrail_dc} {supply_ramp} {vrail_dc})
+rvrail vrail_s vrail 1
 
 * bias current into the pin, from a supply of its own that rises with avdd, so that the avdd pin
 * carries the converter's current alone

@@ -2,6 +2,7 @@ startup of the whole converter from a 1 us analog supply ramp, then power-down a
 .include $ROOT/cells/loop.sp
 .include $ROOT/cells/snocycle.sp
 .param vin_diff=0.270508 tclk=41.6667n slow_on=0 en_low=1n supply_ramp=1u ramp_from=0 pd_high=5.03u pd_low=5.8u
++ vrail_dc=3.3 rail_on=0
 
 * the shunt lets the operating point solve with every switch off; xtrtol=7 keeps the analog
 * truncation tolerance, which ngspice otherwise lowers to 1 for the logic's xspice devices, and
@@ -22,7 +23,7 @@ bclk clk_s 0 v=v(clk_run)*v(clk_gate)
 
 .include $ROOT/benches/converter.inc
 
-xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req pd
+xconverter avdd dvdd 0 vinp vinn vrail vrefp vrefn vcm ibias clk slow_req pd rail_sel
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
 + c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
 + cmp_hi cmp_lo snocycle

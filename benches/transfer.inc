@@ -5,7 +5,7 @@
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-.param supply_ramp=40n ramp_from=1
+.param supply_ramp=40n ramp_from=1 vrail_dc=3.3
 .include $ROOT/benches/sources.inc
 
 * speed

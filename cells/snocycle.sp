@@ -1,4 +1,4 @@
-.subckt snocycle avdd dvdd vss vinp vinn vrefp vrefn vcm ibias clk slow_req pd
+.subckt snocycle avdd dvdd vss vinp vinn vrail vrefp vrefn vcm ibias clk slow_req pd rail_sel
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req
 + c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req
 + cmp_hi cmp_lo
@@ -15,8 +15,11 @@ xphase clk
 * bias
 xbias ibias slow slow_b power_down power_down_b vbn vbnc vbpc vbp vbcm avdd vss bias
 
+* input select, sensor pins or the rail divider's tap against vcm
+xrail vrail vinp vinn vcm inp inn rail_sel pd avdd dvdd vss rail_input
+
 * residue loop
-xloop vinp vinn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
+xloop inp inn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
 + track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm c1_sum c1_refp c1_refp_b
 + c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b c2_cm c2_cm_b idle az refresh refresh_b sense sense_b
 + avdd vss loop
@@ -64,6 +67,9 @@ cw_vbp vbp vss 10f
 cw_vbcm vbcm vss 10f
 cw_slow slow vss 10f
 cw_slow_b slow_b vss 10f
+* selector to both halves of switched_caps
+cw_inp inp vss 20f
+cw_inn inn vss 20f
 * outputs to both comparators
 cw_outp outp vss 15f
 cw_outn outn vss 15f

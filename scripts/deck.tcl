@@ -100,7 +100,7 @@ proc ::deck::solver {} {
 # title, models, cells and supplies of a whole-converter deck; both supplies rise in the first
 # 40 ns of reset, because the operating point with every switch off and the supplies up does not
 # always solve, and the shunt helps it further
-proc ::deck::converter_top {title x tclk slow {en_low 1e-9}} {
+proc ::deck::converter_top {title x tclk slow {en_low 1e-9} {rail 0} {vrail 3.3}} {
     global env
     set root [pwd]
     set vdd $env(SIGNOFF_VDD)
@@ -114,6 +114,7 @@ proc ::deck::converter_top {title x tclk slow {en_low 1e-9}} {
         [expand [file join $root cells snocycle.sp] $root] \
         [string trim ".option rshunt=1e12 [solver]"] \
         ".param vin_diff=$x tclk=$tclk slow_on=$slow en_low=$en_low supply_ramp=40n ramp_from=0 pd_high=1 pd_low=2" \
+        "+ rail_on=$rail vrail_dc=$vrail" \
         "vavdd avdd_s 0 pwl(0 0 40n $vdd)" \
         "ravdd avdd_s avdd 0.2" \
         "vdvdd dvdd_s 0 pwl(0 0 40n $dvdd)" \
@@ -123,7 +124,7 @@ proc ::deck::converter_top {title x tclk slow {en_low 1e-9}} {
 # the converter's instance, with the comparator outputs on the given nets
 proc ::deck::converter_instance {cmp_hi cmp_lo} {
     return [join [list \
-        "xconverter avdd dvdd 0 vinp vinn vrefp vrefn vcm ibias clk slow_req pd" \
+        "xconverter avdd dvdd 0 vinp vinn vrail vrefp vrefn vcm ibias clk slow_req pd rail_sel" \
         "+ track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req" \
         "+ c1_refcm_req c2_sum_req c2_out_req c2_cm_req idle_req az_req refresh_req sense_req strobe_req" \
         "+ $cmp_hi $cmp_lo snocycle"] "\n"]

@@ -35,6 +35,48 @@ proc ::measure::ideal_code {x} {
     return [expr {min(1023, max(0, $code))}]
 }
 
+# ideal code of the rail range, whose divider halves vrail against vcm
+proc ::measure::rail_code {vrail vcm vref} {
+    foreach value [list $vrail $vcm $vref] {
+        if {![string is double -strict $value]} {
+            error "rail value '$value' is no number"
+        }
+    }
+    if {$vref <= 0} {
+        error "reference $vref is not positive"
+    }
+    return [ideal_code [expr {($vrail / 2.0 - $vcm) / $vref}]]
+}
+
+# each rail input line: vrail in volts and speed, within the pin's 0 to 3.63 V
+proc ::measure::read_rail_cases {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set cases {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "rail case line '$line' is not 'vrail_volts speed'"
+        }
+        lassign $line vrail speed
+        if {![string is double -strict $vrail] || $vrail < 0.0 || $vrail > 3.63} {
+            error "rail case '$vrail' is no voltage from 0 to 3.63 V"
+        }
+        if {$speed ni {fast slow}} {
+            error "rail case speed '$speed' is neither fast nor slow"
+        }
+        lappend cases [list $vrail $speed]
+    }
+    if {[llength $cases] == 0} {
+        error "no rail cases in $path"
+    }
+    return $cases
+}
+
 # code from sampled bit voltages, code0 first; a level near the middle is no bit
 proc ::measure::bits_to_code {levels supply} {
     if {[llength $levels] != 10} {

@@ -7,6 +7,16 @@ check ideal_clip_high {measure::ideal_code 1.5} 1023
 check ideal_clip_low {measure::ideal_code -1.5} 0
 fails ideal_garbled {measure::ideal_code 0.3V} "*no number*"
 
+# rail code, vrail halved against vcm
+check rail_nominal {measure::rail_code 3.3 1.65 1.0} 512
+check rail_low {measure::rail_code 3.0 1.65 1.0} 435
+check rail_high {measure::rail_code 3.6 1.65 1.0} 588
+check rail_vcm_high {measure::rail_code 3.3 1.7 1.0} 486
+check rail_vref_half {measure::rail_code 3.6 1.65 0.5} 665
+check rail_clip {measure::rail_code 0.0 1.65 1.0} 0
+fails rail_garbled {measure::rail_code 3.3V 1.65 1.0} "*no number*"
+fails rail_no_reference {measure::rail_code 3.3 1.65 0} "*not positive*"
+
 # bits to code, code0 first
 check bits_one {measure::bits_to_code {1.2 0 0 0 0 0 0 0 0 0} 1.2} 1
 check bits_msb {measure::bits_to_code {0 0 0 0 0 0 0 0 0 1.2} 1.2} 512
@@ -47,6 +57,11 @@ set case_dir [file join [file dirname [info script]] cases]
 check cases_convert {llength [measure::read_cases [file join $case_dir convert_inputs.txt]]} 8
 fails cases_missing {measure::read_cases [file join $case_dir no_such_file.txt]} "*no such file*"
 fails cases_garbled {measure::read_cases [file join $case_dir garbled_inputs.txt]} "*neither fast nor slow*"
+check rail_cases {llength [measure::read_rail_cases [file join $case_dir rail_inputs.txt]]} 3
+check rail_cases_first {lindex [measure::read_rail_cases [file join $case_dir rail_inputs.txt]] 0} {3.3 fast}
+fails rail_cases_missing {measure::read_rail_cases [file join $case_dir no_such_file.txt]} "*no such file*"
+fails rail_cases_garbled {measure::read_rail_cases [file join $case_dir rail_garbled.txt]} "*no voltage*"
+fails rail_cases_sensor {measure::read_rail_cases [file join $case_dir convert_inputs.txt]} "*no voltage*"
 
 # relative difference against the reference
 check relative_known {measure::relative_difference 2.41 2.40} 0.0041667 1e-6

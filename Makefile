@@ -24,13 +24,14 @@ solver-check: rtl model layout
 	$(TCLSH) scripts/solver_check.tcl $(SOLVER)
 
 # the shortest bench of each block at the crossings of the specification's ranges, one
-# conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full
-# scale at tt; outside CI
+# conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, the inputs at 1.1 of full scale
+# at tt, and the rail bench's 3.3 V conversion and divider currents at every crossing; outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 crossings: rtl model layout
 	$(SIGNOFF) sim studies/crossings.toml ota loop comparator phase --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	SNOCYCLE_CASES=tests/cases/crossing_inputs.txt $(SIGNOFF) sim studies/crossings.toml convert --corner ss_cold_high --samples 0 --out build/signoff/crossing_convert
 	SNOCYCLE_CASES=tests/cases/overrange_inputs.txt $(SIGNOFF) sim studies/crossings.toml convert --corner tt --samples 0 --out build/signoff/crossing_overrange
+	$(SIGNOFF) sim studies/crossings.toml rail --corner $(CROSSINGS) --samples 0 --out build/signoff/crossing_rail
 
 # convert at tt with the model's transfer runs driven through the phase generator and the request
 # drivers (SNOCYCLE_TRANSFER=phase), where its fractional codes meet the transistors' closest;

@@ -28,7 +28,9 @@ proc ::conversion::edge {k tclk} {
 # a pause of en low before the conversion moves every edge by as many clocks, and must be a
 # multiple of four so that the phase counter meets en as it does without a pause; en then
 # rises half a clock before edge 4 + pause, where the synchroniser first takes it
-proc ::conversion::deck {path x speed converter {pause 0}} {
+# with rail set, x is vrail in volts and the sensor pins carry a code of their own far from it, so
+# that an input that leaks through the selector moves the code
+proc ::conversion::deck {path x speed converter {pause 0} {rail 0}} {
     global env
     variable clocks_to_stop
     variable window_start
@@ -53,10 +55,11 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
 
     set control [list \
         ".control" \
-        "save i(vavdd) i(vdvdd) [join $nodes { }]" \
+        "save i(vavdd) i(vdvdd) i(vrail_src) [join $nodes { }]" \
         "tran [step $speed] $t_stop" \
         "meas tran avdd_current avg i(vavdd) from=$t_from to=$t_to" \
         "meas tran dvdd_current avg i(vdvdd) from=$t_from to=$t_to" \
+        "meas tran rail_current avg i(vrail_src) from=$t_from to=$t_to" \
         "let out_cm = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)" \
         "let out_diff = v(xconverter.outp) - v(xconverter.outn)" \
         "let threshold_error = v(xconverter.taph) - v(xconverter.tapl) - (v(vrefp) - v(vrefn))/4"]
@@ -89,7 +92,7 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend control [format "meas tran bit%d find v(code%d) at=\$&t_read" $bit $bit]
     }
-    set printed [list cm_c0_mv threshold_c0 avdd_current dvdd_current t_valid request_delay_ns]
+    set printed [list cm_c0_mv threshold_c0 avdd_current dvdd_current rail_current t_valid request_delay_ns]
     for {set cycle 0} {$cycle <= 10} {incr cycle} {
         lappend printed residue_$cycle settled_$cycle hi_$cycle lo_$cycle
     }
@@ -98,9 +101,18 @@ proc ::conversion::deck {path x speed converter {pause 0}} {
     }
     lappend control "print [join $printed { }]" {*}[deck::cpu_lines] ".endc" ".end"
 
+    if {$rail} {
+        set title "rail input $x V $speed"
+        set sensor -0.5
+        set vrail $x
+    } else {
+        set title "convert input $x $speed"
+        set sensor $x
+        set vrail 3.3
+    }
     deck::write $path [join [list \
-        [deck::converter_top "convert input $x $speed" $x $tclk [expr {$speed eq {slow}}] \
-            [expr {$pause > 0 ? ($pause + 4) * $tclk : 1e-9}]] \
+        [deck::converter_top $title $sensor $tclk [expr {$speed eq {slow}}] \
+            [expr {$pause > 0 ? ($pause + 4) * $tclk : 1e-9}] $rail $vrail] \
         "vclk_src clk_s 0 pulse(0 $dvdd [expr {$tclk / 2}] 1n 1n [expr {$tclk / 2 - 1e-9}] $tclk)" \
         $converter \
         [deck::converter_instance cmp_hi cmp_lo] \
@@ -124,6 +136,7 @@ proc ::conversion::read_run {log vdd dvdd} {
     return [dict create \
         code [measure::bits_to_code $levels $dvdd] \
         power [measure::power_mw [measure::figure $figures avdd_current] $vdd] \
+        rail_ua [expr {-1e6 * [measure::figure $figures rail_current]}] \
         dvdd_power [measure::power_mw [measure::figure $figures dvdd_current] $dvdd] \
         cpu [measure::figure $figures cpu_s] \
         cm_c0 [measure::figure $figures cm_c0_mv] \
@@ -135,9 +148,23 @@ proc ::conversion::read_run {log vdd dvdd} {
         held [lindex $settled end]]
 }
 
+# nominal vcm and Vref of the bench sources, against which a rail code is judged
+proc ::conversion::nominal {root} {
+    set text [deck::slurp [file join $root benches sources.inc]]
+    foreach name {vrefp_dc vrefn_dc vcm_dc} {
+        if {![regexp -line "^\\.param\\M.*\\s$name=(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "benches/sources.inc gives no value of $name"
+        }
+        set $name $value
+    }
+    return [list $vcm_dc [expr {$vrefp_dc - $vrefn_dc}]]
+}
+
 # runs the whole converter on every input of case_file and prints its figures; with_model also
-# runs the model on the same inputs. Returns 0 or exits on a failure
-proc ::conversion::run {bench case_file with_model {pause 0}} {
+# runs the model on the same inputs. With rail set the inputs are rail voltages, converted with
+# the rail pin high, and the rail figures are named for it; the printed cpu_s includes
+# cpu_before, the caller's own runs. Returns 0 or exits on a failure
+proc ::conversion::run {bench case_file with_model {pause 0} {rail 0} {cpu_before 0.0}} {
     global env
     set root [pwd]
     deck::require_env $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD}
@@ -147,10 +174,14 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     # signoff gives a command bench one core; two conversions at a time keep a whole run's four
     # corners of convert at eight ngspice runs beside the other benches instead of sixteen
     set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
-    if {[catch {set cases [measure::read_cases $case_file]} message]} {
+    if {[catch {
+        set cases [expr {$rail ? [measure::read_rail_cases $case_file] : [measure::read_cases $case_file]}]
+        lassign [nominal $root] vcm vref
+    } message]} {
         puts stderr "$bench: $message"
         exit 1
     }
+    set prefix [expr {$rail ? "rail_" : ""}]
 
     if {[info exists env(SNOCYCLE_MODEL)] && $env(SNOCYCLE_MODEL) eq "0"} {
         set with_model 0
@@ -162,7 +193,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     foreach case $cases {
         lassign $case x speed
         set deck [file join $work "${bench}_$index.sp"]
-        deck $deck $x $speed $converter $pause
+        deck $deck $x $speed $converter $pause $rail
         lappend decks $deck
         incr index
     }
@@ -178,7 +209,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     set dvdd_fast {}
     set dvdd_slow {}
     set requests {}
-    set cpu_total 0.0
+    set cpu_total $cpu_before
     set cpu_fast 0.0
     set cm_c0_worst 0.0
     set threshold_worst 0.0
@@ -203,13 +234,14 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
             continue
         }
         set code [dict get $run code]
-        set ideal [measure::ideal_code $x]
+        set ideal [expr {$rail ? [measure::rail_code $x $vcm $vref] : [measure::ideal_code $x]}]
         puts "input_$index $x $speed: code $code, ideal $ideal, decisions [join $decisions { }]"
         puts "code_$index = $code"
         puts [format "fraction_$index = %.4f" $fraction]
         puts [format "cm_c0_mv_$index = %.2f" [dict get $run cm_c0]]
         puts [format "threshold_c0_mv_$index = %.2f" [expr {1000.0 * [dict get $run threshold]}]]
         puts [format "power_mw_$index = %.4f" [dict get $run power]]
+        puts [format "rail_current_ua_$index = %.4f" [dict get $run rail_ua]]
         foreach residue [dict get $run residues] settled [dict get $run settled] cycle {0 1 2 3 4 5 6 7 8 9 10} {
             puts [format "residue_%d_%d_mv = %.3f" $index $cycle [expr {1000.0 * $residue}]]
             puts [format "settled_%d_%d_mv = %.4f" $index $cycle [expr {1000.0 * $settled}]]
@@ -233,7 +265,7 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
         exit 1
     }
 
-    puts [format "code_error_lsb = %g" [measure::worst_difference $codes $ideals]]
+    puts [format "[expr {$rail ? "rail_error_lsb" : "code_error_lsb"}] = %g" [measure::worst_difference $codes $ideals]]
     puts [format "cm_c0_worst_mv = %.2f" $cm_c0_worst]
     puts [format "threshold_error_mv = %.2f" $threshold_worst]
     puts [format "request_delay_ns = %.3f" [tcl::mathfunc::max {*}$requests]]
@@ -260,7 +292,8 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
     file mkdir $model_dir
     set model_log [file join $model_dir model.log]
     if {[catch {
-        exec env SIGNOFF_DIR=$model_dir SNOCYCLE_MODEL_INPUTS=$case_file tclsh [file join $root benches model.tcl] > $model_log 2>@1
+        exec env SIGNOFF_DIR=$model_dir SNOCYCLE_MODEL_INPUTS=$case_file SNOCYCLE_MODEL_RAIL=$rail \
+            tclsh [file join $root benches model.tcl] > $model_log 2>@1
     } message]} {
         puts stderr "$bench: the model run failed: $message, see $model_log"
         exit 1
@@ -278,7 +311,13 @@ proc ::conversion::run {bench case_file with_model {pause 0}} {
         puts stderr "$bench: the model run printed no usable figures: $message, see $model_log"
         exit 1
     }
-    puts [format "model_diff_lsb = %g" [measure::worst_difference $model_codes $codes]]
-    puts [format "residue_diff_lsb = %.4f" [measure::worst_difference $model_fractions $fractions]]
+    set index 0
+    foreach code $model_codes fraction $model_fractions {
+        puts "model_code_$index = $code"
+        puts [format "model_fraction_$index = %.4f" $fraction]
+        incr index
+    }
+    puts [format "${prefix}model_diff_lsb = %g" [measure::worst_difference $model_codes $codes]]
+    puts [format "${prefix}residue_diff_lsb = %.4f" [measure::worst_difference $model_fractions $fractions]]
     puts [format "cpu_s = %.1f" [expr {$cpu_total + $model_cpu}]]
 }

@@ -5,6 +5,7 @@ module snocycle_control (
     input  logic       rst_n,
     input  logic       en,
     input  logic       pd,
+    input  logic       rail,
     input  logic       cmp_hi,
     input  logic       cmp_lo,
     output logic       track_req,
@@ -25,6 +26,7 @@ module snocycle_control (
     output logic       refresh_req,
     output logic       sense_req,
     output logic       strobe_req,
+    output logic       rail_sel,
     output logic [9:0] code,
     output logic       valid
 );
@@ -47,6 +49,8 @@ module snocycle_control (
     logic        enable;
     logic [1:0]  power_down_sync;
     logic        power_down;
+    logic [1:0]  rail_sync;
+    logic        rail_held;
     logic [WAKE_BITS-1:0] wake;
     logic        asleep;
     logic        armed;
@@ -73,13 +77,20 @@ module snocycle_control (
         else          power_down_sync <= {power_down_sync[0], pd};
     assign power_down = power_down_sync[1];
 
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) rail_sync <= 2'b00;
+        else          rail_sync <= {rail_sync[0], rail};
+
     // power-down acts as en low, and for WAKE_CLOCKS after it as well
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)         wake <= '0;
         else if (power_down)  wake <= WAKE_BITS'(WAKE_CLOCKS);
         else if (wake != '0)  wake <= wake - 1'b1;
     assign asleep = power_down || wake != '0;
-    assign enable = enable_sync[1] && !asleep;
+
+    // a rail that differs from the selection acts as en low, so that no conversion mixes two inputs
+    assign rail_held = rail_sync[1] == rail_sel;
+    assign enable = enable_sync[1] && !asleep && rail_held;
 
     wire strobed = cycle <= 4'd10 && phase == 2'd3;
     wire compare_up = cmp_hi;
@@ -94,6 +105,11 @@ module snocycle_control (
         if (!enable)
             next_cycle = 4'd11;
     end
+
+    // the selector and divider switch only as c11 begins, so the tap has the whole track time
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                                       rail_sel <= 1'b0;
+        else if (phase == 2'd3 && next_cycle == LAST_CYCLE) rail_sel <= rail_sync[1];
 
     // a conversion starts only after a whole track cycle with en high
     always_ff @(posedge clk or negedge reset_n)

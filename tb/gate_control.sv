@@ -8,6 +8,7 @@ module snocycle_control (
     input  logic       rst_n,
     input  logic       en,
     input  logic       pd,
+    input  logic       rail,
     input  logic       cmp_hi,
     input  logic       cmp_lo,
     output logic       track_req,
@@ -28,6 +29,7 @@ module snocycle_control (
     output logic       refresh_req,
     output logic       sense_req,
     output logic       strobe_req,
+    output logic       rail_sel,
     output logic [9:0] code,
     output logic       valid
 );

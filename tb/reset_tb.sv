@@ -31,12 +31,15 @@ module reset_tb;
     logic rst_n;
     logic en = 1'b1;
     logic pd = 1'b0;
+    // rail high, so that every reset has to clear rail_sel
+    logic rail = 1'b1;
     real vin = 0.270508;
     logic model_hi, model_lo;
     logic cmp_hi, cmp_lo;
     logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
     logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
     logic refresh_req, sense_req, strobe_req;
+    logic rail_sel;
     logic [9:0] code;
     logic valid;
     real out;
@@ -60,7 +63,7 @@ module reset_tb;
     wire [17:0] requests = {track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req,
                             c1_sum_req, c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req,
                             c2_cm_req, idle_req, az_req, refresh_req, sense_req, strobe_req};
-    wire [29:0] outputs = {requests, code, valid};
+    wire [30:0] outputs = {requests, rail_sel, code, valid};
 
     // time from rst_n falling to the last request change while it is low, worst over assertions
     real asserted = 0.0;
@@ -87,6 +90,10 @@ module reset_tb;
     task automatic release_reset();
         if (requests !== AT_RESET) begin
             $display("requests %b in reset, not %b", requests, AT_RESET);
+            unknowns++;
+        end
+        if (rail_sel !== 1'b0) begin
+            $display("rail_sel %b in reset, not 0", rail_sel);
             unknowns++;
         end
         if (settled - asserted > reset_to_output)
@@ -133,6 +140,10 @@ module reset_tb;
         // reset asserted at several points of a conversion, away from any clock edge
         for (int n = 0; n < OFFSETS; n++) begin
             repeat (offset(n)) @(posedge clk);
+            if (rail_sel !== 1'b1) begin
+                $display("rail_sel %b before reset %0d, not 1", rail_sel, n);
+                unknowns++;
+            end
             #(TCLK / 4.0) rst_n = 1'b0;
             #(SETTLE_NS) sample("during reset");
             repeat (2) @(posedge clk);

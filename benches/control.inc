@@ -1,12 +1,12 @@
 * conversion logic
 .param ctl_threshold={dvdd/2}
 
-actl_in [clk rst_n en pd cmp_hi cmp_lo] [ctl_clk ctl_rst_n ctl_en ctl_pd ctl_cmp_hi ctl_cmp_lo] ctl_adc
+actl_in [clk rst_n en pd rail cmp_hi cmp_lo] [ctl_clk ctl_rst_n ctl_en ctl_pd ctl_rail ctl_cmp_hi ctl_cmp_lo] ctl_adc
 .model ctl_adc adc_bridge in_low={ctl_threshold} in_high={ctl_threshold} rise_delay=10p fall_delay=10p
 
-actl [ctl_clk ctl_rst_n ctl_en ctl_pd ctl_cmp_hi ctl_cmp_lo]
+actl [ctl_clk ctl_rst_n ctl_en ctl_pd ctl_rail ctl_cmp_hi ctl_cmp_lo]
 + [ctl_track ctl_ch_cm ctl_ch_out ctl_ch_sum ctl_c1_out ctl_c1_cm ctl_c1_sum ctl_c1_refp ctl_c1_refn
-+ ctl_c1_refcm ctl_c2_sum ctl_c2_out ctl_c2_cm ctl_idle ctl_az ctl_refresh ctl_sense ctl_strobe
++ ctl_c1_refcm ctl_c2_sum ctl_c2_out ctl_c2_cm ctl_idle ctl_az ctl_refresh ctl_sense ctl_strobe ctl_rail_sel
 + ctl_code9 ctl_code8 ctl_code7 ctl_code6 ctl_code5 ctl_code4 ctl_code3 ctl_code2 ctl_code1 ctl_code0 ctl_valid]
 + ctl_logic
 * requests leave the logic 1.41 ns after the clock, so that they reach the phase generator about
@@ -25,6 +25,7 @@ actl_out [ctl_track ctl_ch_cm ctl_ch_out ctl_ch_sum ctl_c1_out ctl_c1_cm ctl_c1_
 actl_code [ctl_code9 ctl_code8 ctl_code7 ctl_code6 ctl_code5 ctl_code4 ctl_code3 ctl_code2 ctl_code1 ctl_code0
 + ctl_valid] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid] ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
+actl_rail [ctl_rail_sel] [rail_sel] ctl_dac
 
 * request drivers
 .include $ROOT/benches/drivers.inc

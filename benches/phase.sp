@@ -21,6 +21,8 @@ vslow slow_src 0 0
 rslow slow_src slow_req 50
 vpd pd_src 0 0
 rpd pd_src pd 50
+vrail rail_src 0 0
+rrail rail_src rail 50
 
 xdut clk
 + track_req ch_cm_req ch_out_req ch_sum_req c1_out_req c1_cm_req c1_sum_req c1_refp_req c1_refn_req

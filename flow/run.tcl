@@ -125,9 +125,9 @@ foreach corner {fast slow} {
     close $channel
 }
 
-# the self-checking bench with a tenth of its random en windows and pd pulses, since a
-# gate-level run takes about ten times as long as the RTL
-set benches {snocycle_tb failures {+windows=200 +pulses=20} reset_tb reset_unknowns {}}
+# the self-checking bench with a tenth of its random en windows, pd pulses and rail changes,
+# since a gate-level run takes about ten times as long as the RTL
+set benches {snocycle_tb failures {+windows=200 +pulses=20 +changes=50} reset_tb reset_unknowns {}}
 set gate_figures {}
 foreach {top figure arguments} $benches {
     set image [file join $gate $top.vvp]

@@ -260,3 +260,8 @@ The whole run of commit 43d10aa, with the 2 ns step, printed 11,037 s of `cpu_s`
 ## Rail input leaf
 The divider's turn-off device with its gate on rail first took its source from the rail pin, as the level shifters do with their requests, and then drew 106 µA from the rail pin with pd and rail both high, because pd held the shifter's other side low. Its gate now comes from the avdd-level selector drive, so with avdd down only pd holds the divider off, and pd must be high whenever avdd is absent.
 With every divider unit 3u wide the tap settled to 0.686 mV at ss_hot against 0.49 mV, mostly through the substrate capacitance of the units next to the tap. The four units next to the tap are now 2u wide at the same resistance, and the tap settles to 0.477 mV, with a time constant of about 44 ns against the 40 ns budgeted, since part of the 0.65 V kick is shared with the tap's own capacitance. The divider current at ff_cold is then 37.75 µA against 38 µA, so the window between current and settling is nearly used up. The ratio's mismatch (about 0.094 % at 3σ from the kit's rppd mismatch figure scaled with area) is an estimate, not a simulation.
+
+## Rail select in the logic
+The first rail stage of the self-checking bench checked each valid code against the input that rail_sel had held from the start of tracking to the last strobe. The model keeps its sample once tracking ends, so a copy of the logic that did not drop a conversion on a rail change failed only one of those checks in a short run (+windows=50 +pulses=10 +changes=200), on a conversion sampled before the stage began.
+A valid code in the rail stage now also needs rail steady at the pin from two edges before tracking, for the two synchroniser flip-flops, to four edges before valid, and the sensor input is set one conversion ahead of the stage. The same copy then failed 770 checks, and a copy in which rail_sel took the synchronised rail at every edge failed 500, on the check that rail_sel changes only with the C11 P1 requests.
+With the rail_sel pin on the top edge, outside the request group, the flow placed its port buffer beside those of the requests and gave 0.151 ns of request spread. On the right edge it gave 0.137 ns with the group in the same place (the flow bench on commit 6e36a0f), so the pin is placed there.

@@ -1,4 +1,4 @@
-* residue loop with its bias, references, input and comparator load; the including deck sets
+* residue loop with its bias, references, input select and comparator load; the including deck sets
 * vin_diff and slow_on (1 for the slow speed), drives every switch group and its complement, and
 * holds strobe low
 
@@ -17,7 +17,15 @@ rslowb slow_b_s slow_b 50
 .include $ROOT/cells/loop.sp
 
 xbias ibias slow slow_b 0 avdd vbn vbnc vbpc vbp vbcm avdd 0 bias
-xloop vinp vinn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
+
+* input select on the sensor path, rail and pd low, with its wire to switched_caps as in the converter
+vrail_pin rail 0 0
+vpd pd 0 0
+xrail vrail vinp vinn vcm inp inn rail pd avdd dvdd 0 rail_input
+cw_inp inp 0 20f
+cw_inn inn 0 20f
+
+xloop inp inn vrefp vrefn vcm outp outn vbn vbnc vbpc vbp vbcm
 + track track_b ch_cm ch_out ch_out_b ch_sum c1_out c1_out_b c1_cm c1_sum c1_refp c1_refp_b
 + c1_refn c1_refn_b c1_refcm c1_refcm_b c2_sum c2_out c2_out_b c2_cm c2_cm_b idle az refresh refresh_b sense sense_b
 + avdd 0 loop

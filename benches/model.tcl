@@ -76,13 +76,19 @@ set az_index [lsearch $model_decks::groups az]
 if {[string index [lindex $states 12] $az_index] != 1 || [string index [lindex $states 13] $az_index] != 0} {
     fail "the auto-zero does not open at the edge that starts c0 p3"
 }
+# convert's inputs run noise-free, and the ota and auto-zero noise decks feed the noise alone
+set noise_runs [expr {!$cases_mode}]
 set timing_states [lrange $states 12 18]
 set timing_deck [file join $work model_timing.sp]
 set noise_deck [file join $work model_az_noise.sp]
+set first_decks [list $timing_deck]
 if {[catch {
     deck::write $timing_deck [model_decks::phase_timing $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
         $timing_states $tclk $vdd $env(SIGNOFF_DVDD)]
-    deck::write $noise_deck [model_decks::az_noise $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [lindex $states 12]]
+    if {$noise_runs} {
+        deck::write $noise_deck [model_decks::az_noise $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [lindex $states 12]]
+        lappend first_decks $noise_deck
+    }
 } message]} {
     fail "timing and noise decks: $message"
 }
@@ -103,7 +109,7 @@ proc run_decks {decks} {
         }
     }
 }
-run_decks [list $timing_deck $noise_deck]
+run_decks $first_decks
 
 proc block_log {name} {
     global work
@@ -112,9 +118,12 @@ proc block_log {name} {
 
 if {[catch {
     set timing [model_decks::read_timing [block_log timing] $timing_states]
-    set noise_figures [measure::read_figures [block_log az_noise]]
-    set az_stored [expr {1e-6 * [model_decks::finite $noise_figures az_stored_uv]}]
-    set cpu_blocks [expr {[dict get $timing cpu] + [model_decks::finite $noise_figures cpu_s]}]
+    set cpu_blocks [dict get $timing cpu]
+    if {$noise_runs} {
+        set noise_figures [measure::read_figures [block_log az_noise]]
+        set az_stored [expr {1e-6 * [model_decks::finite $noise_figures az_stored_uv]}]
+        set cpu_blocks [expr {$cpu_blocks + [model_decks::finite $noise_figures cpu_s]}]
+    }
 } message]} {
     fail "timing and noise figures: $message"
 }
@@ -126,7 +135,11 @@ set decks {}
 # independent of the loop's and of the transfer runs'
 # the comparator ramps move 4 mV a phase instead of 2 over the same span, which cut their run from
 # 39 to 23 s of CPU at tt and finds the thresholds within 2 mV instead of 1 mV (doc/failures.md)
-foreach {name until} {comparator "* delay, rerun" loop {} ota {}} {
+set blocks [list comparator "* delay, rerun" loop {}]
+if {$noise_runs} {
+    lappend blocks ota {}
+}
+foreach {name until} $blocks {
     set path [file join $work model_$name.sp]
     set text [model_decks::project [file join $root benches $name.sp] $root \
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $until]
@@ -154,10 +167,13 @@ foreach speed $speeds {
 run_decks $decks
 
 if {[catch {
-    set ota [measure::read_figures [block_log ota]]
-    set ota_gain_db [measure::figure $ota gain_db]
-    set output_noise [expr {1e-6 * [measure::figure $ota output_noise_uv]}]
-    set az_ratio [measure::figure $ota az_gm_ratio]
+    if {$noise_runs} {
+        set ota [measure::read_figures [block_log ota]]
+        set ota_gain_db [measure::figure $ota gain_db]
+        set output_noise [expr {1e-6 * [measure::figure $ota output_noise_uv]}]
+        set az_ratio [measure::figure $ota az_gm_ratio]
+        set cpu_blocks [expr {$cpu_blocks + [measure::figure $ota cpu_s]}]
+    }
 
     set loop [measure::read_figures [block_log loop]]
     set pm_p4 [measure::figure $loop pm_p4_fast_deg]
@@ -166,7 +182,7 @@ if {[catch {
     set th_hi [expr {1e-3 * [measure::figure $comparator th_hi_mv]}]
     set th_lo [expr {1e-3 * [measure::figure $comparator th_lo_mv]}]
 
-    set cpu_blocks [expr {$cpu_blocks + [measure::figure $ota cpu_s] + [measure::figure $loop cpu_s] + [measure::figure $comparator cpu_s]}]
+    set cpu_blocks [expr {$cpu_blocks + [measure::figure $loop cpu_s] + [measure::figure $comparator cpu_s]}]
     foreach speed $speeds {
         dict set taus $speed [expr {1e-9 * [measure::figure $loop tau_p4_${speed}_ns]}]
         foreach {name x decisions} $transfer_runs {
@@ -187,7 +203,7 @@ dict for {speed tau} $taus {
         fail "the $speed time constant is $tau s"
     }
 }
-if {$output_noise <= 0 || $az_stored <= 0 || $az_ratio <= 0 || $az_ratio >= 1} {
+if {$noise_runs && ($output_noise <= 0 || $az_stored <= 0 || $az_ratio <= 0 || $az_ratio >= 1)} {
     fail "block figures out of range: output noise $output_noise V, stored auto-zero noise $az_stored V, gm ratio $az_ratio"
 }
 
@@ -232,11 +248,13 @@ foreach speed $speeds {
 
 # noise: the kT/C of ch and three stored output samples a cycle, and the auto-zero's stored sample,
 # an ota input offset for the whole conversion
-set noise_ktc [model_fit::sampled_noise $temp $cap 0.0]
-set noise_rms [model_fit::sampled_noise $temp $cap $output_noise 3]
-set noise_cycles [expr {sqrt(max(0.0, $noise_rms * $noise_rms - $noise_ktc * $noise_ktc))}]
-set az_noise_rms [model_fit::az_noise $az_stored $az_ratio]
-set az_input [model_fit::offset_at_input $az_noise_rms]
+if {$noise_runs} {
+    set noise_ktc [model_fit::sampled_noise $temp $cap 0.0]
+    set noise_rms [model_fit::sampled_noise $temp $cap $output_noise 3]
+    set noise_cycles [expr {sqrt(max(0.0, $noise_rms * $noise_rms - $noise_ktc * $noise_ktc))}]
+    set az_noise_rms [model_fit::az_noise $az_stored $az_ratio]
+    set az_input [model_fit::offset_at_input $az_noise_rms]
+}
 
 # model runs
 proc parameters {speed} {
@@ -372,7 +390,9 @@ if {!$cases_mode} {
     puts "corner = $corner"
 }
 puts "noise_seed = $seed"
-puts [format "ota_gain_db = %.2f" $ota_gain_db]
+if {$noise_runs} {
+    puts [format "ota_gain_db = %.2f" $ota_gain_db]
+}
 puts [format "pm_p4_deg = %.2f" $pm_p4]
 puts [format "lead_ns = %.3f" [expr {[dict get $timing lead] * 1e9}]]
 puts [format "nonoverlap_ns = %.3f" [expr {[dict get $timing nonoverlap] * 1e9}]]
@@ -410,15 +430,17 @@ foreach speed $speeds {
 }
 puts [format "th_hi_mv = %.2f" [expr {$th_hi * 1e3}]]
 puts [format "th_lo_mv = %.2f" [expr {$th_lo * 1e3}]]
-puts [format "noise_ktc_uv = %.2f" [expr {$noise_ktc * 1e6}]]
-puts [format "output_noise_uv = %.2f" [expr {$output_noise * 1e6}]]
-puts [format "noise_cycles_uv = %.2f" [expr {$noise_cycles * 1e6}]]
-puts [format "noise_uv = %.2f" [expr {$noise_rms * 1e6}]]
-puts [format "az_stored_uv = %.2f" [expr {$az_stored * 1e6}]]
-puts [format "az_gm_ratio = %.4f" $az_ratio]
-puts [format "az_noise_uv = %.2f" [expr {$az_noise_rms * 1e6}]]
-puts [format "az_input_uv = %.2f" [expr {$az_input * 1e6}]]
-puts [format "noise_total_uv = %.2f" [expr {1e6 * sqrt($noise_rms * $noise_rms + $az_input * $az_input)}]]
+if {$noise_runs} {
+    puts [format "noise_ktc_uv = %.2f" [expr {$noise_ktc * 1e6}]]
+    puts [format "output_noise_uv = %.2f" [expr {$output_noise * 1e6}]]
+    puts [format "noise_cycles_uv = %.2f" [expr {$noise_cycles * 1e6}]]
+    puts [format "noise_uv = %.2f" [expr {$noise_rms * 1e6}]]
+    puts [format "az_stored_uv = %.2f" [expr {$az_stored * 1e6}]]
+    puts [format "az_gm_ratio = %.4f" $az_ratio]
+    puts [format "az_noise_uv = %.2f" [expr {$az_noise_rms * 1e6}]]
+    puts [format "az_input_uv = %.2f" [expr {$az_input * 1e6}]]
+    puts [format "noise_total_uv = %.2f" [expr {1e6 * sqrt($noise_rms * $noise_rms + $az_input * $az_input)}]]
+}
 
 if {$cases_mode} {
     set index 0

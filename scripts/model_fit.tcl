@@ -240,3 +240,54 @@ proc ::model_fit::residue_bound {sample_error cycle_errors vref} {
     }
     return [expr {512.0 * $sum / $vref}]
 }
+
+# the rail divider's ratio from pairs of vrail and settled tap, both in V: tap = ratio vrail, by
+# least squares through zero, with the worst residual
+proc ::model_fit::rail_ratio {pairs} {
+    set rows {}
+    set values {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "rail pair '$pair' is not vrail and tap"
+        }
+        lassign $pair vrail tap
+        numbers [list $vrail $tap] "rail"
+        if {$vrail <= 0} {
+            error "vrail $vrail V is not positive"
+        }
+        lappend rows [list $vrail]
+        lappend values $tap
+    }
+    set fit [least_squares $rows $values]
+    return [dict create ratio [lindex $fit 0] residual [worst_residual $rows $values $fit]]
+}
+
+# share of a step still left one track time after ch joins the tap, from the level that ch joined
+# from, what was left of the step then and the settled level, in V: left = share (from - settled)
+proc ::model_fit::rail_share {from left settled} {
+    numbers [list $from $left $settled] "tap settling"
+    set step [expr {$from - $settled}]
+    if {abs($step) < 1e-3} {
+        error "the tap joined from $from V, within 1 mV of its settled $settled V"
+    }
+    set share [expr {$left / $step}]
+    if {abs($share) >= 1} {
+        error "the tap kept $left V of a $step V step"
+    }
+    return $share
+}
+
+# share of the tap's level still missing one track time after the divider turns on with ch joined,
+# once ch's own step is taken out with the share of a join:
+# left = share (from - settled) - rise settled
+proc ::model_fit::rail_rise {from left settled share} {
+    numbers [list $from $left $settled $share] "tap rise"
+    if {$settled < 0.1} {
+        error "the tap settled at $settled V, so the divider did not turn on"
+    }
+    set rise [expr {($share * ($from - $settled) - $left) / $settled}]
+    if {abs($rise) >= 1} {
+        error "the tap is $left V from its settled $settled V"
+    }
+    return $rise
+}

@@ -122,3 +122,33 @@ check bound_last {model_fit::residue_bound 0 [lreplace $zeros 9 9 -1e-3] 1.0} 0.
 check bound_vref {model_fit::residue_bound 1e-3 $zeros 0.5} 1.024 1e-12
 fails bound_short {model_fit::residue_bound 0 {1e-4 1e-4} 1.0} "*10 cycle errors*"
 fails bound_garbled {model_fit::residue_bound 0 [lreplace $zeros 3 3 abc] 1.0} "*no number*"
+
+# rail divider: an exact ratio, one a little off, and the residual of a tap that bends with vrail
+check rail_ratio_half {dict get [model_fit::rail_ratio {{3.6 1.8} {3.3 1.65} {3.0 1.5}}] ratio} 0.5 1e-12
+check rail_ratio_exact {dict get [model_fit::rail_ratio {{3.6 1.8} {3.3 1.65} {3.0 1.5}}] residual} 0.0 1e-12
+check rail_ratio_off {dict get [model_fit::rail_ratio {{3.6 1.7982} {3.0 1.4985}}] ratio} 0.4995 1e-12
+set bent [model_fit::rail_ratio {{3.0 1.5003} {3.6 1.8}}]
+set bent_ratio [expr {(3.0 * 1.5003 + 3.6 * 1.8) / (9.0 + 12.96)}]
+check rail_ratio_bent {dict get $bent ratio} $bent_ratio 1e-12
+check rail_ratio_residual {dict get $bent residual} [expr {1.5003 - 3.0 * $bent_ratio}] 1e-12
+fails rail_ratio_no_tap {model_fit::rail_ratio {{3.3}}} "*not vrail and tap*"
+fails rail_ratio_garbled {model_fit::rail_ratio {{3.3 1.65V}}} "*no number*"
+fails rail_ratio_no_rail {model_fit::rail_ratio {{0 0}}} "*not positive*"
+fails rail_ratio_empty {model_fit::rail_ratio {}} "*no fitted*"
+
+# a join from below and from above leaving 1e-3 of its 0.65 V step, and one that overshoots
+check rail_share_below {model_fit::rail_share 1.0 -0.65e-3 1.65} 1e-3 1e-12
+check rail_share_above {model_fit::rail_share 2.3 0.65e-3 1.65} 1e-3 1e-12
+check rail_share_overshoot {model_fit::rail_share 1.0 0.65e-3 1.65} -1e-3 1e-12
+check rail_share_small_step {model_fit::rail_share 1.5 -0.3e-3 1.8} 1e-3 1e-12
+fails rail_share_no_step {model_fit::rail_share 1.65 1e-5 1.6505} "*within 1 mV*"
+fails rail_share_unsettled {model_fit::rail_share 1.0 -0.65 1.65} "*kept*"
+fails rail_share_garbled {model_fit::rail_share 1.0 {} 1.65} "*no number*"
+
+# the tap 2e-4 of its level short after the turn-on, with ch joined at the tap's level and 0.15 V
+# below it
+check rail_rise_level {model_fit::rail_rise 1.65 -3.3e-4 1.65 7e-4} 2e-4 1e-12
+check rail_rise_step {model_fit::rail_rise 1.5 [expr {7e-4 * -0.15 - 2e-4 * 1.65}] 1.65 7e-4} 2e-4 1e-12
+check rail_rise_ahead {model_fit::rail_rise 1.65 1.65e-4 1.65 0} -1e-4 1e-12
+fails rail_rise_off {model_fit::rail_rise 1.65 0 0.002 7e-4} "*did not turn on*"
+fails rail_rise_garbled {model_fit::rail_rise 1.65 -3e-4 1.65 nan} "*no number*"

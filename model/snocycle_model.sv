@@ -209,6 +209,69 @@ module snocycle_model #(
 
 endmodule
 
+// the rail_input leaf in front of the sampling network: the selector passes vin while rail_sel is
+// low, and the divider's tap against vcm while it is high; pd turns the divider off
+// the settled tap is RAIL_RATIO vrail. ch joins it from the level that its p plate held, and one
+// track time later RAIL_SETTLE of that step is still left; where the divider turns on as ch joins,
+// the tap rises from vss and RAIL_RISE of its level is missing as well. selected is the level that
+// ch holds at the end of that track
+module snocycle_rail_input #(
+    parameter real VCM = 1.65,
+    parameter real RAIL_RATIO = 0.5,
+    parameter real RAIL_SETTLE = 0.0,
+    parameter real RAIL_RISE = 0.0
+) (
+    input  logic clk,
+    input  logic pd,
+    input  logic rail_sel,
+    input  logic track_req,
+    input  logic ch_out_req,
+    input  logic ch_cm_req,
+    input  real  vin,
+    input  real  vrail,
+    input  real  out,
+    output real  selected
+);
+
+    // a logic without rail_sel leaves it unknown, which selects the sensor path
+    logic picked;
+    logic joined, divider_on;
+    real plate, tap, level;
+
+    assign picked = rail_sel === 1'b1;
+    assign selected = picked ? level : vin;
+
+    initial begin
+        joined = 1'b0;
+        divider_on = 1'b0;
+        plate = 0.0;
+        level = 0.0;
+    end
+
+    // the requests change at the rising edge and the model evaluates the phase 1 ns after it, so
+    // the join is taken between the two and ch's plate just after the model
+    always @(posedge clk) begin
+        #0.5;
+        if (picked && track_req && !joined) begin
+            tap = RAIL_RATIO * vrail;
+            level = tap - VCM + RAIL_SETTLE * (plate - (tap - VCM)) - (divider_on ? 0.0 : RAIL_RISE * tap);
+        end else if (picked && track_req && !divider_on && !pd) begin
+            // pd fell with ch on the tap; the wake that follows is far longer than a track
+            level = RAIL_RATIO * vrail - VCM;
+        end
+        joined = picked && track_req;
+        divider_on = picked && !pd;
+
+        // ch's p plate against vcm: the input it tracks, or half of the output in p4
+        #1;
+        if (track_req)
+            plate = picked ? level : 0.5 * vin;
+        else if (ch_out_req && ch_cm_req)
+            plate = 0.5 * out;
+    end
+
+endmodule
+
 // runs the model with the conversion logic on a list of inputs and writes one code a line, and
 // with +details=FILE also the eleven decisions and the residue held in c10 p4
 module snocycle_model_run;
@@ -233,21 +296,33 @@ module snocycle_model_run;
     parameter real AZ_NOISE_RMS = 0.0;
     parameter int  SEED = 1;
     parameter real TCLK = 41.6667;
+    parameter real VCM = 1.65;
+    parameter real RAIL_RATIO = 0.5;
+    parameter real RAIL_SETTLE = 0.0;
+    parameter real RAIL_RISE = 0.0;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b1;
     logic pd = 1'b0;
+    logic rail = 1'b0;
     real vin = 0.0;
     logic cmp_hi, cmp_lo;
     logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
     logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
     logic refresh_req, sense_req, strobe_req;
+    logic rail_sel;
     logic [9:0] code;
     logic valid;
     real out;
 
+    real vrail = 0.0;
+    real selected;
+
     snocycle_control control (.*);
+
+    snocycle_rail_input #(.VCM(VCM), .RAIL_RATIO(RAIL_RATIO), .RAIL_SETTLE(RAIL_SETTLE), .RAIL_RISE(RAIL_RISE))
+        rail_input (.*);
 
     snocycle_model #(
         .VREF(VREF), .TH_HI(TH_HI), .TH_LO(TH_LO),
@@ -256,14 +331,25 @@ module snocycle_model_run;
         .FIRST_OFFSET(FIRST_OFFSET), .FIRST_GAIN(FIRST_GAIN), .SWING_HI(SWING_HI), .SWING_LO(SWING_LO),
         .SLEW(SLEW), .TAU(TAU), .SETTLE_TIME(SETTLE_TIME),
         .NOISE_RMS(NOISE_RMS), .AZ_NOISE_RMS(AZ_NOISE_RMS), .SEED(SEED)
-    ) model (.*);
+    ) model (.*, .vin(selected));
 
     always #(TCLK / 2.0) clk = !clk;
 
     string input_path, code_path, detail_path;
     int inputs, codes, details, count;
-    logic more;
+    logic more, rail_inputs;
     real x;
+    int waiting = 0;
+
+    // a logic that never raises rail_sel would leave a rail input waiting for ever
+    always @(posedge clk)
+        if (rail_inputs && rst_n) begin
+            waiting = valid ? 0 : waiting + 1;
+            if (waiting > 400) begin
+                $display("error: no rail code in 400 clocks");
+                $finish(1);
+            end
+        end
 
     initial begin
         if (!$value$plusargs("inputs=%s", input_path) || !$value$plusargs("codes=%s", code_path)) begin
@@ -285,13 +371,20 @@ module snocycle_model_run;
             end
         end
 
-        // inputs are (vinp - vinn) / Vref; each one is set while the loop tracks
+        // inputs are (vinp - vinn) / Vref, each set while the loop tracks; with +rail they are vrail
+        // in volts with the sensor input at zero, and each is the first conversion after the divider
+        // turns on, as after reset, so rail falls and rises again between them
+        rail_inputs = $test$plusargs("rail");
         count = 0;
         if ($fscanf(inputs, "%f", x) != 1) begin
             $display("error: no input in %s", input_path);
             $finish(1);
         end
-        vin = x * VREF;
+        if (rail_inputs) begin
+            vrail = x;
+            rail = 1'b1;
+        end else
+            vin = x * VREF;
         #(1.9 * TCLK) rst_n = 1'b1;
         more = 1'b1;
         while (more) begin
@@ -304,7 +397,13 @@ module snocycle_model_run;
                     model.decision[8], model.decision[9], model.decision[10], model.held);
             count++;
             more = $fscanf(inputs, "%f", x) == 1;
-            vin = more ? x * VREF : vin;
+            if (more && rail_inputs) begin
+                rail = 1'b0;
+                @(negedge rail_sel);
+                vrail = x;
+                rail = 1'b1;
+            end else
+                vin = more ? x * VREF : vin;
         end
         $fclose(codes);
         if (details != 0)
@@ -322,11 +421,13 @@ module snocycle_model_sequence;
     logic rst_n = 1'b0;
     logic en = 1'b1;
     logic pd = 1'b0;
+    logic rail = 1'b0;
     logic cmp_hi = 1'b0;
     logic cmp_lo = 1'b1;
     logic track_req, ch_cm_req, ch_out_req, ch_sum_req, c1_out_req, c1_cm_req, c1_sum_req;
     logic c1_refp_req, c1_refn_req, c1_refcm_req, c2_sum_req, c2_out_req, c2_cm_req, idle_req, az_req;
     logic refresh_req, sense_req, strobe_req;
+    logic rail_sel;
     logic [9:0] code;
     logic valid;
 

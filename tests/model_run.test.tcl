@@ -3,14 +3,14 @@ source [file join $root scripts model_decks.tcl]
 
 # the real-number model with the logic, built with the given parameters and run on the inputs;
 # returns one line a conversion: code, eleven decisions and the residue held in c10 p4
-proc model_details {name parameters inputs} {
+proc model_details {name parameters inputs {plusargs {}}} {
     global root
     set work [file join $root build tests]
     file mkdir $work
     set image [model_decks::build_model $root $work $name $parameters icarus]
     deck::write [file join $work $name.inputs] [join $inputs "\n"]
     set text [exec {*}$image +inputs=[file join $work $name.inputs] +codes=[file join $work $name.codes] \
-        +details=[file join $work $name.details] 2>@1]
+        +details=[file join $work $name.details] {*}$plusargs 2>@1]
     if {![regexp "conversions = [llength $inputs]" $text]} {
         error "model run $name: $text"
     }
@@ -89,6 +89,50 @@ check model_cubic_odd {lindex $fast 5} [cubic_root -0.5 0.01] 1e-9
 check model_cubic_clipped {lindex $fast 6} 1.5 1e-12
 
 fails model_no_inputs {model_details empty {} {}} "*no input*"
+
+# rail readings: an exact half against vcm gives the ideal codes and fractional codes
+set rail [model_details rail {} {3.0 3.3 3.6} +rail]
+check model_rail_codes {lmap line $rail {lindex $line 0}} {435 512 588}
+check model_rail_low {fraction [lindex $rail 0]} 435.2 1e-6
+check model_rail_mid {fraction [lindex $rail 1]} 512.0 1e-6
+check model_rail_high {fraction [lindex $rail 2]} 588.8 1e-6
+check model_rail_ideal_code {measure::rail_code 3.6 1.65 1.0} [lindex $rail 2 0]
+# a ratio 0.2 % high moves 3.3 V by 0.0066 V at the tap, 3.38 LSB
+check model_rail_ratio {fraction [lindex [model_details rail_ratio {RAIL_RATIO 0.501} {3.3} +rail] 0]} \
+    [expr {512 * (1 + 0.501 * 3.3 - 1.65)}] 1e-6
+# the first reading after the divider turns on joins ch from vcm, so the settling share pulls 3.0 V
+# up towards it, and the rise share pulls every tap down; each reading is such a first one
+check model_rail_settle {fraction [lindex [model_details rail_settle {RAIL_SETTLE 1e-3} {3.0} +rail] 0]} \
+    [expr {512 * (1 - 0.15 + 1e-3 * 0.15)}] 1e-6
+set risen [model_details rail_rise {RAIL_RISE 1e-3} {3.3 3.3} +rail]
+check model_rail_rise {fraction [lindex $risen 0]} [expr {512 * (1 - 1e-3 * 1.65)}] 1e-6
+check model_rail_rise_again {fraction [lindex $risen 1]} [expr {512 * (1 - 1e-3 * 1.65)}] 1e-6
+check model_rail_vcm {fraction [lindex [model_details rail_vcm {VCM 1.7} {3.3} +rail] 0]} [expr {512 * (1 - 0.05)}] 1e-6
+# the sensor path is untouched by the rail terms
+check model_rail_sensor {fraction [lindex [model_details rail_sensor {RAIL_RATIO 0.6 RAIL_SETTLE 0.1} {0.1}] 0]} 563.2 1e-6
+
+# the rail input alone: the sensor path, the first join as the divider turns on (ch's plate at vin / 2),
+# a join from half the output that ch tracked in p4, and a divider that turns on again under ch
+proc rail_functions {} {
+    global root
+    set image [file join $root build tests rail_functions.vvp]
+    exec iverilog -g2012 -s rail_functions -o $image [file join $root tests cases rail_functions.sv] \
+        [file join $root model snocycle_model.sv] 2>@1
+    set text [exec vvp -n $image 2>@1]
+    set levels {}
+    foreach name {sensor first join wake} {
+        if {![regexp -line "^$name (\\S+)$" $text -> level]} {
+            error "rail functions: no $name level in $text"
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+lassign [rail_functions] sensor first join wake
+check rail_sensor {set sensor} 0.2 1e-12
+check rail_first {set first} [expr {-0.15 + 1e-3 * (0.1 + 0.15) - 2e-4 * 1.5}] 1e-12
+check rail_join {set join} [expr {-0.15 + 1e-3 * (0.4 + 0.15)}] 1e-12
+check rail_wake {set wake} -0.15 1e-12
 
 # the ramp runs in a Verilator build of the model; with every term of the model set, the two builds
 # give the same codes, decisions and held residues on a stretch of ramp across both thresholds

@@ -25,6 +25,12 @@ set corner $env(SIGNOFF_CORNER)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 1}]
 set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 3}]
 set cases_mode [info exists env(SNOCYCLE_MODEL_INPUTS)]
+# with SNOCYCLE_MODEL_RAIL=1 the cases are rail readings, vrail in volts
+set rail_cases [expr {[info exists env(SNOCYCLE_MODEL_RAIL)] ? $env(SNOCYCLE_MODEL_RAIL) : 0}]
+if {$rail_cases ni {0 1} || ($rail_cases && !$cases_mode)} {
+    fail "SNOCYCLE_MODEL_RAIL is '$rail_cases', not 0, or 1 with SNOCYCLE_MODEL_INPUTS"
+}
+set rail_runs [expr {$rail_cases || !$cases_mode}]
 # the transfer runs drive the switches from pwl sources (bench), or through the phase generator and
 # the request drivers of the conversion benches (phase), which costs about 160 s more (make residue-check)
 set drive [expr {[info exists env(SNOCYCLE_TRANSFER)] ? $env(SNOCYCLE_TRANSFER) : "bench"}]
@@ -36,12 +42,14 @@ if {$drive ni {bench phase}} {
 set periods {fast 41.6667e-9 slow 333.333e-9}
 set tclk [dict get $periods fast]
 set vref 1.0
+set vcm 1.65
 set cap 1.0e-12
 
 # the speeds to model: the model bench runs at 500 kS/s, convert's inputs at their own speed
 set speeds fast
 if {$cases_mode} {
-    if {[catch {set cases [measure::read_cases $env(SNOCYCLE_MODEL_INPUTS)]} message]} {
+    if {[catch {set cases [expr {$rail_cases ? [measure::read_rail_cases $env(SNOCYCLE_MODEL_INPUTS)]
+            : [measure::read_cases $env(SNOCYCLE_MODEL_INPUTS)]}]} message]} {
         fail $message
     }
     set speeds {}
@@ -53,6 +61,9 @@ if {$cases_mode} {
         if {$speed ni $speeds} {
             lappend speeds $speed
         }
+    }
+    if {$rail_cases && "slow" in $speeds} {
+        fail "a rail case at the slow speed, where the rail block run gives no settling of the tap"
     }
 }
 
@@ -139,6 +150,9 @@ set blocks [list comparator "* delay, rerun" loop {}]
 if {$noise_runs} {
     lappend blocks ota {}
 }
+if {$rail_runs} {
+    lappend blocks rail_input {}
+}
 foreach {name until} $blocks {
     set path [file join $work model_$name.sp]
     set text [model_decks::project [file join $root benches $name.sp] $root \
@@ -196,6 +210,29 @@ if {[catch {
     }
 } message]} {
     fail "block run figures: $message"
+}
+
+# rail range: the settled ratio over 3.6, 3.3 and 3.0 V, the share of a join from below and from
+# above at 3.3 V, averaged, and the share missing after the divider turns on, each one track time
+# after the join
+if {$rail_runs && [catch {
+    set rail [measure::read_figures [block_log rail_input]]
+    set track_ns [measure::figure $rail track_ns]
+    if {abs($track_ns - 7e9 * $tclk) > 0.01} {
+        error "the tap is read $track_ns ns after the join, not seven phases"
+    }
+    set rail_fit [model_fit::rail_ratio [lmap level {36 33 30} {
+        list [measure::figure $rail vrail_${level}_v] [measure::figure $rail tap_${level}_v]}]]
+    foreach side {low high} {
+        dict set rail_shares $side [model_fit::rail_share [measure::figure $rail ${side}_from_v] \
+            [expr {1e-6 * [measure::figure $rail ${side}_left_uv]}] [measure::figure $rail ${side}_settled_v]]
+    }
+    set rail_settle [expr {([dict get $rail_shares low] + [dict get $rail_shares high]) / 2}]
+    set rail_rise [model_fit::rail_rise [measure::figure $rail rise_from_v] \
+        [expr {1e-6 * [measure::figure $rail rise_left_uv]}] [measure::figure $rail rise_settled_v] $rail_settle]
+    set cpu_blocks [expr {$cpu_blocks + [measure::figure $rail cpu_s]}]
+} message]} {
+    fail "rail block figures: $message"
 }
 
 dict for {speed tau} $taus {
@@ -276,6 +313,7 @@ proc parameters {speed} {
 if {$cases_mode} {
     # convert's own dc inputs, noise-free, each speed with its own parameters
     set plan {}
+    set rail_plans [expr {$rail_cases ? [lmap speed $speeds {string cat cases_ $speed}] : {}}]
     foreach speed $speeds {
         set inputs {}
         foreach case $cases {
@@ -287,9 +325,15 @@ if {$cases_mode} {
     }
 } else {
     set overrange [lmap case [measure::read_cases [file join $root tests cases overrange_inputs.txt]] {lindex $case 0}]
+    if {[catch {set rail_inputs [lmap case [measure::read_rail_cases [file join $root tests cases rail_inputs.txt]] {
+            lindex $case 0}]} message]} {
+        fail $message
+    }
     set plan [list ramp fast [linearity::ramp 1024 64] 0.0 0.0 \
         sine fast [linearity::sine 4096 2039 -0.5] $noise_rms $az_noise_rms \
-        overrange fast $overrange 0.0 0.0]
+        overrange fast $overrange 0.0 0.0 \
+        rail fast $rail_inputs 0.0 0.0]
+    set rail_plans rail
 }
 # the ramp's 65,536 conversions run in a Verilator build of the model, which took 2 s where Icarus
 # took 84 s, and 10 s to build; the other runs stay in Icarus. Both gave the same codes on the ramp
@@ -300,13 +344,17 @@ foreach {run speed inputs noise az_noise} $plan {
     set inputs_$run $inputs
     deck::write [file join $work model_${run}_inputs.txt] [join $inputs "\n"]
     set values [list {*}[parameters $speed] NOISE_RMS $noise AZ_NOISE_RMS $az_noise]
+    if {$run in $rail_plans} {
+        lappend values VCM $vcm RAIL_RATIO [dict get $rail_fit ratio] RAIL_SETTLE $rail_settle RAIL_RISE $rail_rise
+    }
     if {[catch {set image [model_decks::build_model $root $work model_$run $values \
             [expr {$run eq "ramp" ? "verilator" : "icarus"}]]} message]} {
         fail "model build failed: $message"
     }
     lappend runs $run [open [list | {*}$image \
         +inputs=[file join $work model_${run}_inputs.txt] +codes=[file join $work model_${run}_codes.txt] \
-        {*}[expr {$run ni {ramp sine} ? "+details=[file join $work model_${run}_details.txt]" : ""}] 2>@1] r]
+        {*}[expr {$run ni {ramp sine} ? "+details=[file join $work model_${run}_details.txt]" : ""}] \
+        {*}[expr {$run in $rail_plans ? "+rail" : ""}] 2>@1] r]
 }
 foreach {run channel} $runs {
     set text [read $channel]
@@ -372,6 +420,9 @@ if {$cases_mode} {
         set sndr_db [linearity::sndr_db $sine_codes 2039]
         set overrange_codes [lmap conversion [details overrange] {lindex $conversion 0}]
         set overrange_error [measure::worst_difference $overrange_codes [lmap x $inputs_overrange {measure::ideal_code $x}]]
+        set rail_conversions [details rail]
+        set rail_ideals [lmap vrail $inputs_rail {measure::rail_code $vrail $vcm $vref}]
+        set rail_error [measure::worst_difference [lmap conversion $rail_conversions {lindex $conversion 0}] $rail_ideals]
     } message]} {
         fail "model figures: $message"
     }
@@ -430,6 +481,16 @@ foreach speed $speeds {
 }
 puts [format "th_hi_mv = %.2f" [expr {$th_hi * 1e3}]]
 puts [format "th_lo_mv = %.2f" [expr {$th_lo * 1e3}]]
+if {$rail_runs} {
+    puts [format "rail_ratio_error_ppm = %.2f" [expr {1e6 * ([dict get $rail_fit ratio] / 0.5 - 1)}]]
+    puts [format "rail_ratio_residual_uv = %.2f" [expr {1e6 * [dict get $rail_fit residual]}]]
+    puts [format "rail_settle_low_ppm = %.2f" [expr {1e6 * [dict get $rail_shares low]}]]
+    puts [format "rail_settle_high_ppm = %.2f" [expr {1e6 * [dict get $rail_shares high]}]]
+    puts [format "rail_settle_ppm = %.2f" [expr {1e6 * $rail_settle}]]
+    # the largest step of a join is 0.65 V, ch at a residue of Vref against the tap at 3.0 V
+    puts [format "rail_settle_lsb = %.4f" [expr {$rail_settle * 0.65 * 512 / $vref}]]
+    puts [format "rail_rise_ppm = %.2f" [expr {1e6 * $rail_rise}]]
+}
 if {$noise_runs} {
     puts [format "noise_ktc_uv = %.2f" [expr {$noise_ktc * 1e6}]]
     puts [format "output_noise_uv = %.2f" [expr {$output_noise * 1e6}]]
@@ -456,6 +517,15 @@ if {$cases_mode} {
         incr index
     }
     puts [format "overrange_error_lsb = %g" $overrange_error]
+    set index 0
+    foreach vrail $inputs_rail conversion $rail_conversions ideal $rail_ideals {
+        lassign $conversion code fraction
+        puts "rail_input_$index $vrail V: code $code, ideal $ideal"
+        puts "rail_code_$index = $code"
+        puts [format "rail_fraction_$index = %.4f" $fraction]
+        incr index
+    }
+    puts [format "rail_error_lsb = %g" $rail_error]
     puts [format "missing_end_codes = %d" $missing_ends]
     puts [format "dnl_code = %d" $dnl_code]
     puts [format "inl_transition = %d" $inl_code]

@@ -341,10 +341,10 @@ module snocycle_model_run;
     real x;
     int waiting = 0;
 
-    // a logic that never raises rail_sel would leave a rail input waiting for ever
+    // a logic that never moves rail_sel would leave a rail input waiting for ever
     always @(posedge clk)
         if (rail_inputs && rst_n) begin
-            waiting = valid ? 0 : waiting + 1;
+            waiting++;
             if (waiting > 400) begin
                 $display("error: no rail code in 400 clocks");
                 $finish(1);
@@ -389,6 +389,11 @@ module snocycle_model_run;
         more = 1'b1;
         while (more) begin
             @(posedge valid);
+            waiting = 0;
+            if (rail_inputs && rail_sel !== 1'b1) begin
+                $display("error: a rail code with rail_sel at %b", rail_sel);
+                $finish(1);
+            end
             $fdisplay(codes, "%0d", code);
             if (details != 0)
                 $fdisplay(details, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.9e", code,

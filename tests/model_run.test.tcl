@@ -91,12 +91,12 @@ check model_cubic_clipped {lindex $fast 6} 1.5 1e-12
 fails model_no_inputs {model_details empty {} {}} "*no input*"
 
 # rail readings: an exact half against vcm gives the ideal codes and fractional codes
-set rail [model_details rail {} {3.0 3.3 3.6} +rail]
-check model_rail_codes {lmap line $rail {lindex $line 0}} {435 512 588}
+# a logic without rail and rail_sel fails these, since no rail code comes
+check model_rail_codes {set rail [model_details rail {} {3.0 3.3 3.6} +rail]; lmap line $rail {lindex $line 0}} {435 512 588}
 check model_rail_low {fraction [lindex $rail 0]} 435.2 1e-6
 check model_rail_mid {fraction [lindex $rail 1]} 512.0 1e-6
 check model_rail_high {fraction [lindex $rail 2]} 588.8 1e-6
-check model_rail_ideal_code {measure::rail_code 3.6 1.65 1.0} [lindex $rail 2 0]
+check model_rail_ideal_code {expr {[measure::rail_code 3.6 1.65 1.0] - [lindex $rail 2 0]}} 0
 # a ratio 0.2 % high moves 3.3 V by 0.0066 V at the tap, 3.38 LSB
 check model_rail_ratio {fraction [lindex [model_details rail_ratio {RAIL_RATIO 0.501} {3.3} +rail] 0]} \
     [expr {512 * (1 + 0.501 * 3.3 - 1.65)}] 1e-6
@@ -104,8 +104,8 @@ check model_rail_ratio {fraction [lindex [model_details rail_ratio {RAIL_RATIO 0
 # up towards it, and the rise share pulls every tap down; each reading is such a first one
 check model_rail_settle {fraction [lindex [model_details rail_settle {RAIL_SETTLE 1e-3} {3.0} +rail] 0]} \
     [expr {512 * (1 - 0.15 + 1e-3 * 0.15)}] 1e-6
-set risen [model_details rail_rise {RAIL_RISE 1e-3} {3.3 3.3} +rail]
-check model_rail_rise {fraction [lindex $risen 0]} [expr {512 * (1 - 1e-3 * 1.65)}] 1e-6
+check model_rail_rise {set risen [model_details rail_rise {RAIL_RISE 1e-3} {3.3 3.3} +rail]; fraction [lindex $risen 0]} \
+    [expr {512 * (1 - 1e-3 * 1.65)}] 1e-6
 check model_rail_rise_again {fraction [lindex $risen 1]} [expr {512 * (1 - 1e-3 * 1.65)}] 1e-6
 check model_rail_vcm {fraction [lindex [model_details rail_vcm {VCM 1.7} {3.3} +rail] 0]} [expr {512 * (1 - 0.05)}] 1e-6
 # the sensor path is untouched by the rail terms

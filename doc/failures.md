@@ -260,3 +260,9 @@ The whole run of commit 43d10aa, with the 2 ns step, printed 11,037 s of `cpu_s`
 ## Rail input leaf
 The divider's turn-off device with its gate on rail first took its source from the rail pin, as the level shifters do with their requests, and then drew 106 µA from the rail pin with pd and rail both high, because pd held the shifter's other side low. Its gate now comes from the avdd-level selector drive, so with avdd down only pd holds the divider off, and pd must be high whenever avdd is absent.
 With every divider unit 3u wide the tap settled to 0.686 mV at ss_hot against 0.49 mV, mostly through the substrate capacitance of the units next to the tap. The four units next to the tap are now 2u wide at the same resistance, and the tap settles to 0.477 mV, with a time constant of about 44 ns against the 40 ns budgeted, since part of the 0.65 V kick is shared with the tap's own capacitance. The divider current at ff_cold is then 37.75 µA against 38 µA, so the window between current and settling is nearly used up. The ratio's mismatch (about 0.094 % at 3σ from the kit's rppd mismatch figure scaled with area) is an estimate, not a simulation.
+
+## Rail terms of the model
+The model takes three rail terms from a run of benches/rail_input.sp at the same corner and in the same sample: the settled ratio (a fit through zero of the tap at 3.6, 3.3 and 3.0 V), the share of a 0.65 V join still left one track time (7 phases, 291.67 ns) after ch joins the tap from below and from above, averaged, and the share of the tap's level missing one track time after the divider turns on with ch already joined, as in the first conversion after rail_sel rises. At tt the shares were 174.7 and 23.9 ppm, at ss_hot 736.9 and 95.9 ppm (`signoff sim` of model on commit 9104bc0).
+The bench first read each join from ngspice's measured levels, which carry seven digits, so a step left 18 µV from its settled level at ff_cold was found only to about 1 µV. Each step is now measured against its own settled level. The join measured at the seven-phase time instead of 292 ns left 0.481 mV at ss_hot against 0.477 mV.
+A whole conversion at ss_hot with rail high from reset and vrail 3.6 V (convert's deck with the rail logic, run by hand) put the p plate 0.263 mV below its later settled level just before ch sampled, against 0.283 mV from the model's two shares, and the sampled input 75 µV above the model's. Its held V0 was 149.542 mV against the model's 149.319 mV, because the sampling error and offset are fitted on the sensor path (−160 µV in all at ss_hot), while behind the tap's 30 kΩ the bottom-plate switch's charge splits otherwise and the transistors lost only 12 µV. The fractional codes were 588.574 and 588.428, the codes 588 both. At tt the same conversion gave 588.729 against the model's 588.664. No fix is made: a sampling term of the rail path would need a transfer run through the tap.
+The selector in the transfer runs adds its 30 devices and 8 rppd units to every run. The middle transfer run at tt took 10.9 s of CPU with it and 9.7 s without, with the same time points.

@@ -265,3 +265,9 @@ With every divider unit 3u wide the tap settled to 0.686 mV at ss_hot against 0.
 The first rail stage of the self-checking bench checked each valid code against the input that rail_sel had held from the start of tracking to the last strobe. The model keeps its sample once tracking ends, so a copy of the logic that did not drop a conversion on a rail change failed only one of those checks in a short run (+windows=50 +pulses=10 +changes=200), on a conversion sampled before the stage began.
 A valid code in the rail stage now also needs rail steady at the pin from two edges before tracking, for the two synchroniser flip-flops, to four edges before valid, and the sensor input is set one conversion ahead of the stage. The same copy then failed 770 checks, and a copy in which rail_sel took the synchronised rail at every edge failed 500, on the check that rail_sel changes only with the C11 P1 requests.
 With the rail_sel pin on the top edge, outside the request group, the flow placed its port buffer beside those of the requests and gave 0.151 ns of request spread. On the right edge it gave 0.137 ns with the group in the same place (the flow bench on commit 6e36a0f), so the pin is placed there.
+
+## Rail terms of the model
+The model takes three rail terms from a run of benches/rail_input.sp at the same corner and in the same sample: the settled ratio (a fit through zero of the tap at 3.6, 3.3 and 3.0 V), the share of a 0.65 V join still left one track time (7 phases, 291.67 ns) after ch joins the tap from below and from above, averaged, and the share of the tap's level missing one track time after the divider turns on with ch already joined, as in the first conversion after rail_sel rises. At tt the shares were 174.7 and 23.9 ppm, at ss_hot 736.9 and 95.9 ppm (`signoff sim` of model on commit 9104bc0).
+The bench first read each join from ngspice's measured levels, which carry seven digits, so a step left 18 µV from its settled level at ff_cold was found only to about 1 µV. Each step is now measured against its own settled level. The join measured at the seven-phase time instead of 292 ns left 0.481 mV at ss_hot against 0.477 mV.
+A whole conversion at ss_hot with rail high from reset and vrail 3.6 V (convert's deck with the rail logic, run by hand) put the p plate 0.263 mV below its later settled level just before ch sampled, against 0.283 mV from the model's two shares, and the sampled input 75 µV above the model's. Its held V0 was 149.542 mV against the model's 149.319 mV, because the sampling error and offset are fitted on the sensor path (−160 µV in all at ss_hot), while behind the tap's 30 kΩ the bottom-plate switch's charge splits otherwise and the transistors lost only 12 µV. The fractional codes were 588.574 and 588.428, the codes 588 both. At tt the same conversion gave 588.729 against the model's 588.664. No fix is made: a sampling term of the rail path would need a transfer run through the tap.
+The selector in the transfer runs adds its 30 devices and 8 rppd units to every run. The middle transfer run at tt took 10.9 s of CPU with it and 9.7 s without, with the same time points.

@@ -28,8 +28,9 @@ proc ::conversion::edge {k tclk} {
 # a pause of en low before the conversion moves every edge by as many clocks, and must be a
 # multiple of four so that the phase counter meets en as it does without a pause; en then
 # rises half a clock before edge 4 + pause, where the synchroniser first takes it
-# with rail set, x is vrail in volts and the sensor pins carry a code of their own far from it, so
-# that an input that leaks through the selector moves the code
+# with rail set, x is vrail in volts and the sensor pins sit at vcm; ch tracks them until rail_sel
+# rises at the start of c11, so they set the level from which the first rail sample joins the tap,
+# and the model's rail cases start from the same level
 proc ::conversion::deck {path x speed converter {pause 0} {rail 0}} {
     global env
     variable clocks_to_stop
@@ -103,7 +104,7 @@ proc ::conversion::deck {path x speed converter {pause 0} {rail 0}} {
 
     if {$rail} {
         set title "rail input $x V $speed"
-        set sensor -0.5
+        set sensor 0.0
         set vrail $x
     } else {
         set title "convert input $x $speed"

@@ -26,3 +26,4 @@ fails characteristics_missing_row {characteristics_row [file join $characteristi
 fails characteristics_missing_file {characteristics_row [file join $characteristics_cases no_such.csv] DNL} "*cannot be read*"
 check characteristics_ramp_step {characteristics_row $good "DNL, eight mismatch samples at tt"} {{≤ 1/64} - 0.5}
 check characteristics_above_step {characteristics_row $good "INL"} {1.5 1.5 1.5}
+check characteristics_rail_current {characteristics_row $good "divider current, rail high, vrail 3.6 V"} {33.7 33.7 37.8}

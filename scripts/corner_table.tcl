@@ -26,6 +26,9 @@ namespace eval ::corner_table {
         phase early_lead_ns "early lead of the b-plate switches" ns schematic
         phase delay_ns "clk pin to switch gate at half swing" ns schematic
         phase power_avdd_uw "phase generator avdd power, 500 kS/s" µW schematic
+        rail fraction_0 "fractional rail code at vrail 3.3 V, first conversion after rail rises (ideal 512.0)" LSB transistors
+        rail rail_on_ua "divider current, rail high, vrail 3.6 V" µA transistors
+        rail rail_off_ua "vrail and pin current, rail low or pd high, vrail 3.63 V" µA transistors
     }
 }
 

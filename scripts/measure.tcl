@@ -48,17 +48,25 @@ proc ::measure::rail_code {vrail vcm vref} {
     return [ideal_code [expr {($vrail / 2.0 - $vcm) / $vref}]]
 }
 
-# each rail input line: vrail in volts and speed, within the pin's 0 to 3.63 V
-proc ::measure::read_rail_cases {path} {
+# the lines of a case file that are neither blank nor comments, trimmed
+proc ::measure::case_lines {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set cases {}
+    set lines {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $line
         }
+    }
+    return $lines
+}
+
+# each rail input line: vrail in volts and speed, within the pin's 0 to 3.63 V
+proc ::measure::read_rail_cases {path} {
+    set cases {}
+    foreach line [case_lines $path] {
         if {[llength $line] != 2} {
             error "rail case line '$line' is not 'vrail_volts speed'"
         }
@@ -141,15 +149,8 @@ proc ::measure::power_mw {average_current_a supply_v} {
 
 # each input line: x speed, and for an input beyond full scale its clipped ideal code
 proc ::measure::read_cases {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set cases {}
-    foreach line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach line [case_lines $path] {
         if {[llength $line] ni {2 3}} {
             error "case line '$line' is not 'input speed' or 'input speed code'"
         }

@@ -105,3 +105,8 @@ check referred_order_b {measure::referred_difference {0.0 0.0} {0.3 1.0}} 0.5 1e
 fails referred_empty {measure::referred_difference {} {}} "*no values*"
 fails referred_unequal {measure::referred_difference {1 2} {1}} "*against*"
 fails referred_garbled {measure::referred_difference {1 x} {1 2}} "*no number*"
+
+# case lines leave out blanks and comments
+check case_lines_convert {llength [measure::case_lines [file join $case_dir convert_inputs.txt]]} 8
+check case_lines_first {lindex [measure::case_lines [file join $case_dir rail_inputs.txt]] 0} {3.3 fast}
+fails case_lines_missing {measure::case_lines [file join $case_dir no_such_file.txt]} "*no such file*"

@@ -23,7 +23,8 @@ set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
 set corner $env(SIGNOFF_CORNER)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 1}]
-set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 3}]
+# block runs one at a time, as signoff gives a command bench one core
+set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 1}]
 set cases_mode [info exists env(SNOCYCLE_MODEL_INPUTS)]
 # with SNOCYCLE_MODEL_RAIL=1 the cases are rail readings, vrail in volts
 set rail_cases [expr {[info exists env(SNOCYCLE_MODEL_RAIL)] ? $env(SNOCYCLE_MODEL_RAIL) : 0}]

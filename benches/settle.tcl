@@ -9,7 +9,9 @@ deck::require_env settle {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
-set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 4}]
+# signoff gives a command bench one core, so its runs go one at a time; more at once only add
+# processes to a whole run that already keeps every core busy
+set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 1}]
 set converter [deck::local_logic [deck::expand [file join $root benches converter.inc] $root] $root $work]
 
 set tclk 41.6667e-9

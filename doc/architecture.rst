@@ -96,6 +96,22 @@ When ``pd`` falls, the logic waits a fixed count of clocks for the bias to settl
 The slow speed cuts every bias current by eight while the clock runs eight times slower, so one count serves both speeds.
 The threshold ladder stays across the reference pins in power-down.
 
+Rail input
+----------
+
+A third input, ``vrail``, lets the converter read a 3.3 V supply rail.
+The rail_input leaf lies in front of switched_caps and holds a divider of rppd units from ``vrail`` to ``vss`` with its tap at half of ``vrail``, and a static transmission-gate selector.
+With ``rail_sel`` low the selector passes ``vinp`` and ``vinn`` to the sampling network, and with it high it passes the tap and ``vcm``, so the code is floor(512·(1 + (vrail/2 − vcm)/Vref)).
+The divider is switched at its top by a PMOS whose n-well and gate driver sit on ``vrail``, so the tap falls to ``vss`` while the divider is off and no device on ``avdd`` sees more than half of ``vrail`` from it.
+The divider is off while ``pd`` is high, whatever ``rail_sel`` says.
+rppd is used because its sheet resistance spreads 1.25:1 over the corners, which fits the window between the current budget (38 µA at 3.6 V) and the settling budget (40 ns with the worst-case hold capacitance at ss_hot).
+Each half is four units, and the two units next to the tap are 2 µm wide instead of 3 µm at the same resistance, because their substrate capacitance sets most of the tap's settling.
+
+The logic synchronises the ``rail`` pin through two flip-flops and copies it into ``rail_sel`` only on the edge that starts C11, so the divider turns on at the start of tracking and the tap has the whole seven-phase track time.
+While the synchronised ``rail`` differs from ``rail_sel`` the logic acts as if ``en`` were low, so a change drops the conversion in flight and no valid code mixes two inputs.
+At the start of tracking ch's a plate joins the tap from half of the last C10 P4 residue, or from the sensor input on the first conversion after the divider turns on, and the tap must recover from that step and from its own rise within the track time.
+The model takes the divider's settled ratio, the share of a 0.65 V join still left after the track time and the share of the tap's level still missing after the divider turns on, all from a run of the rail_input bench at the same corner and in the same mismatch sample.
+
 Offset cancellation and common-mode preset
 ------------------------------------------
 

@@ -3,6 +3,7 @@ snocycle datasheet
 
 snocycle is a 10-bit algorithmic analog-to-digital converter for IHP SG13G2, the housekeeping converter of an optical-transceiver chip.
 It digitises laser bias, monitor-photodiode current and die temperature at 500 kS/s, or at 62.5 kS/s with ``slow`` high, from a 3.3 V analog supply and 1.2 V logic, and draws only leakage in power-down.
+With ``rail`` high it reads a supply rail on ``vrail`` through an on-chip divider by two instead.
 One recirculating loop samples the differential input once and then, in every bit cycle, doubles the held residue and subtracts plus, minus or zero reference.
 The sample-and-hold flips its hold capacitor around the OTA, and the doubling hands one capacitor's charge back onto itself, so neither step depends on a capacitor ratio.
 Two comparators at plus and minus Vref/4 give 1.5 bits a cycle, and a shift-and-add in the logic corrects the redundant digits.
@@ -57,6 +58,9 @@ Pins
    * - ``vcm``
      - analog in
      - common-mode reference, 1.65 V; the sampling and zero reference and the CMFB target
+   * - ``vrail``
+     - analog in
+     - the monitored rail, 0 to 3.63 V whatever ``avdd`` is; draws the divider current while ``rail`` is high and ``pd`` low
    * - ``ibias``
      - analog in
      - bias current, 10 µA into the pin
@@ -75,6 +79,9 @@ Pins
    * - ``pd``
      - digital in
      - power-down while high; static, synchronised by two flip-flops in the logic
+   * - ``rail``
+     - digital in
+     - high selects ``vrail`` instead of ``vinp`` and ``vinn``; static, synchronised by two flip-flops and applied at the start of C11
    * - ``code[9:0]``
      - digital out
      - result, offset binary, held from ``valid`` until the next ``valid``
@@ -171,7 +178,13 @@ Every request is a DVDD level from a flip-flop of its own, buffered by sg13g2_bu
      - the ``slow`` pin, level-shifted in the phase generator to select the bias
    * - ``pd``
      - to both
-     - the ``pd`` pin, level-shifted in the phase generator to switch the bias off
+     - the ``pd`` pin, level-shifted in the phase generator to switch the bias off, and in rail_input to switch the divider off
+   * - ``rail_sel``
+     - to analog
+     - the synchronised ``rail`` pin, from a flip-flop of its own that changes only at the edge that starts C11; drives the rail_input selector and divider like about 50 fF
+   * - ``vrail``
+     - to analog
+     - the ``vrail`` pin, to the divider in rail_input
    * - ``track_req`` to ``c2_cm_req`` (13 nets), ``idle_req``, ``az_req``
      - to analog
      - one request a switch group of the residue loop (``doc/architecture.rst``)

@@ -29,8 +29,9 @@ set rows {
     phase_margin   "phase margin, gain-of-two loop"                    deg  "extracted layout"
     cm_phase_margin "phase margin, common-mode loop"                   deg  "extracted layout"
     startup        "output common mode after start-up"                 mV   transistors
-    rail_codes     "rail codes from ideal, vrail 3.0 to 3.6 V"         LSB  transistors
-    rail_model     "rail codes from ideal, vrail 3.0 to 3.6 V, mismatch" LSB model
+    rail_codes     "rail codes from ideal, 3.3 V, and 3.0 and 3.6 V at tt" LSB transistors
+    rail_model     "rail codes from ideal, 3.0, 3.3 and 3.6 V"         LSB  model
+    rail_model_mismatch "rail codes from ideal, eight mismatch samples at tt" LSB model
     rail_agreement "model against transistors, rail codes"             LSB  "model and transistors"
     rail_current_on "divider current, rail high, vrail 3.6 V"          uA   transistors
     rail_current_off "vrail and pin current, rail low or pd high, vrail 3.63 V" uA transistors

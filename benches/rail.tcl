@@ -15,10 +15,6 @@ proc fail {message} {
 
 deck::require_env rail {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set work $env(SIGNOFF_DIR)
-# conversions and the model's block runs one at a time, as signoff gives a command bench one core
-if {![info exists env(SNOCYCLE_JOBS)]} {
-    set env(SNOCYCLE_JOBS) 1
-}
 set cases [expr {[info exists env(SNOCYCLE_RAIL_CASES)] ? $env(SNOCYCLE_RAIL_CASES) : [file join $root tests cases rail_inputs.txt]}]
 
 # tt converts every input, the other corners the first only

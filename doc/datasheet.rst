@@ -212,6 +212,90 @@ After ``avdd`` and the references rise, the threshold ladder's taps settle throu
 With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit 43d10aa), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
 An earlier conversion still gives its code, since the redundancy tolerates a threshold up to Vref/4 from its place: after a 40 ns ramp the first strobe came 32 to 91 mV short of Vref/4 and every code was right (convert, same run).
 
+Rail-monitor range
+------------------
+
+With ``rail`` high the converter reads the supply rail on ``vrail`` instead of the differential input.
+An rppd divider halves ``vrail``, and a static selector in front of the switched capacitors connects the sampling network to the divider's tap and ``vcm`` instead of ``vinp`` and ``vinn``.
+The code is floor(512·(1 + (vrail/2 − vcm)/Vref)), so with ``vcm`` at 1.65 V and Vref at 1.0 V one code is 3.906 mV of ``vrail``, the range spans 1.3 to 5.3 V, and 3.0, 3.3 and 3.6 V give codes 435, 512 and 588.
+The reading follows ``vcm`` and Vref as they are supplied, like every code.
+Note that 3.3 V lies exactly on the ideal transition into code 512, which the logic places 1/8 LSB lower, so a reading 0.2 LSB low gives 511.
+
+The divider is switched at its top by a PMOS whose n-well and gate driver sit on ``vrail``, so ``vrail`` may lie anywhere from 0 to 3.63 V whatever ``avdd`` is.
+It draws its current from ``vrail`` only while ``rail`` is high and ``pd`` low.
+With ``avdd`` down only ``pd`` holds the divider off, so ``pd`` must be high whenever ``avdd`` is absent.
+
+The logic passes the synchronised ``rail`` to the selector and divider only at the start of C11, so the divider turns on at the start of tracking and the tap settles within the seven-phase track time.
+A change of ``rail`` drops the conversion in flight, as a dip of ``en`` does, so ``valid`` never marks a code that mixes the two inputs, and the first code of the new input comes from the first conversion that starts after the selector has switched.
+That conversion is also the first after the divider turns on, and it reads lower than a later one while the tap still settles: at tt and 3.3 V the fractional code was 511.79 in the run below, and 512.05 in a rail bench run on commit a3a939d in which ``rail_sel`` was tied to the ``rail`` pin, so that the divider was on from the start.
+
+Every figure below comes from the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 00633a8.
+Each transistor reading is the first conversion after reset with ``rail`` high, so the divider turns on as the conversion's C11 starts.
+The model takes the divider's ratio and the tap's settling from a run of the rail_input bench at the same corner and in the same mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - source
+   * - code at 3.3 V (fractional code)
+     - 511 (511.79)
+     - 511 (511.60)
+     - 511 (511.82)
+     - 512 (512.24)
+     - transistors, rail
+   * - codes at 3.0 and 3.6 V (fractional codes)
+     - 435, 588 (435.07, 588.73)
+     -
+     -
+     -
+     - transistors, rail
+   * - codes at 3.0, 3.3 and 3.6 V
+     - 435, 512, 588
+     - 435, 511, 588
+     - 435, 511, 588
+     - 435, 512, 588
+     - model
+   * - codes at 3.0, 3.3 and 3.6 V, eight mismatch samples at tt
+     - 434 to 435, 511 to 512, 588 to 589
+     -
+     -
+     -
+     - model
+   * - divider ratio from one half
+     - −37 ppm
+     - −69 ppm
+     - −132 ppm
+     - +19 ppm
+     - rail_input bench in the model
+   * - divider ratio from one half, eight mismatch samples at tt
+     - −745 to +193 ppm
+     -
+     -
+     -
+     - rail_input bench in the model
+   * - divider current, ``rail`` high, ``vrail`` 3.6 V
+     - 33.66 µA
+     - 30.89 µA
+     - 30.20 µA
+     - 37.75 µA
+     - transistors, rail
+   * - current from ``vrail``, the inputs, both supplies and the logic pins, ``rail`` low or ``pd`` high, ``vrail`` 3.63 V
+     - 0.68 nA
+     - 0.48 nA
+     - 1.42 nA
+     - 0.86 nA
+     - transistors, rail
+
+Every reading is within 1 LSB of its ideal code (at most 4 LSB, ±0.5 % of 3.3 V), and model and transistors agree within 1 LSB on every rail code that both convert.
+The SFF-8472 diagnostic interface of pluggable transceivers asks for the supply voltage within ±3 %, which leaves room for the tolerance of the ``vcm`` and reference that the chip supplies.
+Readings at 62.5 kS/s have not been simulated.
+
 Reset
 -----
 

@@ -7,24 +7,26 @@ The hold capacitor is flipped around the OTA to sample, and the doubling hands o
 Two comparators at plus and minus Vref/4 give 1.5 bits a cycle, and a shift-and-add in the logic corrects the redundant digits into the code.
 Before each conversion an auxiliary input pair of the OTA stores the voltage that cancels the OTA's offset, and the common-mode feedback is preset, so the first conversion after reset, after en rises or after a power-down is right on its own (doc/architecture.rst).
 A static pin, pd, switches the bias off and holds the phase generator still, so that the converter draws only leakage between housekeeping readings.
+A second static pin, rail, selects a third input, vrail, which an on-chip divider halves, so that the same loop reads a 3.3 V supply rail within ±0.5 % untrimmed.
 The analog blocks are hand-written SPICE on sg13_hv devices and cap_cmim, the residue loop and its bias are drawn in Magic from the kit's device generators, and the logic is SystemVerilog that runs inside the same ngspice run through d_cosim and Icarus.
 
 ```
-            vrefp vrefn vcm                       ibias   slow
-               |    |    |                          |       |
- vinp ---+  +--+----+----+-------------------+   +--+--+    |
- vinn ---+--| switched_caps (ch, c1, c2, caz)|   | bias|    |
-            |   sump/sumn  azp/azn outp/outn |   +--+--+    |
-            |     +-----[ ota ]-----+        |      | vb*   |
-            |     |       cmc       |        |<-----+       |
-            |     |    [ cmfb ]-----+        |              |
-            +-----+-----------------+--------+              |
-                                    |  outp/outn            |
-                   thresholds --> [comparator hi] --cmp_hi--+--> snocycle_control --> code[9:0], valid
-                   (taph, tapl)   [comparator lo] --cmp_lo--+    (d_cosim, Icarus)
-                                        ^ strobe                      | requests (DVDD)
-                                        |                             v
-                         phase_generator (level shifters, non-overlap, strobe = req and clk low) <-- clk
+                         vrefp vrefn vcm                       ibias   slow
+                            |    |    |                          |       |
+ vinp  --+------------+  +--+----+----+-------------------+   +--+--+    |
+ vinn  --| rail_input |--| switched_caps (ch, c1, c2, caz)|   | bias|    |
+ vrail --| (divider,  |  |   sump/sumn  azp/azn outp/outn |   +--+--+    |
+         |  selector) |  |     +-----[ ota ]-----+        |      | vb*   |
+         +-----+------+  |     |       cmc       |        |<-----+       |
+               |         |     |    [ cmfb ]-----+        |              |
+               |         +-----+-----------------+--------+              |
+               | rail_sel                        |  outp/outn            |
+               |        thresholds --> [comparator hi] --cmp_hi--+--> snocycle_control --> code[9:0], valid
+               |        (taph, tapl)   [comparator lo] --cmp_lo--+    (d_cosim, Icarus)
+               |                             ^ strobe                      | requests (DVDD)
+               +-----------------------------|-----------------------------+ rail_sel
+                                             |                             v
+                              phase_generator (level shifters, non-overlap, strobe = req and clk low) <-- clk
 ```
 
 ![layout of ota, cmfb, bias and switched_caps](doc/loop_layout.png)
@@ -122,13 +124,13 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 | thresholds | cells/thresholds.sp | rhigh ladder with taps at vcm ± Vref/8, 2 pF on each tap |
 | bias | cells/bias.sp | mirrors and cascode levels from the 10 µA pin, a PMOS cascode level that tracks the sources' saturation voltage, every level decoupled, 8:1 cut when slow, all off with the pin pulled to vss in power-down |
 | phase_generator | cells/phase_generator.sp | a four-transistor level shifter (cells/level_shifter.sp) and two inverters for every switch group, rppd delays for non-overlap and early lead, strobe gated by clk, static level shifters for slow and pd; each request pin wants a driver at least as strong as sg13g2_buf_2 |
-| rail_input | cells/rail_input.sp | rppd divider from vrail switched at its top by a PMOS with its well and driver on vrail, off in power-down, and a static selector that passes vinp and vinn or the tap and vcm; not yet part of the converter, judged by its own bench outside CI (studies/rail_input.toml) |
+| rail_input | cells/rail_input.sp | rppd divider from vrail to vss, tap at half of vrail, switched at its top by a PMOS with its well and driver on vrail and off in power-down, and a static selector in front of switched_caps that passes vinp and vinn or the tap and vcm |
 | loop, snocycle | cells/loop.sp, cells/snocycle.sp | wiring only |
 | layout | layout/loop.tcl, layout/merge_fingers.tcl | Magic script that draws ota, cmfb, bias and switched_caps from the kit's device generators, with device sizes and nets read from the schematics, and the script that merges the fingers of signoff's extraction into one device each for simulation |
-| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 and valid once the decision of C10 is added, every request from a flip-flop of its own, pd synchronised and followed by a wake count of 24 clocks |
+| logic | rtl/snocycle_control.sv | switch-group sequence with the CMFB preset and auto-zero, raw decisions registered at the edge that ends P4 and added one clock later, code = (acc + 2048) >> 2 and valid once the decision of C10 is added, every request from a flip-flop of its own, pd synchronised and followed by a wake count of 24 clocks, rail synchronised and passed to rail_sel only at the start of C11, a change of rail dropping the conversion in flight |
 | flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl | the logic through the kit's stock OpenROAD flow at 41.67 ns, slow and fast corners with a 5 % derate, every port buffered with sg13g2_buf_2, and its routed netlist in the self-checking bench and the reset test |
 | benches | benches/*.sp, benches/*.tcl, benches/*.inc | plain decks and command benches; the whole-converter benches run the logic through d_cosim and drive each request with the output stage of the flow's port buffer (benches/drivers.inc) |
-| model | model/snocycle_model.sv, benches/model.tcl | real-number model of the loop and comparators around the same logic, with its static transfer, slew rate, swing, settling, thresholds and noise taken from block runs at the same corner (scripts/model_decks.tcl, scripts/model_fit.tcl) |
+| model | model/snocycle_model.sv, benches/model.tcl | real-number model of the loop and comparators around the same logic, with its static transfer, slew rate, swing, settling, thresholds and noise taken from block runs at the same corner (scripts/model_decks.tcl, scripts/model_fit.tcl), and of rail_input with the divider's ratio and the tap's settling from the rail_input bench |
 
 The drawn cells are judged in signoff/loop.toml (DRC, LVS, extraction and the gain of the drawn OTA), and the same extractions replace their schematics in signoff/snocycle.toml.
 
@@ -148,7 +150,7 @@ The other targets run outside CI.
 |---|---|
 | `make layout` | draws the cells into build/layout, extracts them with `signoff extract` and merges their fingers into build/merged |
 | `make flow` | the logic through the stock OpenROAD flow (flow/run.tcl), as the flow bench runs it |
-| `make crossings` | the shortest bench of each block at the crossings of the ranges (studies/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges (studies/crossings.toml), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, the inputs at 1.1 of full scale at tt, and the rail bench at every crossing |
 | `make pause` | one conversion after en has been low for 100 µs, at ss_hot |
 | `make residue-check` | convert at tt with the model's transfer runs driven through the phase generator (`SNOCYCLE_TRANSFER=phase`) |
 | `make solver-check` | convert on the full-scale inputs at ss_hot and ff_cold from the merged netlists with `SOLVER` (default `xtrtol=7 klu`, the decks' own setting) against plain Magic extraction (studies/plain.toml) at the configuration's settings alone |
@@ -156,12 +158,12 @@ The other targets run outside CI.
 | `make characteristics` | doc/characteristics.rst (a generated file) from the spec/values.csv of a whole run |
 | `make corners` | doc/corners.rst (a generated file), the datasheet's figures at each corner, from the bench logs of the same run |
 | `make layout-png` | doc/loop_layout.png (a generated file) |
-| `make rail-input` | the rail monitor's input leaf on its own bench (studies/rail_input.toml) at the four corners |
+| `make rail-input` | the rail_input leaf on its own bench (studies/rail_input.toml) at the four corners |
 
 ## Sign-off
 
 snocycle needs the sign-off command `signoff`, which is installed on this machine kind.
-`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification and to the project's own rows (the fractional code, the OTA gain at ±1 V output, the phase generator's non-overlap and lead, the power-down currents, the wake and its first code, the gate-level runs and the request spread). `signoff run signoff/loop.toml` does the same for the drawn loop.
+`signoff run signoff/snocycle.toml` runs every bench with a row at the corners of the locked limits (tt, ss_cold, ss_hot, ff_cold), the mismatch samples and the planted faults, and holds each figure to the specification and to the project's own rows (the fractional code, the OTA gain at ±1 V output, the phase generator's non-overlap and lead, the power-down currents, the wake and its first code, the rail readings, their agreement with the model and the divider's currents, the gate-level runs and the request spread). `signoff run signoff/loop.toml` does the same for the drawn loop.
 CI runs `signoff run` on every configuration in signoff/; the configurations of `make crossings` and of `make solver-check`'s reference, which run outside CI, are in studies/.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every row, part and fault not built or not met yet, with its reason.
@@ -176,4 +178,3 @@ signoff/pending lists each open item with its reason. In short:
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
 | solver check | equal codes, power and fractional codes, settled residues within 0.028 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`, commit 43d10aa) |
-| rail-monitor input range | not built (`rail_range`); its leaf rail_input met its block budgets at the four corners (`make rail-input` on commit b59f56a): divider 30.2 to 37.7 µA on at 3.6 V, at most 0.0014 µA off at 3.63 V, tap within 0.477 mV of its final value 292 ns after a 1 pF hold capacitor 0.65 V away joins it at ss_hot, ratio within 0.015 % of one half, selector at most 324 Ω; the ratio's mismatch is not simulated |

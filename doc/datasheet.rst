@@ -206,10 +206,10 @@ The current of the bias source then flows into ``ibias`` and to ``vss``, so the 
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.
 When ``pd`` falls, the logic waits 24 clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.
-The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is 3.22 µs from ``pd`` falling to the first ``valid`` at 500 kS/s (startup bench at all four corners, the whole run of commit 43d10aa); at 62.5 kS/s the same count of clocks applies, which has not been simulated.
+The wake time counts clocks, and the slow speed divides both the bias currents and the clock by eight, so it is 3.22 µs from ``pd`` falling to the first ``valid`` at 500 kS/s (startup bench at all four corners, the whole run of commit dca0724); at 62.5 kS/s the same count of clocks applies, which has not been simulated.
 
 After ``avdd`` and the references rise, the threshold ladder's taps settle through their 2 pF decoupling capacitors.
-With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit 43d10aa), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
+With the references and inputs rising with ``avdd`` in 1 µs, the threshold is within 10 mV of Vref/4 from 0.63 to 1.29 µs after ``avdd`` passes 90 % (startup bench, the whole run of commit dca0724), and a conversion started after that time sees thresholds well inside their ±Vref/8 budget.
 An earlier conversion still gives its code, since the redundancy tolerates a threshold up to Vref/4 from its place: after a 40 ns ramp the first strobe came 32 to 91 mV short of Vref/4 and every code was right (convert, same run).
 
 Rail-monitor range
@@ -229,7 +229,7 @@ The logic passes the synchronised ``rail`` to the selector and divider only at t
 A change of ``rail`` drops the conversion in flight, as a dip of ``en`` does, so ``valid`` never marks a code that mixes the two inputs, and the first code of the new input comes from the first conversion that starts after the selector has switched.
 That conversion is also the first after the divider turns on, and it reads lower than a later one while the tap still settles: at tt and 3.3 V the fractional code was 511.79 in the run below, and 512.05 in a rail bench run on commit a3a939d in which ``rail_sel`` was tied to the ``rail`` pin, so that the divider was on from the start.
 
-Every figure below comes from the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 00633a8.
+Every figure below comes from the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit dca0724.
 Each transistor reading is the first conversion after reset with ``rail`` high, so the divider turns on as the conversion's C11 starts.
 The model takes the divider's ratio and the tap's settling from a run of the rail_input bench at the same corner and in the same mismatch sample.
 
@@ -283,7 +283,7 @@ The model takes the divider's ratio and the tap's settling from a run of the rai
      - 33.66 µA
      - 30.89 µA
      - 30.20 µA
-     - 37.75 µA
+     - 37.74 µA
      - transistors, rail
    * - current from ``vrail``, the inputs, both supplies and the logic pins, ``rail`` low or ``pd`` high, ``vrail`` 3.63 V
      - 0.68 nA
@@ -300,21 +300,21 @@ Reset
 -----
 
 ``rst_n`` clears the logic asynchronously and is released through two flip-flops.
-Every output reaches its reset value within 1.90 ns of ``rst_n`` falling at the slow corner and 0.77 ns at the fast one (gate-level reset test of the routed netlist with the flow's SDF, flow bench of the whole run of commit 43d10aa).
+Every output reaches its reset value within 1.64 ns of ``rst_n`` falling at the slow corner and 0.67 ns at the fast one (gate-level reset test of the routed netlist with the flow's SDF, flow bench of the whole run of commit dca0724).
 During reset the requests of C11 P1 apply, so the CMFB preset holds for the whole reset.
 
 Area
 ----
 
 The drawn cells of the residue loop and the bias take 0.067 mm² in their bounding boxes (``make layout``, measured in Magic): the switched capacitors 245.8 × 150.3 µm, the OTA 137.1 × 116.2 µm, the bias 122.2 × 105.1 µm and the CMFB 37.0 × 47.5 µm.
-The comparators, the threshold ladder and the phase generator are not drawn yet and are not included; the ladder's two 2 pF decoupling capacitors alone take about 2700 µm².
+The comparators, the threshold ladder, the phase generator and rail_input are not drawn yet and are not included; the ladder's two 2 pF decoupling capacitors alone take about 2700 µm².
 
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit 43d10aa, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
+The table gives the least, the typical (tt) and the greatest value of each figure of the whole run of ``signoff/snocycle.toml`` in ``.ci/run`` on a clean clone of commit dca0724, over the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C), ss_hot (3.0 V, 95 °C) and ff_cold (3.6 V, -40 °C), and over eight fixed-seed mismatch samples at tt where the row names them.
 A figure from the model comes from the real-number model with parameters from block simulations at the same corner.
-A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
+A figure from transistors is the whole converter in ngspice with its logic, with the residue loop and its bias from their extracted layouts (capacitance only), and the comparators, thresholds, phase generator and rail_input from their schematics with estimated wire loads between and inside them.
 DNL and INL come from a ramp of 64 points a code, so a figure at or below 1/64 LSB is given as that bound.
 A figure from the extracted layout is a block bench on the extracted residue loop.
 The noise in the SNDR figure is an estimate from .noise plus the sampled kT/C noise and the noise sample that the auto-zero stores, because ngspice has no periodic noise analysis.
@@ -349,5 +349,5 @@ Typical performance
 
    Layout of the OTA, the CMFB, the bias and the switched capacitors, from left to right.
 
-The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on commit 43d10aa (the DNL and INL plot and the spectrum from its model; the settling and loop-gain plots came out the same as on f6b4f18), and the layout picture by ``make layout-png`` (``layout/png.py``).
+The plots are generated files, written by ``make plots`` (``scripts/plots.tcl``, drawn by gnuplot from the output of the benches that it runs) on commit dca0724, with the selector in front of the loop (the loop-gain plot came out the same as before, since the loop bench does not contain the selector), and the layout picture by ``make layout-png`` (``layout/png.py``).
 The table of characteristics is a generated file too, written by ``make characteristics`` (``scripts/characteristics.tcl``) from the figures of the whole run named in it.

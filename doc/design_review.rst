@@ -270,12 +270,12 @@ A row whose fix is not built names its key in ``signoff/pending``.
      - The rail divider's current and settling budgets leave a 1.28:1 window, which rhigh's spread does not fit.
      - breaks the rail reading
      - rppd, sized for 40 ns at ss_hot.
-     - rail (``rail_on_ua``, at most 37.75 µA at ff_cold; codes within 1 LSB at every corner), model (``rail_settle_lsb``, a 0.65 V join leaves at most 0.245 LSB at ss_hot), whole run of commit 00633a8
+     - rail (``rail_on_ua``, at most 37.74 µA at ff_cold; codes within 1 LSB at every corner), model (``rail_settle_lsb``, a 0.65 V join leaves at most 0.245 LSB at ss_hot), whole run of commit dca0724
    * - W2
      - rail reaching only the selector lets a change in C0 P3 give a wrong code with valid high.
      - wrong code with valid high
      - rail synchronised, applied at the start of C11, a change drops the conversion.
-     - logic (rail stage of the self-checking bench, 500 random changes, no valid code that mixes two inputs) and flow (the same stage on the routed netlist), whole run of commit 00633a8
+     - logic (rail stage of the self-checking bench, 500 random changes, no valid code that mixes two inputs) and flow (the same stage on the routed netlist), whole run of commit dca0724
    * - W3
      - The bias pin cannot both draw no current and stay within the supply in power-down.
      - false failure of the pd current row
@@ -285,14 +285,14 @@ A row whose fix is not built names its key in ``signoff/pending``.
      - The new parts as first planned came to about 277 CPU-minutes.
      - breaks the CI time
      - Rail readings over mismatch from the model, the wake conversion inside the startup run, pwl transfer drive first.
-     - summed ``cpu_s`` of the whole run (README)
+     - summed ``cpu_s`` of the whole run (README); missed with the rail range built (``ci_cost``)
    * - W5
      - A divider switched at its bottom lets the tap follow vrail above avdd and forward-bias the selector.
      - leakage, wrong reading
      - The divider is switched at its top from a well and driver on vrail.
-     - rail (``rail_off_ua``, at most 1.42 nA with vrail 3.63 V and avdd 3.0 V at ss_hot), whole run of commit 00633a8
+     - rail (``rail_off_ua``, at most 1.42 nA with vrail 3.63 V and avdd 3.0 V at ss_hot), whole run of commit dca0724
    * - W6
      - The divider stayed on in power-down when rail was high.
      - power in pd
      - pd turns the divider off whatever rail says.
-     - rail (``rail_off_ua`` includes a window with rail and pd both high), whole run of commit 00633a8
+     - rail (``rail_off_ua`` includes a window with rail and pd both high), whole run of commit dca0724

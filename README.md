@@ -35,9 +35,9 @@ The picture shows, from left to right, the drawn ota, cmfb, bias and switched_ca
 
 ## Results
 
-The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds and phase generator from their schematics with estimated wire loads between and inside them.
-The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit 43d10aa with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle) and of startup "on the schematic", while their netlists hold the extracted loop and bias.
-That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below).
+The residue loop (ota, cmfb, switched_caps) and bias are simulated from signoff's extraction of their layouts (capacitance only) with the fingers merged, and the comparators, thresholds, phase generator and rail_input from their schematics with estimated wire loads between and inside them.
+The corner figures come from the whole `signoff run signoff/snocycle.toml` in `.ci/run` on a clean clone of commit dca0724 with eight cores (corners tt, ss_cold, ss_hot and ff_cold, eight fixed-seed mismatch samples at tt). signoff labels the figures of its command benches (convert, offset, model, settle, rail) and of startup "on the schematic", while their netlists hold the extracted loop and bias.
+That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/snocycle.toml, open only on the project's own row for the fractional code (below). The runs of commits 00633a8 and c63b1c8, whose circuits and benches are the same, gave every figure of the table the same.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -46,53 +46,66 @@ That run ended SIGNOFF PASS for signoff/loop.toml and SIGNOFF OPEN for signoff/s
 | analog power, 62.5 kS/s (stretch) | ≤ 1.0 mW | 0.366 | | | | transistors, convert |
 | OTA DC gain | ≥ 76 dB | 81.69 | 81.46 | 80.84 | 82.31 | extracted, ota |
 | OTA gain at ±1 V output, both speeds (project row) | ≥ 76 dB | 80.68 | 80.27 | 78.13 | 81.30 | extracted, ota |
-| settling 35 ns into each transfer phase | ≤ 1 mV | 0.009 | 0.063 | 0.615 | 0.011 | extracted, settle |
+| settling 35 ns into each transfer phase | ≤ 1 mV | 0.009 | 0.063 | 0.618 | 0.011 | extracted, settle |
 | phase margin, gain-of-two loop | ≥ 55° | 66.4 | 64.6 | 64.0 | 63.0 | extracted, loop |
 | phase margin, common-mode loop | ≥ 45° | 88.8 | 89.8 | 90.4 | 88.5 | extracted, loop |
-| output common mode after start-up | ≤ 50 mV | 25.0 | 37.4 | 22.1 | 46.9 | transistors, startup |
-| avdd current in power-down (project row) | ≤ 1 µA | 0.011 | 0.007 | 0.008 | 0.013 | transistors, startup |
-| dvdd current in power-down, clk stopped (project row) | ≤ 1 µA | 0.0016 | 0.0001 | 0.0026 | 0.0015 | transistors, startup |
+| output common mode after start-up | ≤ 50 mV | 24.9 | 37.4 | 22.1 | 46.8 | transistors, startup |
+| avdd current in power-down (project row) | ≤ 1 µA | 0.011 | 0.007 | 0.009 | 0.013 | transistors, startup |
+| dvdd current in power-down, clk stopped (project row) | ≤ 1 µA | 0.0013 | 0.0001 | 0.0022 | 0.0013 | transistors, startup |
 | pd low to the first valid code (project row) | ≤ 4 µs | 3.22 | 3.22 | 3.22 | 3.22 | transistors, startup |
 | first code after wake from ideal (project row) | ≤ 3 LSB | 0 | 0 | 0 | 0 | transistors, startup |
 | non-overlap (project row) | ≥ 1.2 ns | 1.71 | 1.77 | 2.09 | 1.44 | schematic, phase |
 | early lead (project row) | ≥ 0.7 ns | 0.87 | 0.86 | 0.82 | 0.83 | schematic, phase |
 | DNL | ≤ 0.8 LSB | 0.016 | 0.031 | 0.031 | 0.016 | model |
-| INL (stretch) | ≤ 1 LSB | 0.016 | 0.028 | 0.030 | 0.031 | model |
-| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.50 | 60.52 | 60.03 | 60.73 | model |
+| INL (stretch) | ≤ 1 LSB | 0.021 | 0.032 | 0.035 | 0.025 | model |
+| SNDR, 248.9 kHz at -0.5 dBFS | ≥ 57 dB | 60.53 | 60.50 | 60.05 | 60.79 | model |
 | DNL, eight mismatch samples at tt | ≤ 0.8 LSB | 0.016 in every sample | | | | model |
-| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.45 to 60.58 | | | | model |
+| SNDR, eight mismatch samples at tt | ≥ 57 dB | 60.45 to 60.56 | | | | model |
 | codes from ideal, eight mismatch samples at tt, input 0.930664 | ≤ 3 LSB | 0 in every sample | | | | transistors, offset |
 | model against transistors, codes | ≤ 1 LSB | 0 | 0 | 0 | 0 | model and convert |
-| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.080 (missed) | 0.095 (missed) | 0.129 (missed) | 0.098 (missed) | model and convert |
+| model against transistors, fractional codes (project row) | ≤ 0.02 LSB | 0.080 (missed) | 0.094 (missed) | 0.127 (missed) | 0.100 (missed) | model and convert |
+| rail codes from ideal, 3.3 V, and 3.0 and 3.6 V at tt (project row) | ≤ 4 LSB | 1 | 1 | 1 | 0 | transistors, rail |
+| rail codes from ideal, 3.0, 3.3 and 3.6 V (project row) | ≤ 4 LSB | 0 | 1 | 1 | 0 | model |
+| rail codes from ideal, eight mismatch samples at tt (project row) | ≤ 4 LSB | 1 in every sample | | | | model |
+| model against transistors, rail codes (project row) | ≤ 1 LSB | 1 | 0 | 0 | 0 | model and rail |
+| divider current, rail high, vrail 3.6 V (project row) | ≤ 38 µA | 33.66 | 30.89 | 30.20 | 37.74 | transistors, rail |
+| vrail and pin current, rail low or pd high, vrail 3.63 V (project row) | ≤ 0.1 µA | 0.0007 | 0.0005 | 0.0014 | 0.0009 | transistors, rail |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
 | gate-level failures, reset unknowns, slow and fast delays (project rows) | 0, 0 | 0, 0 | | | | Icarus, routed netlist |
-| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.293, 0.123 | | | | stock flow |
-| request spread (project row) | ≤ 0.2 ns | 0.127 | | | | stock flow |
+| route violations, slack at slow and fast | 0, ≥ 0, ≥ 0 ns | 0, 0.265, 0.112 | | | | stock flow |
+| request spread (project row) | ≤ 0.2 ns | 0.137 | | | | stock flow |
 | drawn OTA gain (signoff/loop.toml) | ≥ 76 dB | 81.69 | 81.46 | 80.84 | 82.31 | extracted, ota |
 
 DNL and INL come from a ramp of 64 points a code, so 0.016 LSB is the ramp's resolution, not a measured error.
 Every one of the eight DC inputs converted to its ideal code at all four corners, and the model gave the same codes.
-The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB. It is missed by up to 0.129 LSB. The transfer runs now take the switch timing of the phase generator at the same corner and run at the slow speed for the slow inputs. In the whole run the two slow inputs, whose first strobe comes with the thresholds settled, agree within 0.023 LSB at ss_hot, while the fast inputs there differ by 0.007 to 0.129 LSB; at the input 0.040039 the transistors decide d0 = +1 on a held V0 of 40 mV at every corner, where the model decided 0 at ff_cold (convert with the model at ff_cold, commit f4c0c2c), so their residues take different paths to the same code. The row stands in signoff/pending after its attempts (doc/failures.md).
-The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the switch timing of the phase generator, the thresholds with their offsets in each mismatch sample (from the comparator deck with its ramps at 4 mV a phase, so within 2 mV), and its noise terms, and prints each with its corner. Its noise-free ramp of 65,536 conversions runs in a Verilator build of the model and the logic, the other model runs in Icarus; both builds give the same codes (doc/failures.md).
-The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop (43.5 to 61.2 µV at the OTA input at tt, ss_hot and ff_cold) and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
-Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds come from a draw that is independent of the loop's and of the transfer runs'.
+The fractional code, (Σ d_i·2^(10−i) + 2·V10/Vref + 2048)/4 with V10 the residue held at the end of C10 P4, is printed by convert for the transistors and for the model, and their worst difference (`residue_diff_lsb`) is held to 0.02 LSB. It is missed by up to 0.127 LSB. The transfer runs take the switch timing of the phase generator at the same corner and run at the slow speed for the slow inputs. In the whole run the two slow inputs agree within 0.034 LSB at every corner, while the fast inputs differ by up to 0.127 LSB, most at the input 0.040039, where the transistors decide d0 = +1 on a held V0 of 40 mV, so that small differences of V0 take the two residues along different paths to the same code. The row stands in signoff/pending after its attempts (doc/failures.md).
+The model takes from block runs at the same corner on the extracted loop the static transfer of every step from transients of the real P4 transfer through the rail selector's sensor path (gain error, reference term, offsets, and cubic terms in the output and in the cycle's input residue), the slew rate and the output swing, the settling time constant, the switch timing of the phase generator, the thresholds with their offsets in each mismatch sample (from the comparator deck with its ramps at 4 mV a phase, so within 2 mV), the divider's ratio and the tap's settling from the rail_input bench, and its noise terms, and prints each with its corner. Its noise-free ramp of 65,536 conversions runs in a Verilator build of the model and the logic, the other model runs in Icarus; both builds give the same codes (doc/failures.md).
+The noise in the SNDR run is an estimate from .noise, because ngspice has no periodic noise analysis: the P4 loop's noise, the sampled kT/C of ch, three stored noise samples a bit cycle as the switch table gives them, and the sample that the auto-zero stores, taken from a .noise of the auto-zero loop and applied as an offset of the OTA input for the whole conversion. The model bench prints each term with its corner.
+Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds and divider ratio come from draws that are independent of the loop's and of the transfer runs'.
 Each conversion is the first after power-up and reset, so it starts from the CMFB preset and the first auto-zero, with the references and inputs ramped with avdd.
-The requests reach the phase generator about 1.5 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port; in the routed logic every request comes from a flip-flop of its own, the latest 1.004 ns after the clk pin at the slow corner with 35 fF on each request.
-In power-down the converter draws at most 0.013 µA from avdd and 0.0026 µA from dvdd with clk stopped, and the first conversion after pd falls gives its ideal code 3.22 µs later; the bias source's own 10 µA then flows into the grounded ibias pin and is the source's.
-The datasheet (doc/datasheet.rst) gives the supply power of both supplies and speeds at every corner (doc/corners.rst), the power-up time, the reset-to-output delay and the area.
+The requests reach the phase generator about 1.5 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port; in the routed logic every request comes from a flip-flop of its own, the latest 1.014 ns after the clk pin at the slow corner with 35 fF on each request.
+In power-down the converter draws at most 0.013 µA from avdd and 0.0022 µA from dvdd with clk stopped, and the first conversion after pd falls gives its ideal code 3.22 µs later; the bias source's own 10 µA then flows into the grounded ibias pin and is the source's.
+The datasheet (doc/datasheet.rst) gives the supply power of both supplies and speeds at every corner (doc/corners.rst), the power-up time, the reset-to-output delay, the area and the rail-monitor range.
+
+### Rail-monitor range
+
+With rail high the selector in rail_input passes the divider's tap and vcm to the sampling network instead of vinp and vinn, and the code is floor(512·(1 + (vrail/2 − vcm)/Vref)), so 3.0, 3.3 and 3.6 V read 435, 512 and 588 with vcm at 1.65 V and Vref at 1.0 V.
+The logic applies rail only at the start of C11 and drops a conversion in flight when rail changes, so the self-checking bench's 500 random rail changes gave no valid code that mixed the two inputs.
+Each transistor reading of the rail bench is the first conversion after reset, in which the divider turns on as C11 starts: at tt the fractional codes were 511.79, 435.07 and 588.73 at 3.3, 3.0 and 3.6 V, and 511.60 to 512.24 at 3.3 V over the corners.
+3.3 V lies exactly on the ideal transition into 512, and the logic's transitions lie 1/8 LSB lower, so a reading 0.2 LSB low gives 511, which is where the 1 LSB figures above come from.
+The divider's ratio was within 132 ppm of one half over the corners and from −745 to +193 ppm in the eight mismatch samples at tt (the rail_input bench inside the model bench), against the 0.1 % budget.
 
 ### Cost
 
-The benches and planted faults of that whole run printed 11,037 s of `cpu_s` in all, 184 CPU-minutes against the 200 budgeted (convert 4,866 s, startup 1,736 s, model 1,516 s, offset 926 s, settle 648 s, phase 594 s, faults 530 s, flow 169 s, logic, loop and ota 52 s), and `.ci/run` took 26.1 minutes on eight cores against 30. A conversion took 109 to 137 s at 500 kS/s and 122 to 155 s at 62.5 kS/s in that run (`cpu_conversion_s`, the worst at 500 kS/s of each corner: 120 to 137 s).
-The figures move from run to run with the load of the machine: the whole run of commit 88dca3e, whose benches differ from those of 43d10aa only in a 1 ns largest step for the fast conversions (the 2 ns step saves 3 to 4 % of a conversion's CPU), printed 12,948 s (216 CPU-minutes) and took 30.4 minutes, and its startup and offset runs, which are the same in both commits, took 12 to 20 % more CPU. Both budgets are met in the run of 43d10aa, with a margin that is about as large as that spread.
-A last clean-clone `.ci/run` of commit bb9f8bc, whose later changes are documents, a test that builds the model through the bench's own procedure, and the rail input leaf outside CI, gave every figure of the table above unchanged, printed 9,966 s of `cpu_s` (166 CPU-minutes: convert 4,433 s, startup 1,611 s, model 1,299 s, offset 855 s) and took 23.6 minutes. The longest bench was convert at ff_cold, 1,293 s of CPU in the run of 43d10aa and 1,190 s in that of bb9f8bc (eight conversions and its model run).
-One conversion at 500 kS/s took 108 s of CPU alone at tt against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 43d10aa).
-The savings against the run of f6b4f18 (252 CPU-minutes, 36.5 minutes) are in doc/failures.md: the model's ramp in Verilator, the model's comparator ramps at 4 mV a phase, a 4 ns and a 2 ns largest step at 62.5 and 500 kS/s, and two conversions at a time in convert.
+The benches and planted faults of that whole run printed 14,325 s of `cpu_s` in all, 239 CPU-minutes against the 200 budgeted (convert 6,158 s, startup 2,256 s, model 1,836 s, rail 1,278 s, offset 1,120 s, phase 645 s, settle 555 s, flow 208 s, faults 188 s, logic, loop and ota 82 s), and `.ci/run` took 34.9 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending, doc/failures.md).
+A conversion took 155 to 183 s at 500 kS/s in that run (`cpu_conversion_s`, the worst of each corner), and one conversion at 500 kS/s took 115 and 124 s of CPU alone at tt in two runs against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 146a127, whose circuits are those of the run).
+The whole runs of commits 00633a8 (228 CPU-minutes, 32.3 minutes) and c63b1c8 (236 CPU-minutes, 37.1 minutes) gave the same figures. The rail bench adds about 21 CPU-minutes, and the selector in front of the loop adds 7 to 15 % to a conversion alone (108 s before it); the longest bench was convert at ff_cold, 1,636 s of CPU (eight conversions and its model run).
+The runs before the rail range printed 166 to 216 CPU-minutes with the same benches, so the load of the machine moves the figure by about as much as the rail range adds.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, and the inputs at 1.1 of full scale at tt.
-It was run on commit 43d10aa, whose circuits are those of f6b4f18; the block benches gave the same figures as on f6b4f18.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, the inputs at 1.1 of full scale at tt, and the rail bench at every crossing.
+Its block benches and conversions were run on commit 43d10aa, before the selector was placed in front of the loop, and its rail runs on commit e84b59f, whose circuits and benches are those of the whole run above.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
@@ -103,8 +116,10 @@ It was run on commit 43d10aa, whose circuits are those of f6b4f18; the block ben
 | comparator kickback, differential and common mode, mV | 0.78, 2.4 | 0.74, 2.6 | 0.76, 2.7 | 0.75, 2.3 |
 | phase generator non-overlap, lead, delay from the clk pin, ns | 1.87, 0.77, 5.47 | 1.47, 0.87, 4.64 | 1.83, 1.00, 5.12 | 1.63, 0.72, 4.87 |
 | one conversion, input 0.930664 | code 988 (ideal 988), model 988 | | | |
+| rail code at 3.3 V (fractional code), model | 512 (511.86), 511 (511.85) | 512 (511.97), 512 (511.89) | 512 (512.02), 512 (511.93) | 511 (511.70), 511 (511.75) |
+| divider current on at 3.6 V, µA, and off at 3.63 V, nA | 30.89, 0.48 | 36.90, 8.63 | 30.61, 1.58 | 37.38, 0.61 |
 
-Every block met its budget at the four crossings. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.331 LSB, and the first threshold was 90.8 mV short of Vref/4.
+Every block met its budget at the four crossings, and the rail readings were within 1 LSB of ideal and of the model. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.331 LSB, and the first threshold was 90.8 mV short of Vref/4.
 At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model (1025.11 and -1.11), which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
 `make pause` (the target's command, on commit 43d10aa) converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.37, output common mode -11.6 mV before the C0 P4 strobe), in 2828 s of CPU.
@@ -177,4 +192,5 @@ signoff/pending lists each open item with its reason. In short:
 | item | state |
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
+| CPU budget of the whole run | 239 CPU-minutes and 34.9 minutes on eight cores against 200 and 30 in the whole run of dca0724 (228 and 32.3 in that of 00633a8), with the rail bench and the selector in every whole-converter run (`ci_cost`); one conversion alone at tt 115 to 124 s against 120 s |
 | solver check | equal codes, power and fractional codes, settled residues within 0.028 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`, commit 43d10aa) |

@@ -276,3 +276,7 @@ The selector in the transfer runs adds its 30 devices and 8 rppd units to every 
 The whole run of commit 00633a8, the first with the rail range, printed 13,689 s of `cpu_s` (228 CPU-minutes against 200: convert 5,513 s, startup 1,979 s, model 1,692 s, rail 1,229 s, offset 1,105 s, faults 669 s, phase 625 s, settle 597 s, flow 210 s), and `.ci/run` took 32.3 minutes on eight cores against 30.
 Two causes add up. The rail bench itself took 1,229 s (six conversions and four model runs), and the selector sits in every whole-converter deck: one conversion alone at tt took 115 and 124 s in two runs on an idle machine (signoff sim of convert on 0.930664 on commit 146a127, whose circuits are those of 00633a8) against 108 s before, and each transfer run of the model about 13 % more. The rest is the load of the machine: the conversions in convert took 130 to 173 s in that run against 109 to 137 s in the run of 43d10aa.
 The run is CPU-bound (13,689 s on eight cores is 28.5 minutes before the layout, tests and flow), so the two budgets are missed together.
+First attempt: that run, as first built.
+Second attempt (commit c63b1c8): settle and the model's block runs went one ngspice run at a time, since signoff counts a command bench as one core, and the planted bias fault was judged on a row at tt alone (`sndr_typical`), which cut the fault's model runs from four to one. The fault took 187 s instead of 669 s, but the whole run printed 14,187 s (236 CPU-minutes) and took 37.1 minutes, because the unchanged convert and startup runs took 11 and 15 % more CPU, and the rail bench, started near the end of the run and running one conversion at a time, ended it.
+Third attempt (commit dca0724): the rail rows first among the project's own rows, so that signoff starts the rail bench earlier, and its conversions two at a time again. The run printed 14,325 s (239 CPU-minutes) and took 34.9 minutes, with every figure the same. Most of the spread between the three runs is the load of the machine, since the same conversions took 130 to 173 s in the first and 155 to 183 s in the third.
+What would meet the budget is less simulation, not less parallel work: the whole-converter runs (convert, offset, startup, rail) are fixed by their rows, and the model's block runs repeat in every bench that compares with the model, since benches share no results. The budget stays missed, `ci_cost` stands in signoff/pending.

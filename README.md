@@ -105,7 +105,7 @@ The runs before the rail range printed 166 to 216 CPU-minutes with the same benc
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (studies/crossings.toml, outside CI), one conversion at slow process, -40 C, AVDD 3.6 V and DVDD 1.08 V, the inputs at 1.1 of full scale at tt, and the rail bench at every crossing.
-Its block benches and conversions were run on commit 43d10aa, before the selector was placed in front of the loop, and its rail runs on commit e84b59f, whose circuits and benches are those of the whole run above.
+Its ota, loop and comparator benches were run on commit 43d10aa, whose blocks are those of the whole run above; its phase bench and its conversions were run again on commit 9ae66db, with the selector in front of the loop, and its rail runs on commit e84b59f, whose circuits and benches are those of the whole run. The phase generator gave the same figures as on 43d10aa.
 
 | bench | ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | ff, 95 C, AVDD 3.0 V | ff devices, wcs passives | ss devices, bcs passives |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Its block benches and conversions were run on commit 43d10aa, before the selecto
 | rail code at 3.3 V (fractional code), model | 512 (511.86), 511 (511.85) | 512 (511.97), 512 (511.89) | 512 (512.02), 512 (511.93) | 511 (511.70), 511 (511.75) |
 | divider current on at 3.6 V, µA, and off at 3.63 V, nA | 30.89, 0.48 | 36.90, 8.63 | 30.61, 1.58 | 37.38, 0.61 |
 
-Every block met its budget at the four crossings, and the rail readings were within 1 LSB of ideal and of the model. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.331 LSB, and the first threshold was 90.8 mV short of Vref/4.
+Every block met its budget at the four crossings, and the rail readings were within 1 LSB of ideal and of the model. At ss, -40 C, AVDD 3.6 V the fractional codes of model and transistors differed by 0.427 LSB (988.86 and 988.43), and the first threshold was 90.8 mV short of Vref/4.
 At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023 and 0 (fractional codes 1025.10 and -1.10), and so did the model (1025.11 and -1.11), which gives the same codes at every corner and in every mismatch sample in CI (`overrange_error_lsb`).
 
 `make pause` (the target's command, on commit 43d10aa) converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.37, output common mode -11.6 mV before the C0 P4 strobe), in 2828 s of CPU.

@@ -42,8 +42,9 @@ if {$drive ni {bench phase}} {
 # clocks, reference, and ch as drawn
 set periods {fast 41.6667e-9 slow 333.333e-9}
 set tclk [dict get $periods fast]
-set vref 1.0
-set vcm 1.65
+if {[catch {lassign [measure::nominal $root] vcm vref} message]} {
+    fail $message
+}
 set cap 1.0e-12
 
 # the speeds to model: the model bench runs at 500 kS/s, convert's inputs at their own speed

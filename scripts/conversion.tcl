@@ -149,18 +149,6 @@ proc ::conversion::read_run {log vdd dvdd} {
         held [lindex $settled end]]
 }
 
-# nominal vcm and Vref of the bench sources, against which a rail code is judged
-proc ::conversion::nominal {root} {
-    set text [deck::slurp [file join $root benches sources.inc]]
-    foreach name {vrefp_dc vrefn_dc vcm_dc} {
-        if {![regexp -line "^\\.param\\M.*\\s$name=(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            error "benches/sources.inc gives no value of $name"
-        }
-        set $name $value
-    }
-    return [list $vcm_dc [expr {$vrefp_dc - $vrefn_dc}]]
-}
-
 # runs the whole converter on every input of case_file and prints its figures; with_model also
 # runs the model on the same inputs. With rail set the inputs are rail voltages, converted with
 # the rail pin high, and the rail figures are named for it; the printed cpu_s includes
@@ -177,7 +165,7 @@ proc ::conversion::run {bench case_file with_model {pause 0} {rail 0} {cpu_befor
     set jobs [expr {[info exists env(SNOCYCLE_JOBS)] ? $env(SNOCYCLE_JOBS) : 2}]
     if {[catch {
         set cases [expr {$rail ? [measure::read_rail_cases $case_file] : [measure::read_cases $case_file]}]
-        lassign [nominal $root] vcm vref
+        lassign [measure::nominal $root] vcm vref
     } message]} {
         puts stderr "$bench: $message"
         exit 1

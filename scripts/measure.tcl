@@ -48,6 +48,20 @@ proc ::measure::rail_code {vrail vcm vref} {
     return [ideal_code [expr {($vrail / 2.0 - $vcm) / $vref}]]
 }
 
+# nominal vcm and Vref of the bench sources, against which the benches judge a rail code
+proc ::measure::nominal {root} {
+    set channel [open [file join $root benches sources.inc] r]
+    set text [read $channel]
+    close $channel
+    foreach name {vrefp_dc vrefn_dc vcm_dc} {
+        if {![regexp -line "^\\.param\\M.*\\s$name=(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "benches/sources.inc gives no value of $name"
+        }
+        set $name $value
+    }
+    return [list $vcm_dc [expr {$vrefp_dc - $vrefn_dc}]]
+}
+
 # the lines of a case file that are neither blank nor comments, trimmed
 proc ::measure::case_lines {path} {
     set channel [open $path r]

@@ -272,6 +272,10 @@ The bench first read each join from ngspice's measured levels, which carry seven
 A whole conversion at ss_hot with rail high from reset and vrail 3.6 V (convert's deck with the rail logic, run by hand) put the p plate 0.263 mV below its later settled level just before ch sampled, against 0.283 mV from the model's two shares, and the sampled input 75 µV above the model's. Its held V0 was 149.542 mV against the model's 149.319 mV, because the sampling error and offset are fitted on the sensor path (−160 µV in all at ss_hot), while behind the tap's 30 kΩ the bottom-plate switch's charge splits otherwise and the transistors lost only 12 µV. The fractional codes were 588.574 and 588.428, the codes 588 both. At tt the same conversion gave 588.729 against the model's 588.664. No fix is made: a sampling term of the rail path would need a transfer run through the tap.
 The selector in the transfer runs adds its 30 devices and 8 rppd units to every run. The middle transfer run at tt took 10.9 s of CPU with it and 9.7 s without, with the same time points.
 
+## Rail bench and rail rows
+The rail bench first held the sensor pins at a quarter of full scale below vcm, so that a leak through the selector would move the code. ch tracks the sensor pins until rail_sel rises at the start of C11, though, so they set the level from which the first rail sample joins the tap, and the model's rail cases start from vcm. The sensor pins now sit at vcm in the rail bench as in the model.
+The row rail_model first carried `samples = 8`, which signoff judges in the mismatch samples alone, so the model's rail readings at the four corners were printed but judged by no row (the whole run of 00633a8). It is now two rows, rail_model at every corner and rail_model_mismatch over the samples, as the locked file does for DNL and SNDR.
+
 ## CPU budget with the rail range
 The whole run of commit 00633a8, the first with the rail range, printed 13,689 s of `cpu_s` (228 CPU-minutes against 200: convert 5,513 s, startup 1,979 s, model 1,692 s, rail 1,229 s, offset 1,105 s, faults 669 s, phase 625 s, settle 597 s, flow 210 s), and `.ci/run` took 32.3 minutes on eight cores against 30.
 Two causes add up. The rail bench itself took 1,229 s (six conversions and four model runs), and the selector sits in every whole-converter deck: one conversion alone at tt took 115 and 124 s in two runs on an idle machine (signoff sim of convert on 0.930664 on commit 146a127, whose circuits are those of 00633a8) against 108 s before, and each transfer run of the model about 13 % more. The rest is the load of the machine: the conversions in convert took 130 to 173 s in that run against 109 to 137 s in the run of 43d10aa.

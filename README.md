@@ -124,7 +124,7 @@ At tt the inputs at +1.1 and -1.1 of full scale converted on transistors to 1023
 
 `make pause` (the target's command, on commit 43d10aa) converted 0.930664 at ss_hot, after en had been low for 100 µs, to code 988 (ideal 988, fractional code 988.37, output common mode -11.6 mV before the C0 P4 strobe), in 2828 s of CPU.
 
-`make solver-check` (SOLVER="xtrtol=7 klu") on commit 43d10aa, with its 2 ns largest step at 500 kS/s, compares the merged netlists with that setting against plain Magic extraction at the configuration's settings, on the full-scale inputs at ss_hot and ff_cold. Codes were equal, supply power within 0.006 % and fractional codes within 0.0142 LSB. The settled residues at the end of every P4, divided by 2^n, agreed within 0.014 mV on three of the four conversions; on 0.930664 at ff_cold they agreed within 0.028 mV up to C8, where the two runs took different decisions on a residue of 175.1 and 182.1 mV near the threshold of a first conversion whose taps are still settling, so the later residues part by 1.92 mV at the input against the 0.2 mV bound (doc/failures.md). The two conversions of a corner took 554 and 686 s of CPU together plain, and 193 and 224 s with the setting, at ss_hot and ff_cold.
+`make solver-check` (SOLVER="xtrtol=7 klu"), run from commit 3640889 into 9e752ae (which changes only where the benches read vcm and Vref) with the selector in front of the loop, compares the merged netlists with that setting against plain Magic extraction at the configuration's settings, on the full-scale inputs at ss_hot and ff_cold. Codes were equal, supply power within 0.006 %, fractional codes within 0.0133 LSB, and the settled residues at the end of every P4, divided by 2^n, within 0.026 mV at the input against the 0.2 mV bound, so the check passed. On commit 43d10aa, before the selector, 0.930664 at ff_cold had taken a different C8 decision on a residue near the threshold of a first conversion whose taps are still settling and missed the bound (doc/failures.md). The two conversions of a corner took 802 and 879 s of CPU together plain, and 278 and 295 s with the setting, at ss_hot and ff_cold.
 
 `make residue-check` runs convert at tt with the model's transfer runs driven through the phase generator and the request drivers (`SNOCYCLE_TRANSFER=phase`); the fractional codes of model and transistors then agree within 0.0139 LSB, against 0.02, at 325 s of CPU for the model run.
 
@@ -193,4 +193,3 @@ signoff/pending lists each open item with its reason. In short:
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
 | CPU budget of the whole run | 239 CPU-minutes and 34.9 minutes on eight cores against 200 and 30 in the whole run of dca0724 (228 and 32.3 in that of 00633a8), with the rail bench and the selector in every whole-converter run (`ci_cost`); one conversion alone at tt 115 to 124 s against 120 s |
-| solver check | equal codes, power and fractional codes, settled residues within 0.028 mV at the input until a decision near a settling threshold differs at ff_cold, then 1.92 mV against 0.2 mV (`solver_residue`, commit 43d10aa) |

@@ -98,7 +98,7 @@ The divider's ratio was within 132 ppm of one half over the corners and from −
 ### Cost
 
 The last clean-clone `.ci/run`, of commit 537f43e (later commits change documents only), printed 13,106 s of `cpu_s` in all, 218 CPU-minutes against the 200 budgeted (convert 5,524 s, startup 2,011 s, model 1,689 s, rail 1,200 s, offset 921 s, settle 648 s, phase 640 s, faults 216 s, flow 198 s, logic, loop and ota 60 s), and took 32.5 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending). Its longest bench was convert at ff_cold, 1,483 s of CPU, and its conversions took 148 to 169 s at 500 kS/s.
-The benches and planted faults of that whole run printed 14,325 s of `cpu_s` in all, 239 CPU-minutes against the 200 budgeted (convert 6,158 s, startup 2,256 s, model 1,836 s, rail 1,278 s, offset 1,120 s, phase 645 s, settle 555 s, flow 208 s, faults 188 s, logic, loop and ota 82 s), and `.ci/run` took 34.9 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending, doc/failures.md).
+The benches and planted faults of the whole run of dca0724, whose figures the table carries, printed 14,325 s of `cpu_s` in all, 239 CPU-minutes against the 200 budgeted (convert 6,158 s, startup 2,256 s, model 1,836 s, rail 1,278 s, offset 1,120 s, phase 645 s, settle 555 s, flow 208 s, faults 188 s, logic, loop and ota 82 s), and `.ci/run` took 34.9 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending, doc/failures.md).
 A conversion took 155 to 183 s at 500 kS/s in that run (`cpu_conversion_s`, the worst of each corner), and one conversion at 500 kS/s took 115 and 124 s of CPU alone at tt in two runs against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 146a127, whose circuits are those of the run).
 The whole runs of commits 00633a8 (228 CPU-minutes, 32.3 minutes) and c63b1c8 (236 CPU-minutes, 37.1 minutes) gave the same figures. The rail bench adds about 21 CPU-minutes, and the selector in front of the loop adds 7 to 15 % to a conversion alone (108 s before it); the longest bench was convert at ff_cold, 1,636 s of CPU (eight conversions and its model run).
 The runs before the rail range printed 166 to 216 CPU-minutes with the same benches, so the load of the machine moves the figure by about as much as the rail range adds.

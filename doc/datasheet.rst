@@ -2,7 +2,7 @@ snocycle datasheet
 ==================
 
 snocycle is a 10-bit algorithmic analog-to-digital converter for IHP SG13G2, the housekeeping converter of an optical-transceiver chip.
-It digitises laser bias, monitor-photodiode current and die temperature at 500 kS/s, or at 62.5 kS/s with ``slow`` high, from a 3.3 V analog supply and 1.2 V logic, and draws only leakage in power-down.
+It digitises laser bias, monitor-photodiode current and die temperature at 500 kS/s, or at 62.5 kS/s with ``slow`` high, from a 3.3 V analog supply and 1.2 V logic, and draws only leakage in power-down while ``clk`` runs or is stopped high.
 With ``rail`` high it reads a supply rail on ``vrail`` through an on-chip divider by two instead.
 One recirculating loop samples the differential input once and then, in every bit cycle, doubles the held residue and subtracts plus, minus or zero reference.
 The sample-and-hold flips its hold capacitor around the OTA, and the doubling hands one capacitor's charge back onto itself, so neither step depends on a capacitor ratio.
@@ -202,7 +202,9 @@ Power-down and power-up
 -----------------------
 
 While ``pd`` is high the bias cell disconnects its diode from ``ibias``, pulls that pin to ``vss`` and clamps every bias level to its off rail, so the OTA, its auxiliary pair and the CMFB carry no current, and the logic holds every request static, so the phase generator does not switch even if ``clk`` keeps running.
-The current of the bias source then flows into ``ibias`` and to ``vss``, so the source should be powered down with the converter.
+While ``pd`` is high, ``clk`` must keep running or be stopped high.
+The strobe node is driven only through ``clk``, so with ``clk`` held low since ``avdd`` rose it floats, and the avdd current in power-down then fails the 1 µA row at the slow corners.
+In power-down the current of the bias source flows into ``ibias`` and to ``vss``, so the source should be powered down with the converter.
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.
 When ``pd`` falls, the logic waits 24 clocks for the bias to settle, then runs the C11 preset and auto-zero, so the first conversion after a power-down is as accurate as the first after reset.

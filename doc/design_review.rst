@@ -296,3 +296,8 @@ A row whose fix is not built names its key in ``signoff/pending``.
      - power in pd
      - pd turns the divider off whatever rail says.
      - rail (``rail_off_ua`` includes a window with rail and pd both high), whole run of commit dca0724
+   * - X1
+     - With pd high and clk low since avdd rose, strobe floats and both comparators conduct at slow corners.
+     - power in pd
+     - Datasheet: clk runs or stops high while pd is high.
+     - no bench; startup runs clk when pd rises

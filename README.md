@@ -6,7 +6,7 @@ One recirculating loop samples the input once and then doubles the held residue 
 The hold capacitor is flipped around the OTA to sample, and the doubling hands one capacitor's charge back onto itself, so neither step depends on a capacitor ratio.
 Two comparators at plus and minus Vref/4 give 1.5 bits a cycle, and a shift-and-add in the logic corrects the redundant digits into the code.
 Before each conversion an auxiliary input pair of the OTA stores the voltage that cancels the OTA's offset, and the common-mode feedback is preset, so the first conversion after reset, after en rises or after a power-down is right on its own (doc/architecture.rst).
-A static pin, pd, switches the bias off and holds the phase generator still, so that the converter draws only leakage between housekeeping readings.
+A static pin, pd, switches the bias off and holds the phase generator still, so that the converter draws only leakage between housekeeping readings while clk runs or is stopped high.
 A second static pin, rail, selects a third input, vrail, which an on-chip divider halves, so that the same loop reads a 3.3 V supply rail within ±0.5 % untrimmed.
 The analog blocks are hand-written SPICE on sg13_hv devices and cap_cmim, the residue loop and its bias are drawn in Magic from the kit's device generators, and the logic is SystemVerilog that runs inside the same ngspice run through d_cosim and Icarus.
 
@@ -84,7 +84,7 @@ The noise in the SNDR run is an estimate from .noise, because ngspice has no per
 Every block deck draws its own mismatch, so in a mismatch sample the model's comparator thresholds and divider ratio come from draws that are independent of the loop's and of the transfer runs'.
 Each conversion is the first after power-up and reset, so it starts from the CMFB preset and the first auto-zero, with the references and inputs ramped with avdd.
 The requests reach the phase generator about 1.5 ns after the clk pin in convert (`request_delay_ns`), each driven by the output stage of the sg13g2_buf_2 that the flow puts on every port; in the routed logic every request comes from a flip-flop of its own, the latest 1.014 ns after the clk pin at the slow corner with 35 fF on each request.
-In power-down the converter draws at most 0.013 µA from avdd and 0.0022 µA from dvdd with clk stopped, and the first conversion after pd falls gives its ideal code 3.22 µs later; the bias source's own 10 µA then flows into the grounded ibias pin and is the source's.
+In power-down the converter draws at most 0.013 µA from avdd and 0.0022 µA from dvdd in the startup bench of the whole run of commit dca0724, where pd rises while clk runs and clk then stops in a low half: the avdd figure is the larger of its averages over 0.2 µs with clk running and over 0.09 to 0.29 µs after clk stops, and the dvdd figure is the latter alone. These figures hold only while clk runs or is stopped high (datasheet, Power-down and power-up). In power-down the bias source's own 10 µA flows into the grounded ibias pin and is the source's. The first conversion after pd falls gives its ideal code 3.22 µs later.
 The datasheet (doc/datasheet.rst) gives the supply power of both supplies and speeds at every corner (doc/corners.rst), the power-up time, the reset-to-output delay, the area and the rail-monitor range.
 
 ### Rail-monitor range

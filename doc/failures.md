@@ -283,7 +283,8 @@ The run is CPU-bound (13,689 s on eight cores is 28.5 minutes before the layout,
 First attempt: that run, as first built.
 Second attempt (commit c63b1c8): settle and the model's block runs went one ngspice run at a time, since signoff counts a command bench as one core, and the planted bias fault was judged on a row at tt alone (`sndr_typical`), which cut the fault's model runs from four to one. The fault took 187 s instead of 669 s, but the whole run printed 14,187 s (236 CPU-minutes) and took 37.1 minutes, because the unchanged convert and startup runs took 11 and 15 % more CPU, and the rail bench, started near the end of the run and running one conversion at a time, ended it.
 Third attempt (commit dca0724): the rail rows first among the project's own rows, so that signoff starts the rail bench earlier, and its conversions two at a time again. The run printed 14,325 s (239 CPU-minutes) and took 34.9 minutes, with every figure the same. Most of the spread between the three runs is the load of the machine, since the same conversions took 130 to 173 s in the first and 155 to 183 s in the third.
-The last whole run, of commit 537f43e with the same benches, printed 13,106 s (218 CPU-minutes) and took 32.5 minutes, the best of the four and still over both budgets.
+The whole run of commit 537f43e with the same benches printed 13,106 s (218 CPU-minutes) and took 32.5 minutes, the best so far and still over both budgets.
+The whole run of commit 3cfc910, whose circuits and benches are the same again, printed 15,605 s (260 CPU-minutes) and took 37.7 minutes, with every figure of the datasheet's tables the same; its conversions took 159 to 184 s (the worst of each corner), so the run moved by 42 CPU-minutes with nothing changed but documents.
 What would meet the budget is less simulation, not less parallel work: the whole-converter runs (convert, offset, startup, rail) are fixed by their rows, and the model's block runs repeat in every bench that compares with the model, since benches share no results. The budget stays missed, `ci_cost` stands in signoff/pending.
 
 ## Solver check with the rail selector

@@ -203,7 +203,10 @@ Power-down and power-up
 
 While ``pd`` is high the bias cell disconnects its diode from ``ibias``, pulls that pin to ``vss`` and clamps every bias level to its off rail, so the OTA, its auxiliary pair and the CMFB carry no current, and the logic holds every request static, so the phase generator does not switch even if ``clk`` keeps running.
 While ``pd`` is high, ``clk`` must keep running or be stopped high.
-The strobe node is driven only through ``clk``, so with ``clk`` held low since ``avdd`` rose it floats, and the avdd current in power-down then fails the 1 µA row at the slow corners.
+The strobe node is driven only through ``clk``, so with ``clk`` held low since ``avdd`` rose it floats, and the supply ramp and leakage decide where it settles.
+Anywhere from 0.75 to 2.25 V it turns on the comparators, and the avdd current in power-down then fails the 1 µA row at the slow corners: 4.9 to 191 µA at ss_hot and up to 410 µA at ss, −40 °C, with avdd at 3.6 V and dvdd at 1.08 V, against 0.0034 µA with ``clk`` stopped high at ss_hot.
+Left floating after the startup bench's supply ramp, it settled at 0.55 V at ss_hot, where the current was 0.37 µA, and latched high at the cold corner and at tt.
+These figures come from runs by hand of the startup deck on commit 3cfc910, on transistors with the loop and bias extracted and the other blocks from their schematics, with ``pd`` high and ``clk`` at 0 V from power-up and the deck's inputs, and strobe either left free or forced through 1 Ω on a 20 µs ramp; left free at ss_hot and at the cold corner, with both inputs at ``vcm`` and ``vrail`` at 3.3 or 3.63 V, it settled the same; no bench of the project runs this case.
 In power-down the current of the bias source flows into ``ibias`` and to ``vss``, so the source should be powered down with the converter.
 The threshold ladder stays across the reference pins.
 ``code`` keeps its last value and ``valid`` stays low.

@@ -297,7 +297,7 @@ A row whose fix is not built names its key in ``signoff/pending``.
      - pd turns the divider off whatever rail says.
      - rail (``rail_off_ua`` includes a window with rail and pd both high), whole run of commit dca0724
    * - X1
-     - With pd high and clk low since avdd rose, strobe floats and both comparators conduct at slow corners.
+     - With pd high and clk low since avdd rose, strobe floats; between 0.75 and 2.25 V avdd draws up to 410 µA.
      - power in pd
-     - Datasheet: clk runs or stops high while pd is high.
-     - no bench; startup runs clk when pd rises
+     - Datasheet: clk runs or stops high in power-down.
+     - hand runs on 3cfc910; no bench

@@ -98,6 +98,7 @@ The divider's ratio was within 132 ppm of one half over the corners and from −
 ### Cost
 
 The clean-clone `.ci/run` of commit 3cfc910 (later commits change documents only) printed 15,605 s of `cpu_s` in all, 260 CPU-minutes against the 200 budgeted (convert 6,611 s, startup 2,374 s, model 1,986 s, offset 1,369 s, rail 1,357 s, phase 681 s, settle 649 s, flow 260 s, faults 214 s, logic, loop and ota 104 s), and took 37.7 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending). Its longest bench was convert at ff_cold, 1,764 s of CPU, and a conversion took 159 to 184 s at 500 kS/s (`cpu_conversion_s`, the worst of each corner). Its circuits and benches are those of 537f43e, and every figure of the datasheet's two tables came out the same (`make characteristics` and `make corners` on its logs), yet convert, startup, model, offset and rail took 13 to 49 % more CPU than in the run of 537f43e.
+The clean-clone `.ci/run` of commit 3c31c30, which changes documents only against 3cfc910, printed 15,247 s of `cpu_s`, 254 CPU-minutes (convert 6,490 s, startup 2,393 s, model 1,819 s, rail 1,464 s, offset 1,187 s, phase 744 s, settle 625 s, flow 244 s, faults 192 s, logic, loop and ota 90 s), and took 37.1 minutes on eight cores, so both budgets are missed again; its longest bench was convert at ff_cold, 1,741 s of CPU, and every figure of the datasheet's two tables came out the same.
 The best whole run with the rail range, of commit 537f43e, printed 13,106 s of `cpu_s` in all, 218 CPU-minutes (convert 5,524 s, startup 2,011 s, model 1,689 s, rail 1,200 s, offset 921 s, settle 648 s, phase 640 s, faults 216 s, flow 198 s, logic, loop and ota 60 s), and took 32.5 minutes on eight cores, still over both budgets. Its longest bench was convert at ff_cold, 1,483 s of CPU, and its conversions took 148 to 169 s at 500 kS/s.
 The benches and planted faults of the whole run of dca0724, whose figures the table carries, printed 14,325 s of `cpu_s` in all, 239 CPU-minutes against the 200 budgeted (convert 6,158 s, startup 2,256 s, model 1,836 s, rail 1,278 s, offset 1,120 s, phase 645 s, settle 555 s, flow 208 s, faults 188 s, logic, loop and ota 82 s), and `.ci/run` took 34.9 minutes on eight cores against 30, so both budgets are missed (`ci_cost` in signoff/pending, doc/failures.md).
 A conversion took 155 to 183 s at 500 kS/s in that run (`cpu_conversion_s`, the worst of each corner), and one conversion at 500 kS/s took 115 and 124 s of CPU alone at tt in two runs against 120 s (`signoff sim` of convert on the input 0.930664 with the machine otherwise idle, commit 146a127, whose circuits are those of the run).
@@ -194,4 +195,4 @@ signoff/pending lists each open item with its reason. In short:
 | item | state |
 |---|---|
 | model against transistors on the fractional code | 0.080 to 0.129 LSB against 0.02 LSB in the whole run of 43d10aa; 0.0139 and 0.0175 LSB at tt and ff_cold with the phase generator's drive, at more CPU than the whole run can afford |
-| CPU budget of the whole run | 218 CPU-minutes and 32.5 minutes on eight cores against 200 and 30 in the whole run of 537f43e, the best (228 to 260 and 32.3 to 37.7 in those of 00633a8, c63b1c8, dca0724 and 3cfc910), with the rail bench and the selector in every whole-converter run (`ci_cost`); one conversion alone at tt 115 to 124 s against 120 s |
+| CPU budget of the whole run | 218 CPU-minutes and 32.5 minutes on eight cores against 200 and 30 in the whole run of 537f43e, the best (228 to 260 and 32.3 to 37.7 in those of 00633a8, c63b1c8, dca0724, 3cfc910 and 3c31c30), with the rail bench and the selector in every whole-converter run (`ci_cost`); one conversion alone at tt 115 to 124 s against 120 s |

@@ -285,6 +285,7 @@ Second attempt (commit c63b1c8): settle and the model's block runs went one ngsp
 Third attempt (commit dca0724): the rail rows first among the project's own rows, so that signoff starts the rail bench earlier, and its conversions two at a time again. The run printed 14,325 s (239 CPU-minutes) and took 34.9 minutes, with every figure the same. Most of the spread between the three runs is the load of the machine, since the same conversions took 130 to 173 s in the first and 155 to 183 s in the third.
 The whole run of commit 537f43e with the same benches printed 13,106 s (218 CPU-minutes) and took 32.5 minutes, the best so far and still over both budgets.
 The whole run of commit 3cfc910, whose circuits and benches are the same again, printed 15,605 s (260 CPU-minutes) and took 37.7 minutes, with every figure of the datasheet's tables the same; its conversions took 159 to 184 s (the worst of each corner), so the run moved by 42 CPU-minutes with nothing changed but documents.
+The whole run of commit 3c31c30, again with documents changed only, printed 15,247 s (254 CPU-minutes) and took 37.1 minutes, with the same figures.
 What would meet the budget is less simulation, not less parallel work: the whole-converter runs (convert, offset, startup, rail) are fixed by their rows, and the model's block runs repeat in every bench that compares with the model, since benches share no results. The budget stays missed, `ci_cost` stands in signoff/pending.
 
 ## Solver check with the rail selector
